@@ -1,0 +1,268 @@
+Design review
+=============
+
+The design review of the postfilter plan found fourteen failing cases before
+any block was designed. The architecture was changed for each of them, and no
+limit was eased. A case is covered by the testbench, test or sign-off row named
+in the last column. While the part that carries that check is not built, the
+column reads open and names the check that will cover the case.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 30 dB row at 224 kHz cannot see the notch. With C1'' doubled the
+       zero moves to 158.2 kHz, and with C1'' removed there is none, yet the
+       low-pass alone still gives 52.1 dB at 224 kHz. A C1'' fault aimed at
+       that row would never fail, and neither would a 30 dB mismatch run.
+     - Breaks sign-off and release.
+     - The notch is held by notch_depth (60 dB at 224 kHz) and by notch_mc at
+       60 dB in each of 30 samples. The C1'' fault is judged by notch_depth.
+     - Open. The fault with C1'' doubled, which must fail spec:notch_depth,
+       and the notch_mc row.
+   * - 2
+     - With the start-up pull-down opened, the bias parks at 29.8 pA at tt and
+       still reads as settled when the 1 percent band is taken around the
+       run's own end value. At ff_hot with 0.3 pF of decoupling, leakage
+       starts it within 5 us.
+     - Breaks the fault check.
+     - The wake reference is an ``.op`` of the same netlist with EN high and
+       nodesets at the running bias. A waveform that never enters the band
+       fails and prints its window. The start-up trips well below the running
+       gate voltage at every corner.
+     - Open. The start-up fault, and tests of the wake measurement with a
+       stuck, a never-settling and a garbled waveform.
+   * - 3
+     - The response bench starts with every integrator railed. A step at
+       t = 0 in a 300 us window reads +25.5 dB at 20 kHz and +86 dB at
+       200 kHz. At -63 dB, 0.2 dB of a 10 mV step is 0.16 uV, which is below
+       the default vntol.
+     - Blocks passband, model_match and notch_freq.
+     - The integrators are held at their zero-signal charge while EN is low.
+       The step of 0.1 to 0.25 V comes 20 us after EN, vntol is reduced and
+       the run lasts 220 us.
+     - Open. The response bench, and a test that a railed start fails the
+       measurement.
+   * - 4
+     - Sampling C21 against VREF centres VOUT on VCMI. A 0.25 V tone then
+       swings VOUT from 0.078 to 0.522 V, where the second stage has a gm/gds
+       of only 1.7 to 2.8, and THD lands near -40 dB. C21 is not bottom-plate
+       sampled either.
+     - Blocks thd.
+     - C21 samples V2 against VCMI through an NMOS switch that opens early,
+       so VOUT equals V2 at DC and is centred on VREF.
+     - Open. The thd bench at the three corners, and an operating-point test
+       of VOUT.
+   * - 5
+     - VCMI takes the reset charge of every switched capacitor, and every
+       virtual ground follows it. A VCMI made from the bias current (6.7 kOhm
+       with 20 pF) removes the notch, leaving -44 dB at 224 kHz and no zero
+       between 150 and 300 kHz. More decoupling makes it worse.
+     - Blocks notch_depth, notch_freq and model_match.
+     - VCMI is driven by a buffer of at most 300 Ohm up to a few MHz with a
+       small decoupling capacitor, and the OTA inputs take a separate quiet
+       copy. The buffer current is part of the supply budget.
+     - Open. notch_depth and notch_freq at the three corners, and the output
+       impedance of the buffer printed by the response bench.
+   * - 6
+     - A coupling of 1.1 fF from VIN into the virtual ground of OA2, or of
+       0.4 fF into that of the deglitcher, uses all 0.2 dB of model_match at
+       200 kHz. A model built from unit counts cannot see it.
+     - Threatens model_match.
+     - The model takes its capacitances from the netlist under test, coupling
+       included. The virtual grounds are shielded with VSS metal, and the
+       layout check fails above 0.1 fF into any virtual ground.
+     - Open. model_match, and the tests of the layout check.
+   * - 7
+     - Rounding every capacitor to 0.5 percent with a single unit size gives
+       1,633 units and 163 pF (CB alone is 110.5 pF) on 0.136 mm2, OTA loads
+       near 7.5 pF and 15 to 23 minutes of extraction.
+     - Drives the findings 9 and 12.
+     - Each of the three capacitor groups has its own unit size (about 25, 25
+       and 100 fF) and a whole factor chosen by the response rows (8, 5 and
+       2). This gives 807 units and 24 pF in all.
+     - Open. The tests of the filter equations and the printed capacitor
+       plan.
+   * - 8
+     - A constant-gm bias on res_xhigh_po makes gm follow 1/R. At ss_cold gm/C
+       is then 0.66 to 0.77 times its tt value, at ff_hot 1.33 to 1.66 times,
+       and the current spreads by 2.3 to 2.8 times. ngspice applies no
+       temperature coefficient to res_xhigh_po.
+     - Degrades idd_active.
+     - The OTAs are sized at ss_cold and the current is judged at ff_hot. A
+       switched-capacitor reference resistor is built and compared, and a
+       crossing run applies the tc1 of the kit.
+     - Open. idd_active at ff_hot, the bias comparison and the crossing run.
+       Case 2 of the second review below tightens this finding.
+   * - 9
+     - With the first capacitor plan the active current comes to 520 to
+       610 uA at ff_hot, of which 64 uA is clock drive for switches sized for
+       4.5 pF.
+     - Blocks idd_active.
+     - The fixes of findings 5, 7 and 8. The clock current is budgeted from
+       the gate capacitance of the switches.
+     - Open. idd_active.
+   * - 10
+     - Settling to 0.01 percent in 80 ns needs 23 MHz of loop bandwidth at
+       ss_cold. A transmission gate of 1/0.35 and 2/0.35 is 315 kOhm at VREF
+       (0.6 V) there, and at 40 percent duty the short phase is only 70.9 ns.
+     - Degrades thd and model_match.
+     - Settling to 0.05 percent within the short phase at ss_cold, a phase
+       margin of at least 70 degrees and a CLK duty of 45 to 55 percent. The
+       signal switches are sized at ss_cold, with gate-boosted NMOS switches
+       as the fallback.
+     - Partly. The ota bench of ``signoff run signoff/postfilter.toml``
+       measures DC gain, unity-gain bandwidth, phase margin and slew rate at
+       tt, ss_cold and ff_hot at -40 and 125 C, and the OTA design notes give
+       the loop bandwidth and phase margin in unity gain at ss_cold. The
+       switch bench, model_match, passband and thd are open.
+   * - 11
+     - An OTA sized for speed alone (a 20/0.5 input pair) has 22 uVrms of
+       input flicker noise in band. Through the noise gain of 1.89 of OA1 the
+       output reaches 64 uVrms in all.
+     - Blocks noise.
+     - OA1 and the deglitcher OTA are held to 9 uVrms of input flicker noise
+       at ff_hot, and the feedback factor and mirror pole are sized with that
+       large pair.
+     - Partly. The OTA design notes give the flicker estimate of the
+       hand-sized pair at ff_hot. The noise row and the report of the
+       optimiser are open.
+   * - 12
+     - The first bench plan asked for about 120 CPU minutes of simulation plus
+       extraction, which is over 60 minutes on 2 cores. A 2 ms noise run takes
+       19 minutes per corner, and trnoise with 1 ns steps passes the 30-minute
+       run limit of signoff.
+     - Breaks CI.
+     - The benches are shortened to the bench table of the architecture
+       (section Verification), and kT/C is one trrandom value held for each
+       phase. The cost of one period is measured on the extracted postfilter
+       and the benches are cut until CI fits.
+     - The wall time of the CI run, quoted at every landing. The cost of one
+       period stays open until the extracted postfilter exists.
+   * - 13
+     - With VIN changing just after the rising CLK edge, making CLK high the
+       phase of OA1 moves the C11 path one period against C1''. The gain at
+       200 kHz is then -60.2 dB against -63.1 dB in the model, with the zero
+       at 227.5 kHz.
+     - Blocks model_match.
+     - CLK high is the phase of OA2.
+     - Open. model_match.
+   * - 14
+     - A kT/C source sized to the PSD, with a 5 ns noise step across an RC of
+       0.5 ns, reports about a fifth of the kT/C power.
+     - Blocks noise by hiding it.
+     - kT/C is one trrandom value per phase with a variance of kT/C.
+     - Open. The comparison of the noise sources with ``.noise`` on a static
+       case, with the switches held in one phase.
+
+Second review
+-------------
+
+A second review of the plan, made from the architecture and the specification
+alone, raised five cases. All five hold for the plan as written, and each
+touches a part that is not built. The fix given for each is the rule that the
+part must carry, and the case stays on the pending list until its check
+exists. The filter figures below come from Eqs. 2.14 and 2.17 of the thesis
+with the capacitor ratios of its sections 2.1 and 2.2, evaluated in the
+z-domain, which give -63.1 dB at 200 kHz for the nominal cascade.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - While EN is low the VCMI buffer is off with every other bias. If VCMI
+       sags to 0 V, C22 holds 0.6 V and VOUT steps to about 0.9 V when EN
+       rises. EN also releases the resets and the phases at once, so the
+       switches run for up to 3 us (17 periods) into unbiased OTAs. An error
+       of 0.3 V on CA or CB decays with the 11.4 us envelope of the biquad
+       and takes 62 to 66 us to fall below 1 mV at VOUT. The wake row looks
+       only at bias currents, and every other bench starts after settling.
+     - No row sees it. The filter wakes late and from an unknown state.
+     - After EN rises, the integrator resets stay closed and the phases stay
+       stopped until the bias and VCMI have settled, and the capacitors take
+       their zero-signal charge from the live VCMI. The postfilter reports
+       the error and settling time of VOUT after EN.
+     - Open. A VOUT figure of the wake bench, with the bias, clocks and
+       postfilter.
+   * - 2
+     - ngspice leaves out the temperature coefficient of res_xhigh_po. One
+       resistor (W = 0.35 um, L = 10 um, 1 V, tt) draws 13.60 uA at -40, 27
+       and 125 C in ngspice 45, because the kit writes its body as a
+       voltage-dependent resistor, for which ngspice drops the tc1 and tc2 of
+       the model. With the tc1 of -2.47e-3/K and tc2 of 2.7e-6/K^2 of the kit,
+       R is 0.78 times its 27 C value at 125 C and 1.18 times at -40 C. A
+       bias current that follows 1/R then takes the 265 to 322 uA of the
+       budget at ff_hot to 338 to 411 uA, and to 398 to 484 uA once R is
+       lowered to restore gm at ss_cold, before the clocks. idd_active still
+       passes in simulation.
+     - Breaks idd_active in silicon while the row passes.
+     - The bias is sized and compared at each corner with res_xhigh_po moved
+       by its tc1 and tc2, and the switched-capacitor reference is taken if
+       the resistor version exceeds 400 uA at ff_hot. A ``.param`` of the
+       sheet resistance, before or after the ``.lib`` line, does not move the
+       value of the kit, so the coefficient must be applied to the resistor
+       itself.
+     - Open. The bias comparison and idd_active at ff_hot with the
+       coefficient applied.
+   * - 3
+     - The noise budget and bench hold only kT/C and OTA noise. Noise between
+       the switched VCMI and its quiet copy enters every switched branch. With
+       C11 and C12 as inverting branches it reaches VOUT with a gain of 2.89
+       at DC (1.89 through OA1 and 1 through the deglitcher). A buffer with
+       15 uVrms of in-band flicker noise then takes the budgeted 48 uVrms to
+       65 uVrms, while the bench still reports 48.
+     - Breaks noise while the bench passes.
+     - The VCMI buffer, the quiet copy and the bias enter the noise budget
+       and bench from ``.noise`` of their extracted circuits, with shared
+       sources kept correlated, and the buffer has its own in-band noise
+       limit. Eq. 2.14 holds equally with C11 and C12 as non-inverting
+       branches and C13 inverting. That choice lowers the gain to 0.89 at DC
+       and 1.1 for flicker noise, against 2.9.
+     - Open. The noise bench and the noise sum, with the VCMI buffer.
+   * - 4
+     - About 400 us of the noise run remain after settling. The bins are
+       then 2.5 kHz apart with about 9 in band, so the rms figure has 18
+       degrees of freedom and a spread of 17 percent. A filter with a true
+       70 uVrms reads below 60 uVrms with a probability of 0.22, and the
+       fixed seed repeats that pass in every CI run. A filter at the budgeted
+       48 uVrms reads above 60 uVrms with a probability of 0.06.
+     - A failing filter can pass noise for good.
+     - The figure of the noise row is the sum of the noise of each source
+       times its simulated transfer to VOUT, folding included, at every
+       corner. The transient run stays as a coarse check. A spread of
+       3 percent would need 31 times the run, more than 6 CPU hours for the
+       three corners.
+     - Open. The noise bench.
+   * - 5
+     - The port table gives VIN no timing, and the clock generator has no
+       limit on its delay. If C11 takes VIN in phase 2, which ends a
+       generator delay after CLK rises, a DAC change 1 ns after the edge with
+       phase 2 ending 3 ns after it puts the next sample on C11. The C11 path
+       then runs one period early against C1'', and the gain at 200 kHz is
+       -60.2 dB against -63.1 dB. The benches change VIN at 5 ns. If the
+       delay exceeds 5 ns at ss_cold, the passband, the notch position and
+       the 64.2 dB at 224 kHz still pass there, and model_match runs only
+       at tt.
+     - Breaks model_match in use while every row passes.
+     - The port table states the earliest and latest VIN change after CLK
+       rises, and the response bench runs at both. The switch that ends the
+       C11 sample must open outside that window at every corner. With C11 as
+       the non-inverting branch of case 3, C11 samples VIN in phase 1 and
+       opens near the falling CLK edge, away from the change.
+     - Open. The response bench at both ends of the VIN window, with the
+       clocks and the biquad.

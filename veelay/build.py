@@ -1,0 +1,56 @@
+"""Writes the GDS of every cell into build/gds."""
+
+import argparse
+from pathlib import Path
+
+from . import geometry as geo
+from .blocks import ota
+from .primitives import mirror, mosfet, pair
+
+SIZES = {
+    "pair": dict(kind="p", width=2.0, length=0.5, fingers=4),
+    "mirror": dict(kind="n", width=1.0, length=1.0, branches={"D1": 2, "D2": 2}, gate="D1"),
+}
+
+
+def guard_ring_cell(layout):
+    row = mosfet.draw(layout, "guard_ring", "n", 1.0, 0.5, ["G"], ["S", "D"], "VSS")
+    mosfet.label_tracks(row, ["D", "G", "S", "VSS"])
+    return row.cell
+
+
+def pair_cell(layout):
+    row = pair.draw(layout, "pair", **SIZES["pair"])
+    mosfet.label_tracks(row, ["DA", "DB", "GA", "GB", "S", "VDD"])
+    return row.cell
+
+
+def mirror_cell(layout):
+    row = mirror.draw(layout, "mirror", **SIZES["mirror"])
+    mosfet.label_tracks(row, ["D1", "D2", "VSS"])
+    return row.cell
+
+
+def ota_cell(layout):
+    return ota.draw(layout, "ota")
+
+
+CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell}
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m veelay.build")
+    parser.add_argument("cells", nargs="*", help="cells to write; all when none is named")
+    parser.add_argument("--out", default="build/gds", type=Path)
+    args = parser.parse_args()
+    for name in args.cells or CELLS:
+        if name not in CELLS:
+            parser.error(f"there is no cell {name}; there are {', '.join(CELLS)}")
+        layout = geo.new_layout()
+        cell = CELLS[name](layout)
+        geo.save(layout, cell, args.out / f"{name}.gds")
+        print(f"{args.out / name}.gds")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,60 @@
+"""Small drawing helpers on klayout.db, in um."""
+
+import klayout.db as db
+
+from . import tech
+
+
+def layer(layout, pair):
+    return layout.layer(*pair)
+
+
+def box(cell, pair, x1, y1, x2, y2):
+    """Draws a rectangle and returns it as a DBox."""
+    shape = db.DBox(tech.snap(min(x1, x2)), tech.snap(min(y1, y2)), tech.snap(max(x1, x2)), tech.snap(max(y1, y2)))
+    if shape.width() <= 0 or shape.height() <= 0:
+        raise ValueError(f"empty box on layer {pair}: {x1}, {y1}, {x2}, {y2}")
+    cell.shapes(layer(cell.layout(), pair)).insert(shape)
+    return shape
+
+
+def label(cell, metal, text, x, y, pin_box=None):
+    """Puts a port label on a metal layer, with a pin shape where one is given."""
+    cell.shapes(layer(cell.layout(), tech.LABEL_OF[metal])).insert(db.DText(text, db.DTrans(db.DVector(tech.snap(x), tech.snap(y)))))
+    if pin_box is not None:
+        cell.shapes(layer(cell.layout(), tech.PIN_OF[metal])).insert(pin_box)
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def place(parent, child, x=0.0, y=0.0, mirror_x=False, rotation=0):
+    """Places a child cell; mirror_x flips it about the x axis before the move."""
+    trans = db.DCplxTrans(1.0, rotation, mirror_x, db.DVector(tech.snap(x), tech.snap(y)))
+    return parent.insert(db.DCellInstArray(child.cell_index(), trans))
+
+
+def bbox(cell):
+    return cell.dbbox()
+
+
+def cuts(start, end, size, space):
+    """Centres of as many cuts of `size` at pitch size + space as fit between start and end, centred."""
+    length = end - start
+    count = int((length - size) // (size + space)) + 1 if length >= size else 0
+    if count <= 0:
+        return []
+    used = count * size + (count - 1) * space
+    first = start + (length - used) / 2 + size / 2
+    return [tech.snap(first + i * (size + space)) for i in range(count)]
+
+
+def save(layout, cell, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.select_cell(cell.cell_index())
+    layout.write(str(path), options)

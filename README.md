@@ -1,0 +1,32 @@
+# veelay
+
+veelay is a Python library of SKY130 layout primitives and of the analog blocks built from them, at 1.2 V with `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`. Its first block is the switched-capacitor part of the smoothing filter of an oversampled audio DAC. This release holds the layout primitives (MOSFET rows, matched pair, current mirror, tap guard ring) and the two-stage Miller OTA.
+
+## Set-up
+
+Python 3.11 is needed, with the tools that `signoff` drives (Magic, Netgen, KLayout, ngspice) and the sky130A PDK under `$PDK_ROOT`.
+
+The main job, which builds every layout and signs them off:
+
+    python3.11 -m venv .venv && .venv/bin/pip install -e . && make signoff PYTHON=.venv/bin/python
+
+The tests, which run pytest and then the whole sign-off:
+
+    python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && make test PYTHON=.venv/bin/python
+
+## Sign-off
+
+The project needs the command `signoff` on the PATH. `make test` ends with `signoff run signoff/postfilter.toml`, whose last line is the verdict. Only SIGNOFF PASS on that line is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met yet. The specification is `signoff/postfilter.limits.toml`, copied unchanged from the locked specification.
+
+## Layout
+
+| path | holds |
+|---|---|
+| veelay/ | the Python package: tech rules, primitives, blocks, OTA hand calculation |
+| cells/ | the schematics, as SPICE netlists |
+| benches/ | ngspice decks for `signoff` |
+| signoff/ | the sign-off configuration, the specification and the pending list |
+| doc/ | the OTA design notes and the design-review table |
+| tests/ | pytest |
+
+`make` writes every layout to `build/gds/`. `make test` runs pytest and the sign-off.
