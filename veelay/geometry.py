@@ -58,3 +58,12 @@ def save(layout, cell, path):
     options.format = "GDS2"
     options.select_cell(cell.cell_index())
     layout.write(str(path), options)
+
+
+def strip_labels(cell):
+    """Removes the text and pin shapes of a cell, so that it can be placed without naming the nets of its parent."""
+    layout = cell.layout()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype in (5, 16):
+            cell.shapes(index).clear()

@@ -144,12 +144,13 @@ def snap(value):
 
 # precision poly resistor (res_xhigh_po)
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-PRES_LENGTH_MIN = 0.5
 PRES_CONTACT_WIDTH = 0.19
 PRES_CONTACT_LENGTH = 2.0
 PRES_CONTACT_SPACE = 0.52
 PRES_CONTACT_INSET = 0.08
 PRES_HEAD = PRES_CONTACT_LENGTH + PRES_CONTACT_INSET
+# Magic takes the body as the marker less the inset at each end, and that part must be 0.35 um each way (P+ poly.1a).
+PRES_LENGTH_MIN = 0.35 + 2 * PRES_CONTACT_INSET
 NPC_AROUND_PRES = 0.095
 PSDM_AROUND_PRES = 0.11
 URPM_AROUND_PRES = 0.2

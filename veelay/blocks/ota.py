@@ -3,18 +3,23 @@
 import klayout.db as db
 
 from .. import geometry as geo
-from ..primitives import mirror, mosfet, pair
+from .. import tech
+from ..primitives import mim_cap, mirror, mosfet, pair, resistor
 from . import route
 
 PORTS = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
-INTERNAL = ["TAIL", "D1", "X1", "CZ"]
+INTERNAL = ["TAIL", "N1", "N2", "NZ"]
 ROW_GAP = 1.5
+# Magic keeps unrelated met3 1.34 um from capm.
+CAPM_CLEARANCE = 2.0
 
 SIZES = {
-    "bias": dict(kind="p", width=2.0, length=1.0, branches={"IBIAS": 2, "TAIL": 4, "OUT": 4}, gate="IBIAS"),
-    "pair": dict(kind="p", width=4.0, length=1.0, fingers=8, nets=("D1", "X1", "INN", "INP", "TAIL")),
-    "load": dict(kind="n", width=1.0, length=1.0, branches={"D1": 2, "X1": 2}, gate="D1"),
-    "second": dict(kind="n", width=2.0, length=0.5, fingers=4),
+    "bias": dict(kind="p", width=4.0, length=1.0, branches={"IBIAS": 2, "TAIL": 8, "OUT": 20}, gate="IBIAS"),
+    "pair": dict(kind="p", width=12.5, length=2.0, fingers=8, nets=("N1", "N2", "INN", "INP", "TAIL")),
+    "load": dict(kind="n", width=4.0, length=2.0, branches={"N1": 4, "N2": 4}, gate="N1"),
+    "second": dict(kind="n", width=4.0, length=0.35, fingers=8),
+    "rz": dict(length=3.5),
+    "cc": dict(width=13.0, length=13.0),
 }
 
 
@@ -23,9 +28,21 @@ def second_stage(layout, name, kind, width, length, fingers):
     if fingers % 2:
         raise ValueError(f"the second stage needs an even number of fingers, not {fingers}")
     rail = "VSS" if kind == "n" else "VDD"
-    gates = [rail] + ["X1"] * fingers + [rail]
+    gates = [rail] + ["N2"] * fingers + [rail]
     diffusions = [rail, rail] + ["OUT", rail] * (fingers // 2) + [rail]
     return mosfet.draw(layout, name, kind, width, length, gates, diffusions, rail)
+
+
+def stack(cell, parts, ends):
+    """Places the cells one under another, each with its right edge at the x given; returns their offsets."""
+    shifts, y = [], 0.0
+    for part, end in zip(parts, ends):
+        box = part.dbbox()
+        shift = db.DVector(tech.snap(end - box.right), tech.snap(y - box.top))
+        geo.place(cell, part, shift.x, shift.y)
+        shifts.append(shift)
+        y = y - box.height() - ROW_GAP
+    return shifts
 
 
 def draw(layout, name="ota", sizes=SIZES):
@@ -36,23 +53,36 @@ def draw(layout, name="ota", sizes=SIZES):
         mirror.draw(layout, f"{name}_load", **sizes["load"]),
         second_stage(layout, f"{name}_second", **sizes["second"]),
     ]
-
-    # stack the rows downwards, left edges aligned
-    placed, y = [], 0.0
-    for row in rows:
-        box = row.cell.dbbox()
-        dx, dy = -box.left, y - box.top
-        geo.place(cell, row.cell, dx, dy)
-        placed.append((row, db.DVector(dx, dy)))
-        y = y - box.height() - ROW_GAP
-
-    # buses to the right of every row
-    right = max(row.cell.dbbox().right + shift.x for row, shift in placed)
-    buses = route.Buses(cell, [*PORTS, *INTERNAL], right + 1.0)
-    for row, shift in placed:
+    rz, rz_ports = resistor.draw(layout, f"{name}_rz", **sizes["rz"])
+    cc, cc_ports = mim_cap.draw(layout, f"{name}_cc", **sizes["cc"])
+    for part in (rz, cc):
+        geo.strip_labels(part)
+    # right edges aligned next to the buses, the capacitor held back from them
+    shifts = stack(cell, [row.cell for row in rows] + [rz, cc], [0.0] * 5 + [-CAPM_CLEARANCE])
+    buses = route.Buses(cell, [*PORTS, *INTERNAL], 1.0)
+    for row, shift in zip(rows, shifts):
         for net, tracks in row.tracks.items():
             for track in tracks:
                 moved = track.moved(shift)
                 buses.tap(net, moved.center().y, moved.right - 0.1)
+
+    # Rz ends: PLUS up and MINUS down to their own met2 heights
+    rz_box = rz.dbbox().moved(shifts[-2])
+    for port, net, y in (("PLUS", "N2", rz_box.top + 0.4), ("MINUS", "NZ", rz_box.bottom - 0.4)):
+        end = rz_ports[port].moved(shifts[-2])
+        x = end.center().x
+        half = mosfet.STUB_WIDTH / 2
+        geo.box(cell, tech.MET1, x - half, min(y, end.bottom) - 0.2, x + half, max(y, end.top) + 0.2)
+        mosfet.via1(cell, x, y)
+        buses.tap(net, y, x)
+
+    # Cc: bottom plate to OUT through met2 under the plate, top plate to NZ on met4
+    bottom = cc_ports["BOT"].moved(shifts[-1])
+    y = bottom.center().y
+    route.via2(cell, bottom.center().x, y)
+    buses.tap("OUT", y, bottom.center().x)
+    top = cc_ports["TOP"].moved(shifts[-1])
+    buses.tap_met4("NZ", top.center().y, top.right - 0.5)
+
     buses.draw(PORTS)
     return cell

@@ -20,6 +20,15 @@ def via2(cell, x, y):
             x + half + tech.MET3_AROUND_VIA2, y + half + tech.MET3_AROUND_VIA2)
 
 
+def via3(cell, x, y):
+    half = tech.VIA3_SIZE / 2
+    geo.box(cell, tech.VIA3, x - half, y - half, x + half, y + half)
+    geo.box(cell, tech.MET3, x - half - tech.MET3_AROUND_VIA3, y - half - tech.MET3_AROUND_VIA3_END,
+            x + half + tech.MET3_AROUND_VIA3, y + half + tech.MET3_AROUND_VIA3_END)
+    geo.box(cell, tech.MET4, x - half - tech.MET4_AROUND_VIA3, y - half - tech.MET4_AROUND_VIA3,
+            x + half + tech.MET4_AROUND_VIA3, y + half + tech.MET4_AROUND_VIA3)
+
+
 class Buses:
     """One met3 bus for each net, left to right in the order given, starting at x."""
 
@@ -38,6 +47,14 @@ class Buses:
         x = self.x[net]
         geo.box(self.cell, tech.MET2, x_from, y - STUB_HEIGHT / 2, x + VIA2_PAD / 2, y + STUB_HEIGHT / 2)
         via2(self.cell, x, y)
+        low, high = self.span.get(net, (y, y))
+        self.span[net] = (min(low, y), max(high, y))
+
+    def tap_met4(self, net, y, x_from, height=1.0):
+        """Runs met4 at height y from x_from to the net's bus and drops a via3 there."""
+        x = self.x[net]
+        geo.box(self.cell, tech.MET4, x_from, y - height / 2, x + BUS_WIDTH / 2, y + height / 2)
+        via3(self.cell, x, y)
         low, high = self.span.get(net, (y, y))
         self.span[net] = (min(low, y), max(high, y))
 

@@ -15,9 +15,9 @@ def check_sizes(width, length):
 
 
 def draw(layout, name, width, length):
-    """Draws a capm of width (x) by length (y) um; returns the cell and {port: DBox of its metal}.
+    """Draws a capm of width (x) by length (y) um and returns the cell with {port: DBox of its metal}.
 
-    The lower left of the met3 plate is at the origin. BOT is the strip of met3 left of the capm, where vias may land.
+    The met3 plate starts at the origin. The BOT box is the strip of met3 left of the capm, where a via2 may land.
     """
     check_sizes(width, length)
     cell = layout.create_cell(name)

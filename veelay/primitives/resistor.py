@@ -16,10 +16,10 @@ def check_sizes(length, width):
 
 
 def draw(layout, name, length, width=0.35):
-    """Draws a body of length by width um; returns the cell and {port: DBox of its met1}.
+    """Draws a body of length by width um and returns the cell with {port: DBox of its met1}.
 
-    The body is the poly under the resistor marker (66/13), which is the L that Magic extracts. The lower left of the
-    urpm is at the origin. The substrate under the body is the third terminal, which the cell does not tap.
+    The body is the poly under the resistor marker (66/13), whose length is the L that Magic extracts. The urpm starts
+    at the origin. The substrate is the third terminal, and the cell does not tap it.
     """
     check_sizes(length, width)
     cell = layout.create_cell(name)
