@@ -8,27 +8,26 @@ from ..primitives import mim_cap, mirror, mosfet, pair, resistor
 from . import route
 
 PORTS = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
-INTERNAL = ["TAIL", "N1", "N2", "NZ"]
+INTERNAL = ["tail", "n1", "n2", "nz"]
 ROW_GAP = 1.5
 # Magic keeps unrelated met3 1.34 um from capm.
 CAPM_CLEARANCE = 2.0
 
 SIZES = {
-    "bias": dict(kind="p", width=4.0, length=1.0, branches={"IBIAS": 2, "TAIL": 8, "OUT": 20}, gate="IBIAS"),
-    "pair": dict(kind="p", width=12.5, length=2.0, fingers=8, nets=("N1", "N2", "INN", "INP", "TAIL")),
-    "load": dict(kind="n", width=4.0, length=2.0, branches={"N1": 4, "N2": 4}, gate="N1"),
-    "second": dict(kind="n", width=4.0, length=0.35, fingers=8),
-    "rz": dict(length=3.5),
-    "cc": dict(width=13.0, length=13.0),
+    "bias": dict(kind="p", width=4.0, length=2.0, branches={"IBIAS": 2, "tail": 8, "OUT": 20}, gate="IBIAS"),
+    "pair": dict(kind="p", width=12.5, length=2.0, fingers=8, nets=("n1", "n2", "INN", "INP", "tail")),
+    "load": dict(kind="n", width=5.0, length=2.0, branches={"n1": 4, "n2": 4}, gate="n1"),
+    "second": dict(kind="n", width=4.0, length=0.35, fingers=12),
+    "rz": dict(length=2.4),
+    "cc": dict(width=15.0, length=15.0),
 }
-
 
 def second_stage(layout, name, kind, width, length, fingers):
     """Common-source device with its source on the rail at both ends of the row."""
     if fingers % 2:
         raise ValueError(f"the second stage needs an even number of fingers, not {fingers}")
     rail = "VSS" if kind == "n" else "VDD"
-    gates = [rail] + ["N2"] * fingers + [rail]
+    gates = [rail] + ["n2"] * fingers + [rail]
     diffusions = [rail, rail] + ["OUT", rail] * (fingers // 2) + [rail]
     return mosfet.draw(layout, name, kind, width, length, gates, diffusions, rail)
 
@@ -68,7 +67,7 @@ def draw(layout, name="ota", sizes=SIZES):
 
     # Rz ends: PLUS up and MINUS down to their own met2 heights
     rz_box = rz.dbbox().moved(shifts[-2])
-    for port, net, y in (("PLUS", "N2", rz_box.top + 0.4), ("MINUS", "NZ", rz_box.bottom - 0.4)):
+    for port, net, y in (("PLUS", "n2", rz_box.top + 0.4), ("MINUS", "nz", rz_box.bottom - 0.4)):
         end = rz_ports[port].moved(shifts[-2])
         x = end.center().x
         half = mosfet.STUB_WIDTH / 2
@@ -82,7 +81,7 @@ def draw(layout, name="ota", sizes=SIZES):
     route.via2(cell, bottom.center().x, y)
     buses.tap("OUT", y, bottom.center().x)
     top = cc_ports["TOP"].moved(shifts[-1])
-    buses.tap_met4("NZ", top.center().y, top.right - 0.5)
+    buses.tap_met4("nz", top.center().y, top.right - 0.5)
 
     buses.draw(PORTS)
     return cell

@@ -1,0 +1,25 @@
+* two-stage Miller OTA, PMOS input
+
+.subckt ota INP INN OUT IBIAS VDD VSS
+
+* input pair
+XM1 n1 INN tail VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=100 nf=8
+XM2 n2 INP tail VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=100 nf=8
+
+* mirror load
+XM3 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=4
+XM4 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=4
+
+* bias
+XM8 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2
+XM5 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=8
+
+* second stage
+XM6 OUT n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=48 nf=12
+XM7 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=20
+
+* compensation
+XR1 n2 nz VSS sky130_fd_pr__res_xhigh_po W=0.35 L=2.4
+XC1 nz OUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+
+.ends ota

@@ -1,0 +1,258 @@
+Two-stage Miller OTA
+====================
+
+The OTA of the biquad and the deglitcher is a two-stage Miller amplifier. A PMOS LVT input pair with a PMOS tail drives an NMOS mirror load, and an NMOS common-source second stage with a PMOS current-source load drives the output. A ``cap_mim_m3_1`` Miller capacitor in series with a ``res_xhigh_po`` nulling resistor closes the inner loop. A DC current pulled out of IBIAS sets every current through the diode-connected PMOS XM8, which the tail and the second-stage load mirror. The schematic is ``cells/ota.spice``.
+
+It is sized by hand from gm/Id at ss_cold (ss, -40 C, passives high) for a 1.5 pF load in unity gain, where it must give at least 23 MHz of loop bandwidth with at least 70 degrees of phase margin. Its input-referred flicker noise from 10 Hz to 22.05 kHz must stay below 9 uVrms at ff_hot (ff, 125 C, passives low), and it should draw 25 to 30 uA at ss_cold.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - INP
+     - input
+     - non-inverting input, common mode near 0.3 V
+   * - INN
+     - input
+     - inverting input
+   * - OUT
+     - output
+     - output, 0.35 to 0.85 V in the filter
+   * - IBIAS
+     - bias
+     - 2 uA drawn out of the pin to VSS, pin at 0.43 V at ss_cold and 0.85 V at ff_hot
+   * - VDD
+     - supply
+     - 1.2 V
+   * - VSS
+     - supply
+     - ground
+
+Devices
+-------
+
+Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share the gate IBIAS, the finger width and L, so the ratio 2 : 8 : 20 is set by the finger count. The bulk of every PMOS, the input pair included, is VDD in one n-well. The currents and gm/Id are those of the operating point of the bench at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Fingers x Wf / L (um)
+     - Current (uA)
+     - gm/Id (1/V)
+   * - XM1, XM2
+     - input pair
+     - 20 x 5.00 / 2.00 each
+     - 3.6 each
+     - 20.2
+   * - XM3, XM4
+     - mirror load, XM3 diode-connected
+     - 4 x 5.00 / 2.00 each
+     - 3.6 each
+     - 24.2
+   * - XM5
+     - tail
+     - 8 x 4.00 / 2.00
+     - 7.3
+     - 13.2
+   * - XM6
+     - second stage
+     - 12 x 4.00 / 0.35
+     - 19.9
+     - 26.4
+   * - XM7
+     - second-stage load
+     - 20 x 4.00 / 2.00
+     - 19.9
+     - 13.4
+   * - XM8
+     - bias diode
+     - 2 x 4.00 / 2.00
+     - 2.0
+     - 13.3
+   * - XC1
+     - Miller capacitor, top plate on nz, bottom plate on OUT
+     - W 15.00, L 15.00
+     -
+     -
+   * - XR1
+     - nulling resistor from n2 to nz
+     - W 0.35, L 1.85
+     -
+     -
+
+The input pair runs in weak inversion (0.036 uA per um at ss_cold), where gm/Id is highest, and its 200 um2 per side keeps its own flicker noise small. The pair adds about 0.43 pF per side at its gates (the Cgg of the .op). The mirror is also in weak inversion, because its gate voltage must stay below the pair's drain at ff_hot. The second stage is a short NMOS in weak inversion for the most gm per current on the smallest gate. The current sources use L = 2 um for their output resistance and for the ratio at the tail's low drain voltage.
+
+The supply current of the bench is 29.1 uA at ss_cold and 30.7 uA at ff_hot, IBIAS included.
+
+Headroom
+--------
+
+With its inputs at 0.3 V the pair's source sits at 1.006 V at ss_cold, which leaves the tail 0.19 V against a saturation voltage of 0.11 V. At ff_hot the source falls to 0.63 V and the pair keeps 0.22 V across it above the mirror's 0.40 V. The common-mode input range is therefore about 0.16 to 0.39 V over the corners, and the inputs must stay near 0.3 V.
+
+The pair's bulk on VDD costs some headroom through the body effect (0.19 V of source-to-bulk voltage at ss_cold). Tying it to the source would need an n-well of its own, whose capacitance to the substrate then loads the tail, and the tail is in saturation without it.
+
+Compensation
+------------
+
+The figures of this section come from ``python3 -m veelay.ota_hand ss_cold``, which runs the bench with probes on every device and on copies of XC1 and XR1, and computes the following from the operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Expression
+     - ss_cold
+   * - Cc
+     - XC1 at the corner
+     - 518 fF
+   * - Rz
+     - XR1 at the corner
+     - 15.4 kOhm
+   * - gain-bandwidth
+     - gm1 / (2 pi Cc)
+     - 22.6 MHz
+   * - zero
+     - 1 / (2 pi Cc (Rz - 1/gm6))
+     - 22.7 MHz
+   * - output pole
+     - gm6 Cc / (2 pi (C1 CL + Cc (C1 + CL)))
+     - 46.9 MHz
+   * - mirror pole
+     - gm3 / (2 pi (Cgg3 + Cgg4)), with its zero at twice the pole
+     - 35.6 MHz
+   * - pole of Rz
+     - 1 / (2 pi Rz C1)
+     - 142 MHz
+   * - crossing
+     - where the product of the above has a magnitude of 1
+     - 25.4 MHz
+   * - phase margin
+     - 180 degrees plus the phase at the crossing
+     - 83.8 degrees
+
+C1 is the gate of XM6 alone (72 fF) and CL is the 1.5 pF load. The zero is placed at the gain-bandwidth, where its lead covers most of the lag of the output pole and of the mirror pole. The mirror pole is low because the mirror's gate area is set by its flicker noise. The bench measures a crossing of 25.9 MHz and a phase margin of 78.0 degrees, so the hand sum is optimistic by about 6 degrees, mostly because C1 leaves out the drain capacitances at n2.
+
+Rz is 13.4 kOhm at tt, 15.4 kOhm at ss_cold and 11.4 kOhm at ff_hot, and Cc is 459, 518 and 403 fF. The zero therefore moves from 22.7 MHz at ss_cold to 45.6 MHz at ff_hot, while the lower gm/Id at 125 C brings the output pole down to 31.9 MHz, so the phase margin is lowest at ff_hot.
+
+Noise
+-----
+
+The input-referred flicker noise is the pair's own noise plus that of the mirror scaled by (gm3/gm1) squared. At ff_hot gm3/gm1 is 1.18, so the mirror's gate noise reaches the input almost unscaled, and its gate area of 40 um2 against the pair's 200 um2 makes it the larger part. A larger mirror lowers its noise but also its pole, which is already below the crossing.
+
+The bench integrates the input-referred noise from 10 Hz to 22.05 kHz and subtracts the white floor taken at 500 kHz to leave the 1/f part. At ff_hot it gives 9.66 uVrms in all and 7.25 uVrms of flicker noise.
+
+Slew rate
+---------
+
+The rising output is limited by the current left to XM7 once the tail current flows in Cc, (I7 - I5) / CL = 8.4 V/us at ss_cold, against I5 / Cc = 14.0 V/us for the first stage. The falling output is limited by I5 / Cc, since XM6 can sink far more than XM7 sources. The thesis (section 3.2.3, Eq. 3.41) asks for 1.385 V/us with fB = 22.05 kHz.
+
+Testbench
+---------
+
+``benches/ota.sp`` loads OUT with 1.5 pF and closes the loop from OUT to INN through a 0.3 V source, so that the inputs sit at 0.3 V while OUT sits at 0.6 V. A 1 GOhm resistor and a 1 F capacitor open this loop for ``.ac`` and ``.noise`` above a fraction of a hertz, and are shorted by ``alter`` for the step. IBIAS is a fixed 2 uA at every corner. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured as
+   * - dc_gain_db
+     - open-loop gain at 10 Hz
+   * - ugbw_mhz
+     - frequency where the open-loop gain falls through 0 dB
+   * - pm_deg
+     - 180 degrees plus the open-loop phase there
+   * - slew_v_per_us
+     - the lesser of the rising and falling slopes between 20 and 80 percent of a 0.2 V unity-gain step (INP from 0.2 to 0.4 V and back)
+   * - idd_ua
+     - supply current at the operating point, IBIAS included
+   * - noise_uvrms, flicker_uvrms
+     - input-referred noise from 10 Hz to 22.05 kHz, in all and less the white floor
+
+The step spans nearly the whole common-mode input range, and it slews because its linear slope (0.2 V times 2 pi times the crossing) is four times the slew rate.
+
+Results
+-------
+
+The results below are from ``signoff sim signoff/postfilter.toml ota --corner CORNER --schematic`` for CORNER tt, ss_cold and ff_hot, each of which runs its corner at -40 and 125 C, on the schematic with IBIAS = 2 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - dc_gain_db
+     - ugbw_mhz
+     - pm_deg
+     - slew_v_per_us
+     - idd_ua
+     - flicker_uvrms
+   * - tt
+     - -40
+     - 67.3
+     - 25.8
+     - 70.3
+     - 7.51
+     - 29.4
+     - 6.21
+   * - tt
+     - 125
+     - 63.6
+     - 17.7
+     - 58.7
+     - 7.37
+     - 30.4
+     - 7.25
+   * - ss_cold
+     - -40
+     - 67.5
+     - 25.9
+     - 78.0
+     - 7.42
+     - 29.1
+     - 6.24
+   * - ss_cold
+     - 125
+     - 65.3
+     - 17.3
+     - 66.7
+     - 7.18
+     - 30.3
+     - 7.26
+   * - ff_hot
+     - -40
+     - 66.9
+     - 26.0
+     - 61.4
+     - 7.61
+     - 29.5
+     - 6.20
+   * - ff_hot
+     - 125
+     - 60.8
+     - 18.4
+     - 50.3
+     - 7.61
+     - 30.7
+     - 7.25
+
+The sizing conditions hold at ss_cold (25.9 MHz and 78.0 degrees) and ff_hot (7.25 uVrms). The stretch gain of 60 dB and slew of 1.385 V/us hold at all six points. The stretch bandwidth of 28.224 MHz is missed at all six.
+
+Hand check
+----------
+
+``tests/test_ota_hand.py`` runs the bench at tt, 27 C with ngspice and compares its ugbw_mhz with gm1 / (2 pi Cc), where gm1 is the mean gm of XM1 and XM2 in the .op and Cc is the drawn XC1 at the kit's nominal 2 fF per um2. The estimate is 23.05 MHz and the bench gives 21.30 MHz. The test allows 25 percent, because the zero lifts the crossing while the output and mirror poles pull it down, and the simple estimate leaves all three out. A Cc of half or twice the area fails it, as the test also checks.
+
+Limits of this sizing
+---------------------
+
+With the fixed IBIAS of the bench the phase margin falls to 58.7 degrees at tt and 50.3 degrees at ff_hot, both at 125 C. Three effects add up there: Cc is 22 percent lower than at ss_cold, gm/Id of the second stage is lower at 125 C, and Rz is 26 percent lower, which moves the zero up. A bias whose gm follows 1/R, as the bias cell's will, keeps Rz gm6 nearly constant and recovers part of this, and the optimiser over the corners is expected to settle it with the real bias and load.
+
+The schematic has no drain and source areas, so its junction capacitances are absent. The extracted layout adds them at n1 and n2, which lowers the mirror and output poles and takes some of the 8 degrees of margin at ss_cold.

@@ -1,0 +1,212 @@
+"""The OTA by hand from its operating point: gm1 / (2 pi Cc), the poles and zero, and the slew rate."""
+
+import argparse
+import cmath
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "ota.spice"
+BENCH = ROOT / "benches" / "ota.sp"
+
+LOAD = 1.5e-12
+
+# nominal cap_mim_m3_1: 2 fF/um2 over the drawn sides, each grown by 0.15 um
+MIM_AREA_CAP = 2.0e-15
+MIM_GROWTH = 0.15
+
+# The Rz zero lies near the crossing and lifts it, while the output pole and the
+# mirror pole pull it down. gm1 / (2 pi Cc) leaves all three out and lands within
+# about 10 percent at tt, so 25 percent still fails an error of a factor of 2.
+TOLERANCE = 0.25
+
+# process, temperature and passives of each corner
+CORNERS = {"tt": ("tt", 27, None), "ss_cold": ("ss", -40, "high"), "ff_hot": ("ff", 125, "low")}
+
+DEVICES = {1: "pfet", 2: "pfet", 3: "nfet", 4: "nfet", 5: "pfet", 6: "nfet", 7: "pfet", 8: "pfet"}
+QUANTITIES = ("id", "gm", "gds", "vds", "vdsat", "cgg")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|^.*\bfailed!\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def miller_cap(width, length):
+    return MIM_AREA_CAP * (width + MIM_GROWTH) * (length + MIM_GROWTH)
+
+
+def instance_sizes(netlist, name):
+    """W and L in um of one instance of the schematic."""
+    line = re.search(rf"(?im)^{name}\s.*$", netlist)
+    if not line:
+        raise ValueError(f"the schematic has no {name}")
+    sides = {key.lower(): float(value) for key, value in re.findall(rf"\b([WLwl])\s*=\s*({NUMBER})(?!\S)", line[0])}
+    if set(sides) != {"w", "l"}:
+        raise ValueError(f"{name} needs W and L in um: {line[0]}")
+    return sides["w"], sides["l"]
+
+
+def drawn_miller_cap(netlist):
+    return miller_cap(*instance_sizes(netlist, "xc1"))
+
+
+def figure(text, name):
+    """The last value printed as 'name = number'."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S*)", text)
+    if not found:
+        raise ValueError(f"{name} is not in the output")
+    if not re.fullmatch(NUMBER, found[-1]) or not math.isfinite(value := float(found[-1])):
+        raise ValueError(f"{name} = {found[-1]!r} is not a number")
+    return value
+
+
+def models(corner):
+    if "PDK_ROOT" not in os.environ:
+        raise SimulationError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
+    if not (folder / "sky130.lib.spice").exists():
+        raise SimulationError(f"{folder / 'sky130.lib.spice'} does not exist")
+    process, temperature, passives = CORNERS[corner]
+    lines = [f".lib {folder / 'sky130.lib.spice'} {process}"]
+    # The kit pairs its passive corners with typical transistors only, so the
+    # passive parameters are loaded again after the section, and the last wins.
+    if passives:
+        lines += [f".include {folder / 'continuous' / f'parameters_{part}_{passives}.spice'}" for part in ("res", "cap")]
+    return lines + [f".temp {temperature}"]
+
+
+def deck(corner="tt"):
+    netlist = SCHEMATIC.read_text()
+    rz_width, rz_length = instance_sizes(netlist, "xr1")
+    cc_width, cc_length = instance_sizes(netlist, "xc1")
+    body = BENCH.read_text().split("\n")[1:]
+    probes = [f"let {quantity}{n} = @m.xdut.xm{n}.msky130_fd_pr__{kind}_01v8_lvt[{quantity}]"
+              for n, kind in DEVICES.items() for quantity in QUANTITIES]
+    names = " ".join(f"{quantity}{n}" for n in DEVICES for quantity in QUANTITIES)
+    return "\n".join([
+        f"ota bench at {corner}, with the operating point of every device",
+        *models(corner),
+        ".param vdd=1.2",
+        f".include {SCHEMATIC}",
+        *body,
+        "",
+        "* copies of the compensation parts, to read their values at the corner",
+        "vrz rz_top 0 0.1",
+        f"xrz rz_top rz_bottom 0 sky130_fd_pr__res_xhigh_po W={rz_width} L={rz_length}",
+        "vrz_sense rz_bottom 0 0",
+        "vcc cc_top 0 dc 0 ac 1",
+        f"xcc cc_top 0 sky130_fd_pr__cap_mim_m3_1 W={cc_width} L={cc_length}",
+        "",
+        "* operating point",
+        ".control",
+        "op",
+        *probes,
+        "let gm_pair = (gm1 + gm2)/2",
+        "let rz_ohm = 0.1/i(vrz_sense)",
+        f"print gm_pair rz_ohm {names}",
+        "ac lin 1 1meg 1meg",
+        "let cc_farad = abs(i(vcc))/(2*pi*1e6)",
+        "print cc_farad",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def check(text):
+    """Raises on the lines of an ngspice log that make its figures worthless."""
+    if bad := ERROR.search(text):
+        raise SimulationError(f"ngspice: {bad[0].strip()}")
+
+
+def simulate(folder, corner="tt"):
+    """Runs the bench with the probes in folder, ngspice in batch mode on one thread; returns its log."""
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise SimulationError("ngspice is not on the PATH")
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "ota_hand.sp").write_text(deck(corner))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run([ngspice, "-b", "ota_hand.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
+    text = done.stdout + done.stderr
+    (folder / "ota_hand.log").write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice ended with code {done.returncode}")
+    check(text)
+    return text
+
+
+def compare(text, netlist=None):
+    """(estimate, simulated) unity-gain bandwidth in Hz, the estimate from the drawn Cc at its nominal value."""
+    cap = drawn_miller_cap(SCHEMATIC.read_text() if netlist is None else netlist)
+    estimate = figure(text, "gm_pair") / (2 * math.pi * cap)
+    return estimate, figure(text, "ugbw_mhz") * 1e6
+
+
+def hand(text):
+    """Poles, zero, crossing and slew from the operating point in a log of simulate; frequencies in Hz."""
+    device = {n: {quantity: abs(figure(text, f"{quantity}{n}")) for quantity in QUANTITIES} for n in DEVICES}
+    cc, rz = figure(text, "cc_farad"), figure(text, "rz_ohm")
+    gm1, gm3, gm6 = figure(text, "gm_pair"), device[3]["gm"], device[6]["gm"]
+    c1 = device[6]["cgg"]
+    found = {
+        "gbw": gm1 / (2 * math.pi * cc),
+        "output_pole": gm6 * cc / (2 * math.pi * (c1 * LOAD + cc * (c1 + LOAD))),
+        "zero": 1 / (2 * math.pi * cc * (rz - 1 / gm6)),
+        "rz_pole": 1 / (2 * math.pi * rz * c1),
+        "mirror_pole": gm3 / (2 * math.pi * (device[3]["cgg"] + device[4]["cgg"])),
+        "dc_gain_db": 20 * math.log10(gm1 / (device[2]["gds"] + device[4]["gds"]) * gm6 / (device[6]["gds"] + device[7]["gds"])),
+        "slew": min(device[5]["id"] / cc, (device[7]["id"] - device[5]["id"]) / LOAD),
+        "cc": cc,
+        "rz": rz,
+    }
+
+    def loop(f):
+        s = 1j * f
+        return (found["gbw"] / s * (1 + s / found["zero"]) / ((1 + s / found["output_pole"]) * (1 + s / found["rz_pole"]))
+                * (1 + s / (2 * found["mirror_pole"])) / (1 + s / found["mirror_pole"]))
+
+    low, high = found["gbw"] / 100, found["gbw"] * 100
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    found["crossing"] = low
+    found["phase_margin"] = 180 + math.degrees(cmath.phase(loop(low)))
+    return device, found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the OTA by hand from the bench's operating point")
+    parser.add_argument("corner", nargs="?", default="tt", choices=list(CORNERS))
+    corner = parser.parse_args().corner
+    with tempfile.TemporaryDirectory() as folder:
+        text = simulate(folder, corner)
+    device, found = hand(text)
+
+    print(f"{'device':8}{'id uA':>8}{'gm uS':>9}{'gm/id':>7}{'vds V':>8}{'vdsat V':>9}{'cgg fF':>9}")
+    for n, values in device.items():
+        print(f"XM{n:<6}{values['id'] * 1e6:8.2f}{values['gm'] * 1e6:9.1f}{values['gm'] / values['id']:7.1f}"
+              f"{values['vds']:8.3f}{values['vdsat']:9.3f}{values['cgg'] * 1e15:9.1f}")
+    print(f"Cc = {found['cc'] * 1e15:.1f} fF, Rz = {found['rz'] / 1e3:.2f} kOhm")
+    for name in ("gbw", "zero", "output_pole", "mirror_pole", "rz_pole", "crossing"):
+        print(f"{name} = {found[name] / 1e6:.2f} MHz")
+    print(f"phase_margin = {found['phase_margin']:.1f} deg")
+    print(f"dc_gain_db = {found['dc_gain_db']:.1f}")
+    print(f"slew = {found['slew'] / 1e6:.2f} V/us")
+    simulated = figure(text, "ugbw_mhz") * 1e6
+    print(f"bench: ugbw_mhz = {simulated / 1e6:.2f}, pm_deg = {figure(text, 'pm_deg'):.1f}, dc_gain_db = {figure(text, 'dc_gain_db'):.1f}, "
+          f"slew_v_per_us = {figure(text, 'slew_v_per_us'):.2f}")
+    print(f"simulated ugbw / gbw = {simulated / found['gbw']:.3f}")
+
+
+if __name__ == "__main__":
+    main()
