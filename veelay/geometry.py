@@ -67,3 +67,22 @@ def strip_labels(cell):
         info = layout.get_info(index)
         if info.datatype in (5, 16):
             cell.shapes(index).clear()
+
+
+VIAS = {
+    1: (tech.VIA1, tech.VIA1_SIZE, tech.MET1, (tech.MET1_AROUND_VIA1, tech.MET1_AROUND_VIA1_END),
+        tech.MET2, (tech.MET2_AROUND_VIA1_END, tech.MET2_AROUND_VIA1)),
+    2: (tech.VIA2, tech.VIA2_SIZE, tech.MET2, (tech.MET2_AROUND_VIA2_END, tech.MET2_AROUND_VIA2),
+        tech.MET3, (tech.MET3_AROUND_VIA2, tech.MET3_AROUND_VIA2)),
+    3: (tech.VIA3, tech.VIA3_SIZE, tech.MET3, (tech.MET3_AROUND_VIA3, tech.MET3_AROUND_VIA3_END),
+        tech.MET4, (tech.MET4_AROUND_VIA3, tech.MET4_AROUND_VIA3)),
+}
+
+
+def via(cell, level, x, y):
+    """One cut from metal `level` to the metal above, with the enclosure of each metal (x, y)."""
+    cut, size, below, below_around, above, above_around = VIAS[level]
+    half = size / 2
+    box(cell, cut, x - half, y - half, x + half, y + half)
+    for metal, (around_x, around_y) in ((below, below_around), (above, above_around)):
+        box(cell, metal, x - half - around_x, y - half - around_y, x + half + around_x, y + half + around_y)

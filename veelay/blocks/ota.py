@@ -72,13 +72,13 @@ def draw(layout, name="ota", sizes=SIZES):
         x = end.center().x
         half = mosfet.STUB_WIDTH / 2
         geo.box(cell, tech.MET1, x - half, min(y, end.bottom) - 0.2, x + half, max(y, end.top) + 0.2)
-        mosfet.via1(cell, x, y)
+        geo.via(cell, 1, x, y)
         buses.tap(net, y, x)
 
     # Cc: bottom plate to OUT through met2 under the plate, top plate to NZ on met4
     bottom = cc_ports["BOT"].moved(shifts[-1])
     y = bottom.center().y
-    route.via2(cell, bottom.center().x, y)
+    geo.via(cell, 2, bottom.center().x, y)
     buses.tap("OUT", y, bottom.center().x)
     top = cc_ports["TOP"].moved(shifts[-1])
     buses.tap_met4("nz", top.center().y, top.right - 0.5)

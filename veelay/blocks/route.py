@@ -11,24 +11,6 @@ VIA2_PAD = tech.VIA2_SIZE + 2 * tech.MET2_AROUND_VIA2_END
 STUB_HEIGHT = tech.VIA2_SIZE + 2 * tech.MET2_AROUND_VIA2
 
 
-def via2(cell, x, y):
-    half = tech.VIA2_SIZE / 2
-    geo.box(cell, tech.VIA2, x - half, y - half, x + half, y + half)
-    geo.box(cell, tech.MET2, x - half - tech.MET2_AROUND_VIA2_END, y - half - tech.MET2_AROUND_VIA2,
-            x + half + tech.MET2_AROUND_VIA2_END, y + half + tech.MET2_AROUND_VIA2)
-    geo.box(cell, tech.MET3, x - half - tech.MET3_AROUND_VIA2, y - half - tech.MET3_AROUND_VIA2,
-            x + half + tech.MET3_AROUND_VIA2, y + half + tech.MET3_AROUND_VIA2)
-
-
-def via3(cell, x, y):
-    half = tech.VIA3_SIZE / 2
-    geo.box(cell, tech.VIA3, x - half, y - half, x + half, y + half)
-    geo.box(cell, tech.MET3, x - half - tech.MET3_AROUND_VIA3, y - half - tech.MET3_AROUND_VIA3_END,
-            x + half + tech.MET3_AROUND_VIA3, y + half + tech.MET3_AROUND_VIA3_END)
-    geo.box(cell, tech.MET4, x - half - tech.MET4_AROUND_VIA3, y - half - tech.MET4_AROUND_VIA3,
-            x + half + tech.MET4_AROUND_VIA3, y + half + tech.MET4_AROUND_VIA3)
-
-
 class Buses:
     """One met3 bus for each net, left to right in the order given, starting at x."""
 
@@ -46,7 +28,7 @@ class Buses:
             raise KeyError(f"no bus for net {net}")
         x = self.x[net]
         geo.box(self.cell, tech.MET2, x_from, y - STUB_HEIGHT / 2, x + VIA2_PAD / 2, y + STUB_HEIGHT / 2)
-        via2(self.cell, x, y)
+        geo.via(self.cell, 2, x, y)
         low, high = self.span.get(net, (y, y))
         self.span[net] = (min(low, y), max(high, y))
 
@@ -54,7 +36,7 @@ class Buses:
         """Runs met4 at height y from x_from to the net's bus and drops a via3 there."""
         x = self.x[net]
         geo.box(self.cell, tech.MET4, x_from, y - height / 2, x + BUS_WIDTH / 2, y + height / 2)
-        via3(self.cell, x, y)
+        geo.via(self.cell, 3, x, y)
         low, high = self.span.get(net, (y, y))
         self.span[net] = (min(low, y), max(high, y))
 

@@ -96,17 +96,17 @@ def draw(layout, name, kind, width, length, gates, diffusions, ring_net):
     for x, net in zip(columns, diffusions):
         y = bottom[net]
         geo.box(cell, tech.MET1, x - STUB_WIDTH / 2, y - tech.VIA1_SIZE / 2 - tech.MET1_AROUND_VIA1_END, x + STUB_WIDTH / 2, top_of_column)
-        via1(cell, x, y)
+        geo.via(cell, 1, x, y)
     for x, net in zip(centres, gates):
         y = top[net]
         geo.box(cell, tech.MET1, x - STUB_WIDTH / 2, head - tech.MCON_SIZE / 2 - tech.MET1_AROUND_MCON_END,
                 x + STUB_WIDTH / 2, y + tech.VIA1_SIZE / 2 + tech.MET1_AROUND_VIA1_END)
-        via1(cell, x, y)
+        geo.via(cell, 1, x, y)
     for x, net in zip(strap_x, both):
         geo.box(cell, tech.MET1, x - STUB_WIDTH / 2, bottom[net] - tech.VIA1_SIZE / 2 - tech.MET1_AROUND_VIA1_END,
                 x + STUB_WIDTH / 2, top[net] + tech.VIA1_SIZE / 2 + tech.MET1_AROUND_VIA1_END)
-        via1(cell, x, bottom[net])
-        via1(cell, x, top[net])
+        geo.via(cell, 1, x, bottom[net])
+        geo.via(cell, 1, x, top[net])
 
     # implants and threshold
     implant = tech.NSDM if kind == "n" else tech.PSDM
@@ -128,21 +128,12 @@ def draw(layout, name, kind, width, length, gates, diffusions, ring_net):
         tracks.setdefault(net, []).append(shape)
         if net == ring_net:
             for x in (ring.inner.left - ring.width / 2, ring.inner.right + ring.width / 2):
-                via1(cell, x, y)
+                geo.via(cell, 1, x, y)
     fingers = {}
     for gate, source, drain in zip(gates, diffusions, diffusions[1:]):
         if not gate == source == drain:
             fingers[gate] = fingers.get(gate, 0) + 1
     return Row(cell, tracks, ring, ring_net, kind, fingers)
-
-
-def via1(cell, x, y):
-    half = tech.VIA1_SIZE / 2
-    geo.box(cell, tech.VIA1, x - half, y - half, x + half, y + half)
-    geo.box(cell, tech.MET1, x - half - tech.MET1_AROUND_VIA1, y - half - tech.MET1_AROUND_VIA1_END,
-            x + half + tech.MET1_AROUND_VIA1, y + half + tech.MET1_AROUND_VIA1_END)
-    geo.box(cell, tech.MET2, x - half - tech.MET2_AROUND_VIA1_END, y - half - tech.MET2_AROUND_VIA1,
-            x + half + tech.MET2_AROUND_VIA1_END, y + half + tech.MET2_AROUND_VIA1)
 
 
 def label_tracks(row, ports):
