@@ -19,7 +19,7 @@ XM6 OUT n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=48 nf=12
 XM7 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=20
 
 * compensation
-XR1 n2 nz VSS sky130_fd_pr__res_xhigh_po W=0.35 L=2.4
+XR1 n2 nz VSS sky130_fd_pr__res_xhigh_po W=0.35 L=2.1
 XC1 nz OUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
 .ends ota

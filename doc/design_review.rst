@@ -121,10 +121,14 @@ Findings
        signal switches are sized at ss_cold, with gate-boosted NMOS switches
        as the fallback.
      - Partly. The ota bench of ``signoff run signoff/postfilter.toml``
-       measures DC gain, unity-gain bandwidth, phase margin and slew rate at
-       tt, ss_cold and ff_hot at -40 and 125 C, and the OTA design notes give
-       the loop bandwidth and phase margin in unity gain at ss_cold. The
-       switch bench, model_match, passband and thd are open.
+       measures DC gain, unity-gain bandwidth, phase margin and slew rate on
+       the extracted OTA at tt, ss_cold and ff_hot at -40 and 125 C. At
+       ss_cold, -40 C it gives 28.6 MHz of loop bandwidth in unity gain with
+       75.3 degrees of phase margin, and the margin is lowest at ff_hot,
+       125 C with 54.1 degrees (Two-stage Miller OTA, section After
+       extraction). No row judges the phase margin, and the bandwidth row is
+       a stretch row at 28.224 MHz. The switch bench, model_match, passband
+       and thd are open.
    * - 11
      - An OTA sized for speed alone (a 20/0.5 input pair) has 22 uVrms of
        input flicker noise in band. Through the noise gain of 1.89 of OA1 the
@@ -133,9 +137,11 @@ Findings
      - OA1 and the deglitcher OTA are held to 9 uVrms of input flicker noise
        at ff_hot, and the feedback factor and mirror pole are sized with that
        large pair.
-     - Partly. The OTA design notes give the flicker estimate of the
-       hand-sized pair at ff_hot. The noise row and the report of the
-       optimiser are open.
+     - Partly. The ota bench of ``signoff run signoff/postfilter.toml``
+       gives 7.15 uVrms of input flicker noise on the extracted OTA at
+       ff_hot, 125 C, and at most 7.17 uVrms at any of its six points
+       (Two-stage Miller OTA, section After extraction). No row judges this
+       figure. The noise row and the report of the optimiser are open.
    * - 12
      - The first bench plan asked for about 120 CPU minutes of simulation plus
        extraction, which is over 60 minutes on 2 cores. A 2 ms noise run takes

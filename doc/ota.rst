@@ -48,19 +48,19 @@ Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share th
      - gm/Id (1/V)
    * - XM1, XM2
      - input pair
-     - 20 x 5.00 / 2.00 each
+     - 8 x 12.50 / 2.00 each
      - 3.6 each
-     - 20.2
+     - 20.4
    * - XM3, XM4
      - mirror load, XM3 diode-connected
      - 4 x 5.00 / 2.00 each
      - 3.6 each
-     - 24.2
+     - 24.3
    * - XM5
      - tail
      - 8 x 4.00 / 2.00
-     - 7.3
-     - 13.2
+     - 7.2
+     - 13.1
    * - XM6
      - second stage
      - 12 x 4.00 / 0.35
@@ -83,25 +83,25 @@ Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share th
      -
    * - XR1
      - nulling resistor from n2 to nz
-     - W 0.35, L 1.85
+     - W 0.35, L 2.40
      -
      -
 
-The input pair runs in weak inversion (0.036 uA per um at ss_cold), where gm/Id is highest, and its 200 um2 per side keeps its own flicker noise small. The pair adds about 0.43 pF per side at its gates (the Cgg of the .op). The mirror is also in weak inversion, because its gate voltage must stay below the pair's drain at ff_hot. The second stage is a short NMOS in weak inversion for the most gm per current on the smallest gate. The current sources use L = 2 um for their output resistance and for the ratio at the tail's low drain voltage.
+The input pair runs in weak inversion (0.036 uA per um at ss_cold), where gm/Id is highest, and its 200 um2 per side keeps its own flicker noise small. Each side is drawn as 8 fingers of 12.5 um so that the pair's row stays compact. The pair adds about 0.41 pF per side at its gates (the Cgg of the .op). The mirror is also in weak inversion, because its gate voltage must stay below the pair's drain at ff_hot. The second stage is a short NMOS in weak inversion for the most gm per current on the smallest gate. The current sources use L = 2 um for their output resistance and for the ratio at the tail's low drain voltage.
 
-The supply current of the bench is 29.1 uA at ss_cold and 30.7 uA at ff_hot, IBIAS included.
+The supply current of the bench is 29.0 uA at ss_cold and 30.7 uA at ff_hot, IBIAS included.
 
 Headroom
 --------
 
-With its inputs at 0.3 V the pair's source sits at 1.006 V at ss_cold, which leaves the tail 0.19 V against a saturation voltage of 0.11 V. At ff_hot the source falls to 0.63 V and the pair keeps 0.22 V across it above the mirror's 0.40 V. The common-mode input range is therefore about 0.16 to 0.39 V over the corners, and the inputs must stay near 0.3 V.
+With its inputs at 0.3 V the pair's source sits at 1.025 V at ss_cold, which leaves the tail 0.18 V against a saturation voltage of 0.11 V. At ff_hot the source falls to 0.64 V and the pair keeps 0.23 V across it above the mirror's 0.40 V. The common-mode input range is therefore about 0.16 to 0.36 V over the corners, and the inputs must stay near 0.3 V.
 
-The pair's bulk on VDD costs some headroom through the body effect (0.19 V of source-to-bulk voltage at ss_cold). Tying it to the source would need an n-well of its own, whose capacitance to the substrate then loads the tail, and the tail is in saturation without it.
+The pair's bulk on VDD costs some headroom through the body effect (0.18 V of source-to-bulk voltage at ss_cold). Tying it to the source would need an n-well of its own, whose capacitance to the substrate then loads the tail, and the tail is in saturation without it.
 
 Compensation
 ------------
 
-The figures of this section come from ``python3 -m veelay.ota_hand ss_cold``, which runs the bench with probes on every device and on copies of XC1 and XR1, and computes the following from the operating point:
+The figures of this section come from ``python3 -m veelay.ota_hand ss_cold``, with XR1 at L = 2.4 um, which runs the bench with probes on every device and on copies of XC1 and XR1, and computes the following from the operating point:
 
 .. list-table::
    :header-rows: 1
@@ -114,44 +114,44 @@ The figures of this section come from ``python3 -m veelay.ota_hand ss_cold``, wh
      - 518 fF
    * - Rz
      - XR1 at the corner
-     - 15.4 kOhm
+     - 20.1 kOhm
    * - gain-bandwidth
      - gm1 / (2 pi Cc)
-     - 22.6 MHz
+     - 22.4 MHz
    * - zero
      - 1 / (2 pi Cc (Rz - 1/gm6))
-     - 22.7 MHz
+     - 16.9 MHz
    * - output pole
      - gm6 Cc / (2 pi (C1 CL + Cc (C1 + CL)))
      - 46.9 MHz
    * - mirror pole
      - gm3 / (2 pi (Cgg3 + Cgg4)), with its zero at twice the pole
-     - 35.6 MHz
+     - 35.1 MHz
    * - pole of Rz
      - 1 / (2 pi Rz C1)
-     - 142 MHz
+     - 109 MHz
    * - crossing
      - where the product of the above has a magnitude of 1
-     - 25.4 MHz
+     - 30.8 MHz
    * - phase margin
      - 180 degrees plus the phase at the crossing
-     - 83.8 degrees
+     - 84.7 degrees
 
-C1 is the gate of XM6 alone (72 fF) and CL is the 1.5 pF load. The zero is placed at the gain-bandwidth, where its lead covers most of the lag of the output pole and of the mirror pole. The mirror pole is low because the mirror's gate area is set by its flicker noise. The bench measures a crossing of 25.9 MHz and a phase margin of 78.0 degrees, so the hand sum is optimistic by about 6 degrees, mostly because C1 leaves out the drain capacitances at n2.
+C1 is the gate of XM6 alone (72 fF) and CL is the 1.5 pF load. The zero lies below the gain-bandwidth, so its lead lifts the crossing above gm1 / (2 pi Cc) and covers most of the lag of the output pole and of the mirror pole. The mirror pole is low because the mirror's gate area is set by its flicker noise. Above the zero the loop gain stays near gbw / zero = 1.33 until the poles bring it down, so the crossing moves with every error in the poles. The bench measures a crossing of 34.5 MHz and a phase margin of 73.7 degrees, so the hand sum puts the crossing 11 percent low and the margin 11 degrees high.
 
-Rz is 13.4 kOhm at tt, 15.4 kOhm at ss_cold and 11.4 kOhm at ff_hot, and Cc is 459, 518 and 403 fF. The zero therefore moves from 22.7 MHz at ss_cold to 45.6 MHz at ff_hot, while the lower gm/Id at 125 C brings the output pole down to 31.9 MHz, so the phase margin is lowest at ff_hot.
+Rz is 17.5 kOhm at tt, 20.1 kOhm at ss_cold and 14.8 kOhm at ff_hot, and Cc is 459, 518 and 403 fF (``python3 -m veelay.ota_hand tt`` and ``ff_hot``). The zero therefore moves from 16.9 MHz at ss_cold to 32.6 MHz at ff_hot, while the lower gm/Id at 125 C brings the output pole down to 31.9 MHz, so the phase margin is lowest at ff_hot.
 
 Noise
 -----
 
-The input-referred flicker noise is the pair's own noise plus that of the mirror scaled by (gm3/gm1) squared. At ff_hot gm3/gm1 is 1.18, so the mirror's gate noise reaches the input almost unscaled, and its gate area of 40 um2 against the pair's 200 um2 makes it the larger part. A larger mirror lowers its noise but also its pole, which is already below the crossing.
+The input-referred flicker noise is the pair's own noise plus that of the mirror scaled by (gm3/gm1) squared. At ff_hot gm3/gm1 is 1.14, so the mirror's gate noise reaches the input almost unscaled, and its gate area of 40 um2 against the pair's 200 um2 makes it the larger part. A larger mirror lowers its noise but also its pole, which at ss_cold already lies near the crossing.
 
-The bench integrates the input-referred noise from 10 Hz to 22.05 kHz and subtracts the white floor taken at 500 kHz to leave the 1/f part. At ff_hot it gives 9.66 uVrms in all and 7.25 uVrms of flicker noise.
+The bench integrates the input-referred noise from 10 Hz to 22.05 kHz and subtracts the white floor taken at 500 kHz to leave the 1/f part. At ff_hot it gives 9.53 uVrms in all and 7.14 uVrms of flicker noise.
 
 Slew rate
 ---------
 
-The rising output is limited by the current left to XM7 once the tail current flows in Cc, (I7 - I5) / CL = 8.4 V/us at ss_cold, against I5 / Cc = 14.0 V/us for the first stage. The falling output is limited by I5 / Cc, since XM6 can sink far more than XM7 sources. The thesis (section 3.2.3, Eq. 3.41) asks for 1.385 V/us with fB = 22.05 kHz.
+The rising output is limited by the current left to XM7 once the tail current flows in Cc, (I7 - I5) / CL = 8.5 V/us at ss_cold, against I5 / Cc = 13.8 V/us for the first stage. The falling output is pulled down by XM6, which can sink far more than XM7 sources, and in the bench at ss_cold it drops faster than I5 / Cc at first and then settles slowly. The rising edge still speeds up across its 20 to 80 percent window, and its slope reads 11 percent below (I7 - I5) / CL on the schematic at ss_cold, -40 C, and 17 percent below on the extracted OTA. The thesis (section 3.2.3, Eq. 3.41) asks for 1.385 V/us with fB = 22.05 kHz.
 
 Testbench
 ---------
@@ -170,13 +170,13 @@ Testbench
    * - pm_deg
      - 180 degrees plus the open-loop phase there
    * - slew_v_per_us
-     - the lesser of the rising and falling slopes between 20 and 80 percent of a 0.2 V unity-gain step (INP from 0.2 to 0.4 V and back)
+     - the lesser of the rising and falling slopes between 20 and 80 percent of a 0.2 V unity-gain step (INP from 0.2 to 0.4 V and back), which is the rising slope at every point. The falling edge slews only in part, so its slope is not a slew rate.
    * - idd_ua
      - supply current at the operating point, IBIAS included
    * - noise_uvrms, flicker_uvrms
      - input-referred noise from 10 Hz to 22.05 kHz, in all and less the white floor
 
-The step spans nearly the whole common-mode input range, and it slews because its linear slope (0.2 V times 2 pi times the crossing) is four times the slew rate.
+The step spans the whole common-mode input range, and its rising edge slews because its linear slope (0.2 V times 2 pi times the crossing) is about five times the slew rate at ss_cold, -40 C.
 
 Results
 -------
@@ -196,63 +196,132 @@ The results below are from ``signoff sim signoff/postfilter.toml ota --corner CO
      - flicker_uvrms
    * - tt
      - -40
-     - 67.3
-     - 25.8
-     - 70.3
-     - 7.51
-     - 29.4
+     - 67.4
+     - 31.8
+     - 71.3
+     - 7.59
+     - 29.3
      - 6.21
    * - tt
      - 125
-     - 63.6
-     - 17.7
-     - 58.7
-     - 7.37
+     - 65.2
+     - 20.2
+     - 63.3
+     - 7.48
      - 30.4
-     - 7.25
+     - 7.15
    * - ss_cold
      - -40
      - 67.5
-     - 25.9
-     - 78.0
-     - 7.42
-     - 29.1
-     - 6.24
+     - 34.5
+     - 73.7
+     - 7.56
+     - 29.0
+     - 6.25
    * - ss_cold
      - 125
-     - 65.3
-     - 17.3
-     - 66.7
-     - 7.18
+     - 66.4
+     - 21.1
+     - 69.6
+     - 7.35
      - 30.3
-     - 7.26
+     - 7.16
    * - ff_hot
      - -40
-     - 66.9
-     - 26.0
-     - 61.4
-     - 7.61
+     - 67.2
+     - 29.8
+     - 65.5
+     - 7.66
      - 29.5
-     - 6.20
+     - 6.19
    * - ff_hot
      - 125
-     - 60.8
-     - 18.4
-     - 50.3
-     - 7.61
+     - 63.0
+     - 20.2
+     - 55.1
+     - 7.69
      - 30.7
-     - 7.25
+     - 7.14
 
-The sizing conditions hold at ss_cold (25.9 MHz and 78.0 degrees) and ff_hot (7.25 uVrms). The stretch gain of 60 dB and slew of 1.385 V/us hold at all six points. The stretch bandwidth of 28.224 MHz is missed at all six.
+On the schematic the sizing conditions hold at ss_cold (34.5 MHz and 73.7 degrees at -40 C) and ff_hot (7.14 uVrms at 125 C). The stretch gain of 60 dB and slew of 1.385 V/us hold at all six points. The stretch bandwidth of 28.224 MHz holds at the three corners at -40 C and is missed at all three at 125 C.
+
+After extraction
+----------------
+
+The results below are from ``signoff run signoff/postfilter.toml``, whose ota bench runs the same deck on the OTA extracted by Magic (device areas and wiring capacitance, no wiring resistance) at the same six points with IBIAS = 2 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - dc_gain_db
+     - ugbw_mhz
+     - pm_deg
+     - slew_v_per_us
+     - idd_ua
+     - flicker_uvrms
+   * - tt
+     - -40
+     - 67.4
+     - 27.3
+     - 71.2
+     - 7.22
+     - 29.3
+     - 6.21
+   * - tt
+     - 125
+     - 65.2
+     - 17.9
+     - 61.7
+     - 6.96
+     - 30.4
+     - 7.16
+   * - ss_cold
+     - -40
+     - 67.5
+     - 28.6
+     - 75.3
+     - 7.03
+     - 28.8
+     - 6.25
+   * - ss_cold
+     - 125
+     - 66.4
+     - 18.3
+     - 68.1
+     - 6.75
+     - 30.1
+     - 7.17
+   * - ff_hot
+     - -40
+     - 67.2
+     - 26.2
+     - 64.8
+     - 7.41
+     - 29.7
+     - 6.19
+   * - ff_hot
+     - 125
+     - 63.1
+     - 18.0
+     - 54.1
+     - 7.23
+     - 30.9
+     - 7.15
+
+On the extracted OTA the sizing conditions hold. At ss_cold, -40 C the loop bandwidth in unity gain is 28.6 MHz against at least 23 MHz, the phase margin is 75.3 degrees against at least 70, and the supply current is 28.8 uA. The flicker noise at ff_hot is 7.15 uVrms at 125 C and 6.19 uVrms at -40 C, against at most 9 uVrms. The stretch gain of 60 dB (63.1 dB at worst) and slew of 1.385 V/us (6.75 V/us at worst) hold at all six points. The stretch bandwidth of 28.224 MHz holds only at ss_cold, -40 C, and is missed at the other five points (26.2 to 27.3 MHz at -40 C, 17.9 to 18.3 MHz at 125 C).
+
+XR1 was first drawn with L = 1.85 um (15.4 kOhm at ss_cold) and the same 15 x 15 um Cc. The same command then gave only 22.1 MHz with 77 degrees at ss_cold, -40 C on the extracted OTA, so L was raised to 2.4 um after extraction. The larger Rz moves the zero below the gain-bandwidth, which takes the extracted bandwidth there to 28.6 MHz and its phase margin from 77 to 75 degrees.
 
 Hand check
 ----------
 
-``tests/test_ota_hand.py`` runs the bench at tt, 27 C with ngspice and compares its ugbw_mhz with gm1 / (2 pi Cc), where gm1 is the mean gm of XM1 and XM2 in the .op and Cc is the drawn XC1 at the kit's nominal 2 fF per um2. The estimate is 23.05 MHz and the bench gives 21.30 MHz. The test allows 25 percent, because the zero lifts the crossing while the output and mirror poles pull it down, and the simple estimate leaves all three out. A Cc of half or twice the area fails it, as the test also checks.
+``tests/test_ota_hand.py`` runs the bench at tt, 27 C with ngspice and compares its ugbw_mhz with gm1 / (2 pi Cc), where gm1 is the mean gm of XM1 and XM2 in the .op and Cc is the drawn XC1 at the kit's nominal 2 fF per um2. The estimate is 23.42 MHz and the bench gives 25.32 MHz, 8 percent above it (``python3 -m veelay.ota_hand tt`` prints both). The test allows 25 percent, because the zero lifts the crossing while the output and mirror poles pull it down, and the simple estimate leaves all three out. A Cc of half or twice the area fails it, as the test also checks.
 
 Limits of this sizing
 ---------------------
 
-With the fixed IBIAS of the bench the phase margin falls to 58.7 degrees at tt and 50.3 degrees at ff_hot, both at 125 C. Three effects add up there: Cc is 22 percent lower than at ss_cold, gm/Id of the second stage is lower at 125 C, and Rz is 26 percent lower, which moves the zero up. A bias whose gm follows 1/R, as the bias cell's will, keeps Rz gm6 nearly constant and recovers part of this, and the optimiser over the corners is expected to settle it with the real bias and load.
+With the fixed IBIAS of the bench the extracted phase margin falls to 61.7 degrees at tt and 54.1 degrees at ff_hot, both at 125 C. Three effects add up at ff_hot: Cc is 22 percent lower than at ss_cold, gm/Id of the second stage is lower at 125 C, and Rz is 26 percent lower, which moves the zero up. A bias whose gm follows 1/R, as the bias cell's will, keeps Rz gm6 nearly constant and recovers part of this, and the optimiser over the corners is expected to settle it with the real bias and load.
 
-The schematic has no drain and source areas, so its junction capacitances are absent. The extracted layout adds them at n1 and n2, which lowers the mirror and output poles and takes some of the 8 degrees of margin at ss_cold.
+The schematic has no drain and source areas, so its junction capacitances are absent. Extraction adds them and the wiring, which takes 11 to 17 percent off the bandwidth at every point while it moves the phase margin by no more than 1.6 degrees. The schematic results therefore overstate the bandwidth, and the extracted 28.6 MHz at ss_cold, -40 C is 24 percent over the 23 MHz it must give.

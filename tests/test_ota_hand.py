@@ -10,7 +10,7 @@ def log(tmp_path_factory):
 
 def test_ugbw_follows_gm_over_cc(log):
     estimate, simulated = ota_hand.compare(log)
-    assert abs(simulated / estimate - 1) < ota_hand.TOLERANCE, f"by hand {estimate / 1e6:.2f} MHz, simulated {simulated / 1e6:.2f} MHz"
+    assert abs(simulated / estimate - 1) < ota_hand.TOLERANCE, f"estimate {estimate / 1e6:.2f} MHz, simulated {simulated / 1e6:.2f} MHz"
 
 
 @pytest.mark.parametrize("side", [10.6, 21.2])

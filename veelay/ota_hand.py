@@ -1,4 +1,4 @@
-"""The OTA by hand from its operating point: gm1 / (2 pi Cc), the poles and zero, and the slew rate."""
+"""The OTA in closed form from its operating point: gm1 / (2 pi Cc), the poles and zero, and the slew rate."""
 
 import argparse
 import cmath
@@ -136,7 +136,7 @@ def simulate(folder, corner="tt"):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "ota_hand.sp").write_text(deck(corner))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", "ota_hand.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
+    done = subprocess.run([ngspice, "-b", "ota_hand.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / "ota_hand.log").write_text(text)
     if done.returncode != 0:
@@ -185,7 +185,7 @@ def hand(text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="the OTA by hand from the bench's operating point")
+    parser = argparse.ArgumentParser(description="closed-form figures of the OTA from the bench's operating point")
     parser.add_argument("corner", nargs="?", default="tt", choices=list(CORNERS))
     corner = parser.parse_args().corner
     with tempfile.TemporaryDirectory() as folder:

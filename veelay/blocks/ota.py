@@ -18,7 +18,7 @@ SIZES = {
     "pair": dict(kind="p", width=12.5, length=2.0, fingers=8, nets=("n1", "n2", "INN", "INP", "tail")),
     "load": dict(kind="n", width=5.0, length=2.0, branches={"n1": 4, "n2": 4}, gate="n1"),
     "second": dict(kind="n", width=4.0, length=0.35, fingers=12),
-    "rz": dict(length=2.4),
+    "rz": dict(length=2.1),
     "cc": dict(width=15.0, length=15.0),
 }
 
