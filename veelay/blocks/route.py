@@ -19,9 +19,6 @@ class Buses:
         self.x = {net: tech.snap(x + i * BUS_PITCH) for i, net in enumerate(nets)}
         self.span = {}
 
-    def right(self):
-        return max(self.x.values()) + BUS_WIDTH / 2
-
     def tap(self, net, y, x_from):
         """Runs met2 at height y from x_from to the net's bus and drops a via2 there."""
         if net not in self.x:

@@ -62,12 +62,3 @@ def draw_into(cell, inner, kind):
         geo.box(cell, tech.NWELL, outer.left - NWELL_AROUND, outer.bottom - NWELL_AROUND, outer.right + NWELL_AROUND, outer.top + NWELL_AROUND)
     return Ring(inner, outer, WIDTH)
 
-
-def draw(layout, name, width, height, kind="p", net="VSS"):
-    """A ring alone, labelled on met1 at its lower left."""
-    cell = layout.create_cell(name)
-    ring = draw_into(cell, db.DBox(0, 0, width, height), kind)
-    corner = ring.outer.left + WIDTH / 2, ring.outer.bottom + WIDTH / 2
-    pin = db.DBox(ring.outer.left, ring.outer.bottom, ring.outer.left + WIDTH, ring.outer.bottom + WIDTH)
-    geo.label(cell, tech.MET1, net, *corner, pin)
-    return cell, ring

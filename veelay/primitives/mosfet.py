@@ -140,11 +140,6 @@ def label_tracks(row, ports):
     """Labels the right end of each named net's first track on met2."""
     for net in ports:
         shapes = row.tracks.get(net)
-        if not shapes and net == row.ring_net:
-            outer, width = row.ring.outer, row.ring.width
-            pin = db.DBox(outer.left, outer.bottom, outer.left + width, outer.bottom + width)
-            geo.label(row.cell, tech.MET1, net, pin.center().x, pin.center().y, pin)
-            continue
         if not shapes:
             raise ValueError(f"net {net} has no track in {row.cell.name}")
         shape = shapes[0]
