@@ -123,9 +123,9 @@ Findings
      - Partly. The ota bench of ``signoff run signoff/postfilter.toml``
        measures DC gain, unity-gain bandwidth, phase margin and slew rate on
        the extracted OTA at tt, ss_cold and ff_hot at -40 and 125 C. At
-       ss_cold, -40 C it gives 28.6 MHz of loop bandwidth in unity gain with
-       75.3 degrees of phase margin, and the margin is lowest at ff_hot,
-       125 C with 54.1 degrees (Two-stage Miller OTA, section After
+       ss_cold, -40 C it gives 24.7 MHz of loop bandwidth in unity gain with
+       77.8 degrees of phase margin, and the margin is lowest at ff_hot,
+       125 C with 51.9 degrees (Two-stage Miller OTA, section After
        extraction). No row judges the phase margin, and the bandwidth row is
        a stretch row at 28.224 MHz. The switch bench, model_match, passband
        and thd are open.

@@ -3,7 +3,7 @@ Two-stage Miller OTA
 
 The OTA of the biquad and the deglitcher is a two-stage Miller amplifier. A PMOS LVT input pair with a PMOS tail drives an NMOS mirror load, and an NMOS common-source second stage with a PMOS current-source load drives the output. A ``cap_mim_m3_1`` Miller capacitor in series with a ``res_xhigh_po`` nulling resistor closes the inner loop. A DC current pulled out of IBIAS sets every current through the diode-connected PMOS XM8, which the tail and the second-stage load mirror. The schematic is ``cells/ota.spice``.
 
-It is sized by hand from gm/Id at ss_cold (ss, -40 C, passives high) for a 1.5 pF load in unity gain, where it must give at least 23 MHz of loop bandwidth with at least 70 degrees of phase margin. Its input-referred flicker noise from 10 Hz to 22.05 kHz must stay below 9 uVrms at ff_hot (ff, 125 C, passives low), and it should draw 25 to 30 uA at ss_cold.
+It is sized from gm/Id at ss_cold (ss, -40 C, passives high) for a 1.5 pF load in unity gain, where it must give at least 23 MHz of loop bandwidth with at least 70 degrees of phase margin. Its input-referred flicker noise from 10 Hz to 22.05 kHz must stay below 9 uVrms at ff_hot (ff, 125 C, passives low), and it should draw 25 to 30 uA at ss_cold.
 
 Ports
 -----
@@ -83,7 +83,7 @@ Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share th
      -
    * - XR1
      - nulling resistor from n2 to nz
-     - W 0.35, L 2.40
+     - W 0.35, L 2.10
      -
      -
 
@@ -101,7 +101,7 @@ The pair's bulk on VDD costs some headroom through the body effect (0.18 V of so
 Compensation
 ------------
 
-The figures of this section come from ``python3 -m veelay.ota_hand ss_cold``, with XR1 at L = 2.4 um, which runs the bench with probes on every device and on copies of XC1 and XR1, and computes the following from the operating point:
+The figures of this section come from ``python3 -m veelay.ota_hand ss_cold``, which runs the bench with probes on every device and on copies of XC1 and XR1, and computes the following from the operating point:
 
 .. list-table::
    :header-rows: 1
@@ -114,13 +114,13 @@ The figures of this section come from ``python3 -m veelay.ota_hand ss_cold``, wi
      - 518 fF
    * - Rz
      - XR1 at the corner
-     - 20.1 kOhm
+     - 17.6 kOhm
    * - gain-bandwidth
      - gm1 / (2 pi Cc)
      - 22.4 MHz
    * - zero
      - 1 / (2 pi Cc (Rz - 1/gm6))
-     - 16.9 MHz
+     - 19.6 MHz
    * - output pole
      - gm6 Cc / (2 pi (C1 CL + Cc (C1 + CL)))
      - 46.9 MHz
@@ -129,17 +129,17 @@ The figures of this section come from ``python3 -m veelay.ota_hand ss_cold``, wi
      - 35.1 MHz
    * - pole of Rz
      - 1 / (2 pi Rz C1)
-     - 109 MHz
+     - 125 MHz
    * - crossing
      - where the product of the above has a magnitude of 1
-     - 30.8 MHz
+     - 27.5 MHz
    * - phase margin
      - 180 degrees plus the phase at the crossing
-     - 84.7 degrees
+     - 85.0 degrees
 
-C1 is the gate of XM6 alone (72 fF) and CL is the 1.5 pF load. The zero lies below the gain-bandwidth, so its lead lifts the crossing above gm1 / (2 pi Cc) and covers most of the lag of the output pole and of the mirror pole. The mirror pole is low because the mirror's gate area is set by its flicker noise. Above the zero the loop gain stays near gbw / zero = 1.33 until the poles bring it down, so the crossing moves with every error in the poles. The bench measures a crossing of 34.5 MHz and a phase margin of 73.7 degrees, so the hand sum puts the crossing 11 percent low and the margin 11 degrees high.
+C1 is the gate of XM6 alone (72 fF) and CL is the 1.5 pF load. The zero lies just below the gain-bandwidth, so its lead lifts the crossing above gm1 / (2 pi Cc) and covers most of the lag of the output pole and of the mirror pole. The mirror pole is low because the mirror's gate area is set by its flicker noise. Above the zero the loop gain stays near gbw / zero = 1.14 until the poles bring it down, so the crossing moves with every error in the poles. The bench measures a crossing of 29.1 MHz and a phase margin of 78.4 degrees, so the closed-form figures put the crossing 6 percent low and the margin 7 degrees high.
 
-Rz is 17.5 kOhm at tt, 20.1 kOhm at ss_cold and 14.8 kOhm at ff_hot, and Cc is 459, 518 and 403 fF (``python3 -m veelay.ota_hand tt`` and ``ff_hot``). The zero therefore moves from 16.9 MHz at ss_cold to 32.6 MHz at ff_hot, while the lower gm/Id at 125 C brings the output pole down to 31.9 MHz, so the phase margin is lowest at ff_hot.
+Rz is 15.3 kOhm at tt, 17.6 kOhm at ss_cold and 13.0 kOhm at ff_hot, and Cc is 459, 518 and 403 fF (``python3 -m veelay.ota_hand tt`` and ``ff_hot``). The zero therefore moves from 19.6 MHz at ss_cold to 38.6 MHz at ff_hot, while the lower gm/Id at 125 C brings the output pole down to 31.9 MHz, so the phase margin is lowest at ff_hot.
 
 Noise
 -----
@@ -151,7 +151,7 @@ The bench integrates the input-referred noise from 10 Hz to 22.05 kHz and subtra
 Slew rate
 ---------
 
-The rising output is limited by the current left to XM7 once the tail current flows in Cc, (I7 - I5) / CL = 8.5 V/us at ss_cold, against I5 / Cc = 13.8 V/us for the first stage. The falling output is pulled down by XM6, which can sink far more than XM7 sources, and in the bench at ss_cold it drops faster than I5 / Cc at first and then settles slowly. The rising edge still speeds up across its 20 to 80 percent window, and its slope reads 11 percent below (I7 - I5) / CL on the schematic at ss_cold, -40 C, and 17 percent below on the extracted OTA. The thesis (section 3.2.3, Eq. 3.41) asks for 1.385 V/us with fB = 22.05 kHz.
+The rising output is limited by the current left to XM7 once the tail current flows in Cc, (I7 - I5) / CL = 8.5 V/us at ss_cold, against I5 / Cc = 13.8 V/us for the first stage. The falling output is pulled down by XM6, which can sink far more than XM7 sources, and in the bench at ss_cold it drops faster than I5 / Cc at first and then settles slowly. The rising edge still speeds up across its 20 to 80 percent window, and its slope reads 12 percent below (I7 - I5) / CL on the schematic at ss_cold, -40 C, and 18 percent below on the extracted OTA. The thesis (section 3.2.3, Eq. 3.41) asks for 1.385 V/us with fB = 22.05 kHz.
 
 Testbench
 ---------
@@ -197,53 +197,53 @@ The results below are from ``signoff sim signoff/postfilter.toml ota --corner CO
    * - tt
      - -40
      - 67.4
-     - 31.8
-     - 71.3
-     - 7.59
+     - 28.2
+     - 72.2
+     - 7.55
      - 29.3
      - 6.21
    * - tt
      - 125
      - 65.2
-     - 20.2
-     - 63.3
-     - 7.48
+     - 18.9
+     - 61.4
+     - 7.42
      - 30.4
      - 7.15
    * - ss_cold
      - -40
      - 67.5
-     - 34.5
-     - 73.7
-     - 7.56
+     - 29.1
+     - 78.4
+     - 7.49
      - 29.0
      - 6.25
    * - ss_cold
      - 125
      - 66.4
-     - 21.1
-     - 69.6
-     - 7.35
+     - 19.0
+     - 69.1
+     - 7.25
      - 30.3
      - 7.16
    * - ff_hot
      - -40
      - 67.2
-     - 29.8
-     - 65.5
-     - 7.66
+     - 27.6
+     - 64.1
+     - 7.63
      - 29.5
      - 6.19
    * - ff_hot
      - 125
      - 63.0
-     - 20.2
-     - 55.1
-     - 7.69
+     - 19.4
+     - 52.9
+     - 7.65
      - 30.7
      - 7.14
 
-On the schematic the sizing conditions hold at ss_cold (34.5 MHz and 73.7 degrees at -40 C) and ff_hot (7.14 uVrms at 125 C). The stretch gain of 60 dB and slew of 1.385 V/us hold at all six points. The stretch bandwidth of 28.224 MHz holds at the three corners at -40 C and is missed at all three at 125 C.
+On the schematic the sizing conditions hold at ss_cold (29.1 MHz and 78.4 degrees at -40 C) and ff_hot (7.14 uVrms at 125 C). The stretch gain of 60 dB and slew of 1.385 V/us hold at all six points. The stretch bandwidth of 28.224 MHz holds only at ss_cold, -40 C, and is missed at the other five points.
 
 After extraction
 ----------------
@@ -264,64 +264,64 @@ The results below are from ``signoff run signoff/postfilter.toml``, whose ota be
    * - tt
      - -40
      - 67.4
-     - 27.3
-     - 71.2
-     - 7.22
+     - 24.6
+     - 71.0
+     - 7.15
      - 29.3
      - 6.21
    * - tt
      - 125
      - 65.2
-     - 17.9
-     - 61.7
-     - 6.96
+     - 16.9
+     - 59.7
+     - 6.88
      - 30.4
      - 7.16
    * - ss_cold
      - -40
      - 67.5
-     - 28.6
-     - 75.3
-     - 7.03
+     - 24.7
+     - 77.8
+     - 6.92
      - 28.8
      - 6.25
    * - ss_cold
      - 125
      - 66.4
-     - 18.3
-     - 68.1
-     - 6.75
+     - 16.7
+     - 67.0
+     - 6.64
      - 30.1
      - 7.17
    * - ff_hot
      - -40
      - 67.2
-     - 26.2
-     - 64.8
-     - 7.41
+     - 24.5
+     - 63.1
+     - 7.36
      - 29.7
      - 6.19
    * - ff_hot
      - 125
      - 63.1
-     - 18.0
-     - 54.1
-     - 7.23
+     - 17.4
+     - 51.9
+     - 7.18
      - 30.9
      - 7.15
 
-On the extracted OTA the sizing conditions hold. At ss_cold, -40 C the loop bandwidth in unity gain is 28.6 MHz against at least 23 MHz, the phase margin is 75.3 degrees against at least 70, and the supply current is 28.8 uA. The flicker noise at ff_hot is 7.15 uVrms at 125 C and 6.19 uVrms at -40 C, against at most 9 uVrms. The stretch gain of 60 dB (63.1 dB at worst) and slew of 1.385 V/us (6.75 V/us at worst) hold at all six points. The stretch bandwidth of 28.224 MHz holds only at ss_cold, -40 C, and is missed at the other five points (26.2 to 27.3 MHz at -40 C, 17.9 to 18.3 MHz at 125 C).
+On the extracted OTA the sizing conditions hold. At ss_cold, -40 C the loop bandwidth in unity gain is 24.7 MHz against at least 23 MHz, the phase margin is 77.8 degrees against at least 70, and the supply current is 28.8 uA. The flicker noise at ff_hot is 7.15 uVrms at 125 C and 6.19 uVrms at -40 C, against at most 9 uVrms. The stretch gain of 60 dB (63.1 dB at worst) and slew of 1.385 V/us (6.64 V/us at worst) hold at all six points. The stretch bandwidth of 28.224 MHz is missed at all six points (24.5 to 24.7 MHz at -40 C, 16.7 to 17.4 MHz at 125 C).
 
-XR1 was first drawn with L = 1.85 um (15.4 kOhm at ss_cold) and the same 15 x 15 um Cc. The same command then gave only 22.1 MHz with 77 degrees at ss_cold, -40 C on the extracted OTA, so L was raised to 2.4 um after extraction. The larger Rz moves the zero below the gain-bandwidth, which takes the extracted bandwidth there to 28.6 MHz and its phase margin from 77 to 75 degrees.
+XR1 was first drawn with L = 1.85 um (15.4 kOhm at ss_cold) and the same 15 x 15 um Cc. The same command then gave only 22.1 MHz with 77 degrees at ss_cold, -40 C on the extracted OTA, so L was raised to 2.1 um after extraction. The larger Rz moves the zero to 19.6 MHz, just below the gain-bandwidth of 22.4 MHz, which takes the extracted bandwidth there to 24.7 MHz with 77.8 degrees. With L = 2.4 um (20.1 kOhm) the zero sits at 16.9 MHz and the extracted OTA gives 28.6 MHz with 75.3 degrees at the same point (``python3 -m veelay.ota_hand ss_cold`` and ``signoff sim signoff/postfilter.toml ota --corner ss_cold``, with XR1 drawn and simulated at L = 2.4 um). L = 2.1 um was chosen over 2.4 um because the zero then sits nearer the gain-bandwidth.
 
-Hand check
-----------
+Closed-form check
+-----------------
 
-``tests/test_ota_hand.py`` runs the bench at tt, 27 C with ngspice and compares its ugbw_mhz with gm1 / (2 pi Cc), where gm1 is the mean gm of XM1 and XM2 in the .op and Cc is the drawn XC1 at the kit's nominal 2 fF per um2. The estimate is 23.42 MHz and the bench gives 25.32 MHz, 8 percent above it (``python3 -m veelay.ota_hand tt`` prints both). The test allows 25 percent, because the zero lifts the crossing while the output and mirror poles pull it down, and the simple estimate leaves all three out. A Cc of half or twice the area fails it, as the test also checks.
+``tests/test_ota_hand.py`` runs the bench at tt, 27 C with ngspice and compares its ugbw_mhz with gm1 / (2 pi Cc), where gm1 is the mean gm of XM1 and XM2 in the .op and Cc is the drawn XC1 at the kit's nominal 2 fF per um2. The estimate is 23.42 MHz and the bench gives 23.05 MHz, 2 percent below it (``python3 -m veelay.ota_hand tt`` prints both). The test allows 25 percent, because the zero lifts the crossing while the output and mirror poles pull it down, and the simple estimate leaves all three out. A Cc of half or twice the area fails it, as the test also checks.
 
 Limits of this sizing
 ---------------------
 
-With the fixed IBIAS of the bench the extracted phase margin falls to 61.7 degrees at tt and 54.1 degrees at ff_hot, both at 125 C. Three effects add up at ff_hot: Cc is 22 percent lower than at ss_cold, gm/Id of the second stage is lower at 125 C, and Rz is 26 percent lower, which moves the zero up. A bias whose gm follows 1/R, as the bias cell's will, keeps Rz gm6 nearly constant and recovers part of this, and the optimiser over the corners is expected to settle it with the real bias and load.
+With the fixed IBIAS of the bench the extracted phase margin falls to 59.7 degrees at tt and 51.9 degrees at ff_hot, both at 125 C. Three effects add up at ff_hot: Cc is 22 percent lower than at ss_cold, gm/Id of the second stage is lower at 125 C, and Rz is 26 percent lower, which moves the zero up. A bias whose gm follows 1/R, as the bias cell's will, keeps Rz gm6 nearly constant and recovers part of this, and the optimiser over the corners is expected to settle it with the real bias and load.
 
-The schematic has no drain and source areas, so its junction capacitances are absent. Extraction adds them and the wiring, which takes 11 to 17 percent off the bandwidth at every point while it moves the phase margin by no more than 1.6 degrees. The schematic results therefore overstate the bandwidth, and the extracted 28.6 MHz at ss_cold, -40 C is 24 percent over the 23 MHz it must give.
+The schematic has no drain and source areas, so its junction capacitances are absent. Extraction adds them and the wiring, which takes 10 to 15 percent off the bandwidth at every point while it lowers the phase margin by no more than 2.1 degrees. The schematic results therefore overstate the bandwidth, and the extracted 24.7 MHz at ss_cold, -40 C is only 7 percent over the 23 MHz it must give.
