@@ -6,7 +6,7 @@ import pytest
 
 from veelay import geometry as geo
 from veelay import tech
-from veelay.blocks import ota
+from veelay.blocks import ota, route
 from veelay.primitives import guard_ring, mirror, mosfet, pair
 
 
@@ -140,3 +140,18 @@ def test_build_refuses_an_unknown_cell(tmp_path):
     result = subprocess.run([sys.executable, "-m", "veelay.build", "--out", str(tmp_path), "nocell"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "there is no cell nocell" in result.stderr
+
+
+def test_bus_refuses_an_unknown_net_or_metal(layout):
+    buses = route.Buses(layout.create_cell("top"), ["A"], 0.0)
+    with pytest.raises(KeyError):
+        buses.tap("B", 0.0, -2.0)
+    with pytest.raises(ValueError):
+        buses.tap("A", 0.0, -2.0, metal=3)
+
+
+def test_bus_refuses_a_port_that_was_never_tapped(layout):
+    buses = route.Buses(layout.create_cell("top"), ["A", "B"], 0.0)
+    buses.tap("A", 0.0, -2.0)
+    with pytest.raises(ValueError):
+        buses.draw(["A", "B"])

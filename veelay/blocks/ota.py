@@ -22,6 +22,7 @@ SIZES = {
     "cc": dict(width=15.0, length=15.0),
 }
 
+
 def second_stage(layout, name, kind, width, length, fingers):
     """Common-source device with its source on the rail at both ends of the row."""
     if fingers % 2:
@@ -75,13 +76,13 @@ def draw(layout, name="ota", sizes=SIZES):
         geo.via(cell, 1, x, y)
         buses.tap(net, y, x)
 
-    # Cc: bottom plate to OUT through met2 under the plate, top plate to NZ on met4
+    # Cc: bottom plate to OUT through met2 under the plate, top plate to nz on met4
     bottom = cc_ports["BOT"].moved(shifts[-1])
     y = bottom.center().y
     geo.via(cell, 2, bottom.center().x, y)
     buses.tap("OUT", y, bottom.center().x)
     top = cc_ports["TOP"].moved(shifts[-1])
-    buses.tap_met4("nz", top.center().y, top.right - 0.5)
+    buses.tap("nz", top.center().y, top.right - 0.5, metal=4)
 
     buses.draw(PORTS)
     return cell

@@ -9,6 +9,7 @@ BUS_WIDTH = 0.6
 BUS_PITCH = 1.2
 VIA2_PAD = tech.VIA2_SIZE + 2 * tech.MET2_AROUND_VIA2_END
 STUB_HEIGHT = tech.VIA2_SIZE + 2 * tech.MET2_AROUND_VIA2
+MET4_STUB_HEIGHT = 1.0
 
 
 class Buses:
@@ -19,21 +20,19 @@ class Buses:
         self.x = {net: tech.snap(x + i * BUS_PITCH) for i, net in enumerate(nets)}
         self.span = {}
 
-    def tap(self, net, y, x_from):
-        """Runs met2 at height y from x_from to the net's bus and drops a via2 there."""
+    def tap(self, net, y, x_from, metal=2):
+        """Runs met2 (or met4) at height y from x_from to the net's bus and drops a via2 (or via3) there."""
         if net not in self.x:
             raise KeyError(f"no bus for net {net}")
         x = self.x[net]
-        geo.box(self.cell, tech.MET2, x_from, y - STUB_HEIGHT / 2, x + VIA2_PAD / 2, y + STUB_HEIGHT / 2)
-        geo.via(self.cell, 2, x, y)
-        low, high = self.span.get(net, (y, y))
-        self.span[net] = (min(low, y), max(high, y))
-
-    def tap_met4(self, net, y, x_from, height=1.0):
-        """Runs met4 at height y from x_from to the net's bus and drops a via3 there."""
-        x = self.x[net]
-        geo.box(self.cell, tech.MET4, x_from, y - height / 2, x + BUS_WIDTH / 2, y + height / 2)
-        geo.via(self.cell, 3, x, y)
+        if metal == 2:
+            geo.box(self.cell, tech.MET2, x_from, y - STUB_HEIGHT / 2, x + VIA2_PAD / 2, y + STUB_HEIGHT / 2)
+            geo.via(self.cell, 2, x, y)
+        elif metal == 4:
+            geo.box(self.cell, tech.MET4, x_from, y - MET4_STUB_HEIGHT / 2, x + BUS_WIDTH / 2, y + MET4_STUB_HEIGHT / 2)
+            geo.via(self.cell, 3, x, y)
+        else:
+            raise ValueError(f"a bus is tapped from met2 or met4, not met{metal}")
         low, high = self.span.get(net, (y, y))
         self.span[net] = (min(low, y), max(high, y))
 
