@@ -3,7 +3,7 @@ CELLS := guard_ring pair mirror ota
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py)
 
-.PHONY: all gds test pytest signoff clean
+.PHONY: all gds filter test pytest signoff clean
 
 all: gds
 
@@ -11,6 +11,10 @@ gds: $(GDS)
 
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m veelay.build --out build/gds $*
+
+# rewrites the committed capacitor plan, which a test holds to what the generator gives
+filter:
+	$(PYTHON) -m veelay.filter --plan veelay/filter/cap_plan.toml
 
 pytest:
 	$(PYTHON) -m pytest -q

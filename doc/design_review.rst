@@ -27,8 +27,11 @@ Findings
      - Breaks sign-off and release.
      - The notch is held by notch_depth (60 dB at 224 kHz) and by notch_mc at
        60 dB in each of 30 samples. The C1'' fault is judged by notch_depth.
-     - Open. The fault with C1'' doubled, which must fail spec:notch_depth,
-       and the notch_mc row.
+     - Partly. The charge model of ``python -m veelay.filter`` gives the
+       zero at 158.2 kHz and 52.1 dB at 224 kHz with C1'' doubled in the
+       thesis's values, and 52.1 dB with no zero with C1'' removed, both held
+       by ``tests/test_filter.py``. The fault with C1'' doubled and the
+       notch_mc row are open.
    * - 2
      - With the start-up pull-down opened, the bias parks at 29.8 pA at tt and
        still reads as settled when the 1 percent band is taken around the
@@ -81,7 +84,11 @@ Findings
      - The model takes its capacitances from the netlist under test, coupling
        included. The virtual grounds are shielded with VSS metal, and the
        layout check fails above 0.1 fF into any virtual ground.
-     - Open. model_match, and the tests of the layout check.
+     - Partly. The charge model takes a coupling from VIN, V1, V2 or VOUT
+       into each virtual ground. With the capacitor plan,
+       ``python -m veelay.filter`` gives 0.37 fF into OA2's virtual ground
+       and 1.02 fF into the deglitcher's for 0.2 dB at 200 kHz, since the
+       plan's C1'' is 64 fF. model_match and the layout check are open.
    * - 7
      - Rounding every capacitor to 0.5 percent with a single unit size gives
        1,633 units and 163 pF (CB alone is 110.5 pF) on 0.136 mm2, OTA loads
@@ -90,8 +97,12 @@ Findings
      - Each of the three capacitor groups has its own unit size (about 25, 25
        and 100 fF) and a whole factor chosen by the response rows (8, 5 and
        2). This gives 807 units and 24 pF in all.
-     - Open. The tests of the filter equations and the printed capacitor
-       plan.
+     - ``python -m veelay.filter`` chooses the factors and unit sizes, and
+       ``tests/test_filter.py`` holds them. The least units that meet the
+       response rows with margins are 8, 5 and 1 (780 units), and the unit
+       sizes of least area at 38 uVrms of kT/C are 29.8, 12.8 and 247 fF,
+       22.5 pF in all (Filter equations and capacitor plan, section
+       Capacitor plan).
    * - 8
      - A constant-gm bias on res_xhigh_po makes gm follow 1/R. At ss_cold gm/C
        is then 0.66 to 0.77 times its tt value, at ff_hot 1.33 to 1.66 times,
@@ -161,7 +172,9 @@ Findings
        at 227.5 kHz.
      - Blocks model_match.
      - CLK high is the phase of OA2.
-     - Open. model_match.
+     - Partly. The charge model of ``veelay.filter`` takes CLK high as OA2's
+       phase with VIN changing in it, and equals Eq. 2.14 then
+       (``tests/test_filter.py``). model_match is open.
    * - 14
      - A kT/C source sized to the PSD, with a 5 ns noise step across an RC of
        0.5 ns, reports about a fifth of the kT/C power.

@@ -10,15 +10,13 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from . import tech
+
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "ota.spice"
 BENCH = ROOT / "benches" / "ota.sp"
 
 LOAD = 1.5e-12
-
-# nominal cap_mim_m3_1: 2 fF/um2 over the drawn sides, each grown by 0.15 um
-MIM_AREA_CAP = 2.0e-15
-MIM_GROWTH = 0.15
 
 # The Rz zero lies near the crossing and lifts it, while the output pole and the
 # mirror pole pull it down. gm1 / (2 pi Cc) leaves all three out and lands within
@@ -40,7 +38,7 @@ class SimulationError(RuntimeError):
 
 
 def miller_cap(width, length):
-    return MIM_AREA_CAP * (width + MIM_GROWTH) * (length + MIM_GROWTH)
+    return tech.mim_capacitance(width, length)
 
 
 def instance_sizes(netlist, name):

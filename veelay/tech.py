@@ -136,6 +136,16 @@ MET3_AROUND_CAPM = 0.14
 CAPM_AROUND_VIA3 = 0.2
 CAPM_PITCH_EXTRA = 1.48
 
+# cap_mim_m3_1 of the kit: C = CA (W + DW)(L + DW), CA in F/um2 and DW in um, for its cap corners
+MIM_CA = {"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}
+MIM_DW = {"low": 0.055, "nom": 0.15, "high": 0.245}
+
+
+def mim_capacitance(width, length, corner="nom"):
+    if corner not in MIM_CA:
+        raise ValueError(f"there is no cap corner {corner!r}; there are {', '.join(MIM_CA)}")
+    return MIM_CA[corner] * (width + MIM_DW[corner]) * (length + MIM_DW[corner])
+
 
 def snap(value):
     """Rounds to the manufacturing grid."""
