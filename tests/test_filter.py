@@ -294,7 +294,7 @@ def test_limits_refuse_a_missing_or_short_file(tmp_path):
 # the capacitor plan
 
 def test_committed_plan_is_what_the_generator_writes(built, tmp_path):
-    plan.write(built, tmp_path / "cap_plan.toml")
+    plan.write(built["groups"], tmp_path / "cap_plan.toml")
     assert (tmp_path / "cap_plan.toml").read_text() == plan.PLAN.read_text()
 
 
@@ -305,21 +305,20 @@ def test_plan_meets_the_rows_with_its_margins(drawn):
 
 
 def test_plan_has_the_least_units_of_the_sets_that_pass(built):
-    chosen = sum(built["counts"].values())
+    chosen = sum(count for entry in built["groups"].values() for count in entry["counts"].values())
     assert built["refused"]
     assert all(units <= chosen for _, units, _ in built["refused"])
     assert all(missed for _, _, missed in built["refused"])
 
 
 def test_unit_sides_meet_the_noise_target_and_one_step_less_does_not(built):
-    def noise(sides):
-        caps = {name: built["counts"][name] * tech.mim_capacitance(sides[group], sides[group], "low")
-                for group, members in model.GROUPS.items() for name in members}
+    def noise(step):
+        groups = {group: dict(entry, side_um=entry["side_um"] - step) for group, entry in built["groups"].items()}
+        caps = plan.capacitances(groups, "low")
         return math.sqrt(sum(model.kt_c_noise(model.Circuit(caps), 125.0).values()))
 
-    assert noise(built["sides"]) <= plan.NOISE_TARGET
-    smaller = {group: side - 2 * plan.SIDE_STEP for group, side in built["sides"].items()}
-    assert noise(smaller) > plan.NOISE_TARGET
+    assert noise(0.0) <= plan.NOISE_TARGET
+    assert noise(2 * plan.SIDE_STEP) > plan.NOISE_TARGET
 
 
 def test_kt_c_of_c11_matches_the_hand_figure(drawn):

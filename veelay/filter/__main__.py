@@ -8,7 +8,7 @@ import numpy as np
 
 from .. import tech
 from . import equations, plan
-from .model import GROUPS, Circuit, kt_c_noise, response_figures
+from .model import Circuit, kt_c_noise, response_figures
 
 
 def row(name, value, thesis=None, digits=6):
@@ -56,22 +56,21 @@ def main():
 
     print("\nCapacitor plan: least units whose response meets the rows with the plan's margins")
     print(f"{'group':<12}{'factor':>7}{'side um':>9}{'unit fF':>9}{'low fF':>8}  counts")
-    for group, members in GROUPS.items():
-        side = built["sides"][group]
-        counts = ", ".join(f"{name} {built['counts'][name]}" for name in members)
-        print(f"{group:<12}{built['factors'][group]:>7}{side:>9.2f}{tech.mim_capacitance(side, side) * 1e15:>9.2f}"
+    groups = built["groups"]
+    for group, entry in groups.items():
+        side = entry["side_um"]
+        counts = ", ".join(f"{name} {count}" for name, count in entry["counts"].items())
+        print(f"{group:<12}{entry['factor']:>7}{side:>9.2f}{tech.mim_capacitance(side, side) * 1e15:>9.2f}"
               f"{tech.mim_capacitance(side, side, 'low') * 1e15:>8.2f}  {counts}")
-    total = sum(built["counts"].values())
-    caps = plan.capacitances({group: {"side_um": built["sides"][group],
-                                      "counts": {name: built["counts"][name] for name in members}}
-                              for group, members in GROUPS.items()})
-    print(f"{total} units, {sum(caps.values()) * 1e12:.2f} pF at the typical corner")
+    caps = plan.capacitances(groups)
+    units = sum(count for entry in groups.values() for count in entry["counts"].values())
+    print(f"{units} units, {sum(caps.values()) * 1e12:.2f} pF at the typical corner")
     found = built["figures"]
     print(f"passband {found['passband_low_db']:+.3f} to {found['passband_high_db']:+.3f} dB from 1 kHz, "
           f"{found['atten_224k_db']:.1f} dB at 224 kHz, zero at {found['notch_khz']:.3f} kHz")
     print(f"{len(built['refused'])} sets with fewer units were refused; the last five:")
-    for factors, units, missed in built["refused"][-5:]:
-        print(f"  {tuple(factors.values())} {units} units: {'; '.join(missed)}")
+    for factors, total, missed in built["refused"][-5:]:
+        print(f"  oa1 {factors['oa1']}, oa2 {factors['oa2']}, deglitcher {factors['deglitcher']}, {total} units: {'; '.join(missed)}")
 
     print("\nStudies")
     ideal = Circuit(design.caps)
@@ -90,16 +89,13 @@ def main():
     for ground in ("vg2", "vg3"):
         print(f"coupling from VIN into {ground} that moves the gain at 200 kHz by 0.2 dB: "
               f"{plan.coupling_budget(caps, ground) * 1e15:.2f} fF")
-    low = plan.capacitances({group: {"side_um": built["sides"][group],
-                                     "counts": {name: built["counts"][name] for name in members}}
-                             for group, members in GROUPS.items()}, plan.NOISE_CORNER)
-    noise = kt_c_noise(Circuit(low), plan.NOISE_TEMPERATURE)
+    noise = kt_c_noise(Circuit(plan.capacitances(groups, plan.NOISE_CORNER)), plan.NOISE_TEMPERATURE)
     print(f"kT/C in band at {plan.NOISE_TEMPERATURE:g} C, capacitors {plan.NOISE_CORNER}: "
           + ", ".join(f"{name} {math.sqrt(value) * 1e6:.1f}" for name, value in noise.items())
           + f"; {math.sqrt(sum(noise.values())) * 1e6:.1f} uVrms in all")
 
     if args.plan:
-        plan.write(built, args.plan)
+        plan.write(groups, args.plan)
         print(f"\nwrote {args.plan}")
 
 
