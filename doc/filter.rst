@@ -22,7 +22,7 @@ The switched-capacitor part of the postfilter is the low-Q notch biquad of the t
 Equations
 ---------
 
-The peak of the biquad is placed at 20 kHz, its pole at 20 kHz times the square root of 2 and its zero at 224 kHz, with fc = 5.6448 MHz. With CA = CB = C22 = 1 and C1' = 0, the code gives the values of the thesis to five digits:
+The peak of the biquad is placed at 20 kHz, its pole at 20 kHz times the square root of 2 and its zero at 224 kHz, with fc = 5.6448 MHz. With CA = CB = C22 = 1 and C1' = 0, ``python -m veelay.filter`` gives the values of the thesis to five digits:
 
 .. list-table::
    :header-rows: 1
@@ -104,14 +104,14 @@ Phase 1 is CLK high, when OA2 and the deglitcher take charge. Phase 2 is CLK low
 
 Charge is conserved at each virtual ground through each phase, which gives the outputs at the end of the phase as a linear map of those at its start and of the inputs. Two phases make the map of one period, and H(z) follows for each output sampled at the rising edge of CLK. A coupling capacitance from VIN, V1, V2 or VOUT into any virtual ground is an unswitched element of the same map. For ideal values the model equals Eq. 2.14 at V2, and Eq. 2.14 times Eq. 2.17 times z^-1 at VOUT, to 1e-12 (``pytest tests/test_filter.py``).
 
-Each switched capacitor is sampled at the end of each phase, and each sample leaves a charge error of variance kT C. The model places one source of variance kT/C in series with the left plate of each switched capacitor in each phase, and its in-band noise at VOUT is the sum of the two transfers squared times 2 kT/(C fc), integrated from 10 Hz to 22.05 kHz with the sinc squared of the hold. For C11 alone this agrees within 10 percent with the closed form 2 kT/C11 (C11/C12)^2 (2 fB/fc), which takes the transfer flat at its DC value (``pytest tests/test_filter.py``).
+Each switched capacitor is sampled at the end of each phase, and each sample leaves a charge error of variance kT C. The model places one source of variance kT/C in series with the left plate of each switched capacitor in each phase, and its in-band noise density at VOUT is 2 kT/(C fc) times the sum of the squared magnitudes of the two transfers, integrated from 10 Hz to 22.05 kHz with the sinc squared of the hold. For C11 alone this agrees within 10 percent with the closed form 2 kT/C11 (C11/C12)^2 (2 fB/fc), which takes the transfer flat at its DC value (``pytest tests/test_filter.py``).
 
 Capacitor plan
 --------------
 
 Each group of capacitors that meets at one OTA input has one unit, a square ``cap_mim_m3_1``, and every member is a whole number of units. Only ratios within a group set the response, so the group is scaled by a whole factor (its smallest member becomes that many units), and the factor of each group is chosen with the response rather than by rounding each member.
 
-The plan takes the three factors of least total units, from 1 to 12 each, whose rounded counts meet the specification's response rows with these margins:
+``python -m veelay.filter`` takes the three factors of least total units, from 1 to 12 each, whose rounded counts meet the specification's response rows with these margins:
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,8 @@ The architecture's plan gives the deglitcher a factor of 2 and the biquad groups
 
 Studies
 -------
+
+``python -m veelay.filter`` prints these cases after the plan.
 
 .. list-table::
    :header-rows: 1
