@@ -228,14 +228,28 @@ def test_model_without_c1pp_has_no_zero_and_still_passes_30_db():
     assert figures.attenuation(gains[1], gains[0]) == pytest.approx(52.1, abs=0.05)
 
 
-@pytest.mark.parametrize("first, second", [(1.3, 1.1), (1.1, 1.3)])
-def test_peak_takes_the_greater_of_two_outputs_levels(first, second):
-    # OA1's output peaks above OA2's for the ideal values; scaling either feedback capacitor swaps them
-    caps = dict(IDEAL, CA=IDEAL["CA"] * 1.4753 / first, CB=IDEAL["CB"] * 1.1547 / second,
-                C13=IDEAL["C13"] * 1.4753 / first, C12=IDEAL["C12"] * 1.1547 / second, C14=IDEAL["C14"] * 1.1547 / second)
-    circuit = model.Circuit(caps)
-    assert model.peak(circuit, "v1")[0] == pytest.approx(first, rel=1e-3)
-    assert model.peak(circuit, "v2")[0] == pytest.approx(second, rel=1e-3)
+@pytest.mark.parametrize("first, second, expected", [(1.3, 1.1, (1.3, 2e3)), (1.1, 1.3, (1.3, 15e3))])
+def test_largest_takes_the_greater_of_two_peaks_in_either_order(first, second, expected):
+    gains = np.ones_like(PASS_FREQS)
+    gains[np.argmin(abs(PASS_FREQS - 2e3))] = first
+    gains[np.argmin(abs(PASS_FREQS - 15e3))] = second
+    level, frequency = figures.largest(PASS_FREQS, gains)
+    assert level == expected[0]
+    assert frequency == pytest.approx(expected[1], rel=0.03)
+
+
+def test_largest_refuses_a_garbled_response():
+    with pytest.raises(ValueError, match="finite gain"):
+        figures.largest(PASS_FREQS, np.full(PASS_FREQS.shape, np.inf))
+    with pytest.raises(ValueError, match="rising frequencies"):
+        figures.largest(PASS_FREQS[::-1], np.ones_like(PASS_FREQS))
+
+
+def test_model_peaks_match_the_thesis():
+    circuit = model.Circuit(IDEAL)
+    assert model.peak(circuit, "v1")[0] == pytest.approx(1.4753, abs=1e-4)
+    assert model.peak(circuit, "v1")[1] == pytest.approx(24.3e3, abs=50)
+    assert model.peak(circuit, "v2")[0] == pytest.approx(1.1546, abs=1e-4)
 
 
 # judging against the rows of the specification
@@ -309,6 +323,16 @@ def test_plan_has_the_least_units_of_the_sets_that_pass(built):
     assert built["refused"]
     assert all(units <= chosen for _, units, _ in built["refused"])
     assert all(missed for _, _, missed in built["refused"])
+
+
+@pytest.mark.parametrize("ratio, refused", [(1.0101, True), (1.0099, False), (0.9899, True), (0.9901, False)])
+def test_a_peak_just_past_its_tolerance_is_refused(built, ratio, refused):
+    counts = {name: count for entry in built["groups"].values() for name, count in entry["counts"].items()}
+    circuit = model.Circuit({name: float(count) for name, count in counts.items()})
+    reference = {node: model.peak(circuit, node)[0] / ratio for node in ("v1", "v2")}
+    rows = {row: ROWS[row] for row in plan.MARGINS}
+    _, missed = plan.assess(counts, rows, reference)
+    assert bool([line for line in missed if line.startswith("peak")]) == refused
 
 
 def test_unit_sides_meet_the_noise_target_and_one_step_less_does_not(built):

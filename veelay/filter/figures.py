@@ -67,6 +67,20 @@ def notch_frequency(freqs, gains, refine=None):
     return float(found.x)
 
 
+def largest(freqs, gains, refine=None):
+    """(greatest |gain|, its frequency), found to 1 Hz with refine(f) = |H(f)| where the peak is inside."""
+    freqs = np.asarray(freqs, dtype=float)
+    level = np.abs(np.asarray(gains, dtype=complex))
+    if freqs.shape != level.shape or freqs.size < 3 or np.any(np.diff(freqs) <= 0) or not np.all(np.isfinite(level)):
+        raise ValueError("the peak search needs at least three rising frequencies, each with a finite gain")
+    i = int(np.argmax(level))
+    if refine is None or i in (0, len(freqs) - 1):
+        return float(level[i]), float(freqs[i])
+    found = minimize_scalar(lambda f: -refine(f), bounds=(freqs[i - 1], freqs[i + 1]), method="bounded",
+                            options={"xatol": 1.0})
+    return float(-found.fun), float(found.x)
+
+
 def limits(path=LIMITS):
     """{row: (figure, min, max)} of the response and notch rows of the specification."""
     path = Path(path)

@@ -4,10 +4,10 @@ import math
 
 import numpy as np
 from scipy.integrate import simpson
-from scipy.optimize import minimize_scalar
 
 from .equations import F_BAND, FC
-from .figures import F_NOTCH, F_REFERENCE, NOTCH_WINDOW, PASSBAND, attenuation, notch_frequency, passband_range
+from .figures import (F_NOTCH, F_REFERENCE, NOTCH_WINDOW, PASSBAND, attenuation, largest, notch_frequency,
+                      passband_range)
 
 OUTPUTS = ("v1", "v2", "vout")
 GROUND = {"vg1": "v1", "vg2": "v2", "vg3": "vout"}
@@ -167,13 +167,7 @@ def response_figures(circuit, node="vout"):
 def peak(circuit, node):
     """(largest |gain|, its frequency in Hz) of one output from 10 Hz to fc/2."""
     freqs = np.geomspace(10.0, 0.499 * circuit.fc, 6001)
-    gains = np.abs(circuit.transfer(freqs, node))
-    i = int(np.argmax(gains))
-    if i in (0, len(freqs) - 1):
-        return float(gains[i]), float(freqs[i])
-    found = minimize_scalar(lambda f: -abs(circuit.transfer([f], node)[0]), bounds=(freqs[i - 1], freqs[i + 1]),
-                            method="bounded", options={"xatol": 1.0})
-    return float(-found.fun), float(found.x)
+    return largest(freqs, circuit.transfer(freqs, node), lambda f: abs(circuit.transfer([f], node)[0]))
 
 
 def kt_c_noise(circuit, temperature, node="vout", band=NOISE_BAND):
