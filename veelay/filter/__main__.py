@@ -4,8 +4,6 @@ import argparse
 import math
 from pathlib import Path
 
-import numpy as np
-
 from .. import tech
 from . import equations, plan
 from .model import Circuit, kt_c_noise, response_figures
@@ -100,5 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    np.seterr(all="raise")
     main()

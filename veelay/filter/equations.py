@@ -78,16 +78,15 @@ def biquad(f_peak=F_PEAK, f_pole=F_POLE, f_zero=F_ZERO, fc=FC):
     b2 = 1 / r**2
     b1 = -2 * math.cos(w1t) / r
 
-    # Eq. 2.15, with C12 = C13
-    c12 = c13 = math.sqrt(1 + b1 + b2)
-    caps = {"C1pp": a2, "C11": (a0 + a1 + a2) / c13, "C12": c12, "C13": c13, "C14": b2 - 1,
-            "CA": 1.0, "CB": 1.0, "C21": None, "C22": 1.0}
-
     # Eqs. 2.18 to 2.20: the deglitcher's droop at the peak cancels Mp
     y = 10 ** (-mp_db / 10)
     c = math.cos(2 * math.pi * f_peak * t)
     alpha = (2 * y * (1 - c) + math.sqrt((2 * y * (1 - c)) ** 2 + 8 * (1 - y) * y * (1 - c))) / (2 * (1 - y))
-    caps["C21"] = alpha
+
+    # Eq. 2.15, with C12 = C13
+    c12 = c13 = math.sqrt(1 + b1 + b2)
+    caps = {"C1pp": a2, "C11": (a0 + a1 + a2) / c13, "C12": c12, "C13": c13, "C14": b2 - 1,
+            "CA": 1.0, "CB": 1.0, "C21": alpha, "C22": 1.0}
     return Design(q, mp_db, r, w1t, wnt, k1, (a0, a1, a2), (1.0, b1, b2), caps, alpha)
 
 

@@ -10,7 +10,8 @@ from .figures import (F_NOTCH, F_REFERENCE, NOTCH_WINDOW, PASSBAND, attenuation,
                       passband_range)
 
 OUTPUTS = ("v1", "v2", "vout")
-GROUND = {"vg1": "v1", "vg2": "v2", "vg3": "vout"}
+# virtual grounds of OA1, OA2 and the deglitcher, in the order of OUTPUTS
+GROUND = ("vg1", "vg2", "vg3")
 SIGNALS = ("vin",) + OUTPUTS
 
 # (left plate, right plate) in phase 1 (CLK high) and phase 2 (CLK low). VIN changes early in
