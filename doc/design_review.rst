@@ -7,6 +7,14 @@ limit was eased. A case is covered by the testbench, test or sign-off row named
 in the last column. While the part that carries that check is not built, the
 column reads open and names the check that will cover the case.
 
+The figures of the failing cases are those of the review, which worked them
+with numpy models of Eqs. 2.14 and 2.17 of the thesis "The Design of a
+Postfilter for a Delta-Sigma Digital-to-Analog Converter", a period-by-period
+charge model and small ngspice runs of one to 160 devices on the kit's models.
+The review's scripts are not part of the project and were not run again here.
+Where the project has since reproduced or replaced a figure, the last column
+names the command that gives it.
+
 Findings
 --------
 
@@ -187,12 +195,17 @@ Second review
 -------------
 
 A second review of the plan, made from the architecture and the specification
-alone, raised five cases. All five hold for the plan as written, and each
-touches a part that is not built. The fix given for each is the rule that the
-part must carry, and the case stays on the pending list until its check
-exists. The filter figures below come from Eqs. 2.14 and 2.17 of the thesis
-with the capacitor ratios of its sections 2.1 and 2.2, evaluated in the
-z-domain, which give -63.1 dB at 200 kHz for the nominal cascade.
+alone, raised five cases. The review found that all five hold for the plan as
+written. It worked them with one ngspice run of a single res_xhigh_po, numpy
+models of Eqs. 2.14 and 2.17 and a chi-square count, and built no circuit of
+the design. Those scripts were not run again here, except for the resistor
+coefficient of case 2, whose figures below come from the command named there.
+Each case touches a part that is not built. The fix given for each is the
+rule that the part must carry, and the case stays on the pending list until
+its check exists. The filter figures below come from Eqs. 2.14 and 2.17 with
+the capacitor ratios of sections 2.1 and 2.2 of the thesis, evaluated in the
+z-domain. The nominal cascade gives -63.1 dB at 200 kHz, which
+``python -m veelay.filter`` also prints for the ideal cascade (-63.09 dB).
 
 .. list-table::
    :header-rows: 1
