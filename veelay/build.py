@@ -14,7 +14,7 @@ SIZES = {
 
 
 def guard_ring_cell(layout):
-    row = mosfet.draw(layout, "guard_ring", "n", 1.0, 0.5, ["G"], ["S", "D"], "VSS")
+    row = mosfet.draw(layout, "guard_ring", "n", 1.0, 0.5, ["S", "G", "D"], ["S", "S", "D", "D"], "VSS")
     mosfet.label_tracks(row, ["D", "G", "S", "VSS"])
     return row.cell
 

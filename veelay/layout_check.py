@@ -155,3 +155,188 @@ def mim_units(source):
     """
     layout = load(source) if isinstance(source, (str, Path)) else flat_copy(source)
     return units_of(layout, Connectivity(layout))
+
+
+@dataclasses.dataclass
+class MosRow:
+    box: db.DBox
+    gates: int
+    ringed: bool
+    dummies: bool
+    problems: list
+
+
+def end_nets(nets, diffusion, gates, along_x):
+    """The nets of the diffusion on each side of the first and of the last gate, sampled halfway to the next edge."""
+    if along_x:
+        edges = [diffusion.left] + [x for gate in gates for x in (gate.left, gate.right)] + [diffusion.right]
+        point = lambda position: db.DPoint(position, diffusion.center().y)
+    else:
+        edges = [diffusion.bottom] + [y for gate in gates for y in (gate.bottom, gate.top)] + [diffusion.top]
+        point = lambda position: db.DPoint(diffusion.center().x, position)
+    strips = []
+    for start, end in zip(edges[::2], edges[1::2]):
+        strips.append(nets.net("sd", point((start + end) / 2)) if end > start else None)
+    return (strips[0], strips[1]), (strips[-2], strips[-1])
+
+
+def rows_of(layout, nets):
+    cell, dbu = layout.top_cell(), layout.dbu
+    gates = merged(cell, tech.DIFF) & nets.layers["poly"]
+    holes = merged(cell, tech.TAP).holes()
+    rows = []
+    for polygon in merged(cell, tech.DIFF).each():
+        shape = db.Region(polygon)
+        inside = [dbox(gate.bbox(), dbu) for gate in (gates & shape).merged().each()]
+        if not inside:
+            continue
+        box = dbox(polygon.bbox(), dbu)
+        row = MosRow(box, len(inside), (shape - holes).is_empty(), False, [])
+        rows.append(row)
+        if not row.ringed:
+            row.problems.append("has no closed tap ring")
+        if not polygon.is_box():
+            row.problems.append("has a diffusion that is not a rectangle, so its ends are not checked")
+            continue
+        if all(gate.bottom == box.bottom and gate.top == box.top for gate in inside):
+            along_x = True
+        elif all(gate.left == box.left and gate.right == box.right for gate in inside):
+            along_x = False
+        else:
+            row.problems.append("has a gate that does not cross its diffusion, so its ends are not checked")
+            continue
+        inside.sort(key=lambda gate: gate.left if along_x else gate.bottom)
+        first, last = end_nets(nets, box, inside, along_x)
+        row.dummies = True
+        for end, (source, drain) in (("first", first), ("last", last)):
+            if not same(source, drain):
+                row.dummies = False
+                side = ("left" if end == "first" else "right") if along_x else ("bottom" if end == "first" else "top")
+                row.problems.append(f"has no dummy finger at its {side} end ({name(source)} and {name(drain)} beside the {end} gate)")
+    return sorted(rows, key=lambda row: (-row.box.top, row.box.left))
+
+
+@dataclasses.dataclass
+class MimArray:
+    units: list
+    columns: int
+    rows: int
+    problems: list
+
+
+def clusters(units):
+    """Groups units of one size that lie less than a unit side plus the pitch allowance apart."""
+    groups = []
+    for unit in units:
+        size = (round(unit.box.width(), 3), round(unit.box.height(), 3))
+        reach = max(size) + tech.CAPM_PITCH_EXTRA
+        near = [group for group in groups if group[0] == size and any(
+            unit.box.enlarged(reach / 2, reach / 2).overlaps(other.box.enlarged(reach / 2, reach / 2)) for other in group[1])]
+        joined = (size, [unit])
+        for group in near:
+            joined[1].extend(group[1])
+            groups.remove(group)
+        groups.append(joined)
+    return [members for _, members in groups]
+
+
+def grid(positions):
+    """The first position, the pitch and the count of a regular grid of positions (in dbu), or None if off one."""
+    values = sorted(set(positions))
+    if len(values) == 1:
+        return values[0], 0, 1
+    pitch = min(b - a for a, b in zip(values, values[1:]))
+    if any((value - values[0]) % pitch for value in values):
+        return None
+    return values[0], pitch, (values[-1] - values[0]) // pitch + 1
+
+
+def arrays_of(units, dbu):
+    arrays, singles = [], []
+    for members in clusters(units):
+        if len(members) == 1:
+            singles.extend(members)
+            continue
+        lefts = [round(unit.box.left / dbu) for unit in members]
+        bottoms = [round(unit.box.bottom / dbu) for unit in members]
+        x, y = grid(lefts), grid(bottoms)
+        if x is None or y is None:
+            arrays.append(MimArray(members, 0, 0, ["has units off a regular grid, so its dummy ring is not checked"]))
+            continue
+        array = MimArray(members, x[2], y[2], [])
+        arrays.append(array)
+        at = {((left - x[0]) // max(x[1], 1), (bottom - y[0]) // max(y[1], 1)): unit
+              for left, bottom, unit in zip(lefts, bottoms, members)}
+        for j in range(array.rows):
+            for i in range(array.columns):
+                if i not in (0, array.columns - 1) and j not in (0, array.rows - 1):
+                    continue
+                unit = at.get((i, j))
+                if unit is None:
+                    array.problems.append(f"misses the dummy unit at column {i + 1}, row {j + 1} of its ring")
+                elif not unit.shorted:
+                    array.problems.append(f"has a live unit at column {i + 1}, row {j + 1} of its dummy ring "
+                                          f"(top {unit.top}, bottom {unit.bottom})")
+    return arrays, singles
+
+
+def count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+def check_cell(layout):
+    """Checks the top cell of a flat layout and returns what was found and the problems, one line each."""
+    nets = Connectivity(layout)
+    rows = rows_of(layout, nets)
+    arrays, singles = arrays_of(units_of(layout, nets), layout.dbu)
+    problems = []
+    for row in rows:
+        where = f"the row of {count(row.gates, 'gate')} at ({row.box.left:.3f}, {row.box.bottom:.3f})"
+        problems += [f"{where} {problem}" for problem in row.problems]
+    for array in arrays:
+        corner = array.units[0].box
+        where = f"the MIM array of {count(len(array.units), 'unit')} at ({corner.left:.3f}, {corner.bottom:.3f})"
+        problems += [f"{where} {problem}" for problem in array.problems]
+    if not rows and not arrays:
+        problems.append("holds no MOSFET row and no MIM array to check")
+
+    found = [count(len(rows), "MOSFET row")]
+    if rows:
+        found[0] += " of " + ", ".join(str(row.gates) for row in rows) + " gates"
+        found.append(f"{sum(row.ringed for row in rows)} in closed tap rings")
+        found.append(f"{sum(row.dummies for row in rows)} with end dummies")
+    found.append(count(len(arrays), "MIM array"))
+    if arrays:
+        found[-1] += " (" + ", ".join(f"{array.columns} x {array.rows} grid, {count(len(array.units), 'unit')}"
+                                      for array in arrays) + ")"
+    if singles:
+        found.append(count(len(singles), "single MIM unit"))
+    return ", ".join(found), problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m veelay.layout_check", description=(
+        "Checks that every MOSFET row of a GDS top cell has a closed tap ring and a dummy finger at each end, "
+        "and that every MIM array has a complete ring of dummy units."))
+    parser.add_argument("gds", nargs="+", type=Path)
+    args = parser.parse_args(argv)
+    failed = 0
+    for path in args.gds:
+        try:
+            layout = load(path)
+            cell = layout.top_cell().name
+            summary, problems = check_cell(layout)
+        except LayoutError as error:
+            print(f"FAIL {error}")
+            failed += 1
+            continue
+        print(f"{'FAIL' if problems else 'pass'} {path}: {cell}: {summary}")
+        for problem in problems:
+            print(f"FAIL {cell}: {problem}")
+        failed += bool(problems)
+    print(f"layout check: {len(args.gds) - failed} of {len(args.gds)} files pass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
