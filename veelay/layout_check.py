@@ -182,14 +182,15 @@ def end_nets(nets, diffusion, gates, along_x):
 
 def rows_of(layout, nets):
     cell, dbu = layout.top_cell(), layout.dbu
-    gates = merged(cell, tech.DIFF) & nets.layers["poly"]
+    gates = merged(cell, tech.DIFF) & (merged(cell, tech.POLY) - merged(cell, tech.POLY_RES))
     holes = merged(cell, tech.TAP).holes()
     rows = []
     for polygon in merged(cell, tech.DIFF).each():
         shape = db.Region(polygon)
-        inside = [dbox(gate.bbox(), dbu) for gate in (gates & shape).merged().each()]
-        if not inside:
+        polygons = list((gates & shape).merged().each())
+        if not polygons:
             continue
+        inside = [dbox(gate.bbox(), dbu) for gate in polygons]
         box = dbox(polygon.bbox(), dbu)
         row = MosRow(box, len(inside), (shape - holes).is_empty(), False, [])
         rows.append(row)
@@ -197,6 +198,9 @@ def rows_of(layout, nets):
             row.problems.append("has no closed tap ring")
         if not polygon.is_box():
             row.problems.append("has a diffusion that is not a rectangle, so its ends are not checked")
+            continue
+        if not all(gate.is_box() for gate in polygons):
+            row.problems.append("has a gate that is not a rectangle, so its ends are not checked")
             continue
         if all(gate.bottom == box.bottom and gate.top == box.top for gate in inside):
             along_x = True
@@ -294,15 +298,15 @@ def check_cell(layout):
         where = f"the row of {count(row.gates, 'gate')} at ({row.box.left:.3f}, {row.box.bottom:.3f})"
         problems += [f"{where} {problem}" for problem in row.problems]
     for array in arrays:
-        corner = array.units[0].box
-        where = f"the MIM array of {count(len(array.units), 'unit')} at ({corner.left:.3f}, {corner.bottom:.3f})"
+        left, bottom = min(unit.box.left for unit in array.units), min(unit.box.bottom for unit in array.units)
+        where = f"the MIM array of {count(len(array.units), 'unit')} at ({left:.3f}, {bottom:.3f})"
         problems += [f"{where} {problem}" for problem in array.problems]
     if not rows and not arrays:
         problems.append("holds no MOSFET row and no MIM array to check")
 
     found = [count(len(rows), "MOSFET row")]
     if rows:
-        found[0] += " of " + ", ".join(str(row.gates) for row in rows) + " gates"
+        found[0] += " of " + (count(rows[0].gates, "gate") if len(rows) == 1 else ", ".join(str(row.gates) for row in rows) + " gates")
         found.append(f"{sum(row.ringed for row in rows)} in closed tap rings")
         found.append(f"{sum(row.dummies for row in rows)} with end dummies")
     found.append(count(len(arrays), "MIM array"))
