@@ -3,7 +3,7 @@ CELLS := guard_ring pair mirror ota
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py)
 
-.PHONY: all gds filter test pytest signoff clean
+.PHONY: all gds filter test layout-check pytest signoff clean
 
 all: gds
 
@@ -16,13 +16,16 @@ build/gds/%.gds: $(SOURCES)
 filter:
 	$(PYTHON) -m veelay.filter --plan veelay/filter/cap_plan.toml
 
+layout-check: gds
+	$(PYTHON) -m veelay.layout_check $(GDS)
+
 pytest:
 	$(PYTHON) -m pytest -q
 
 signoff: gds
 	signoff run signoff/postfilter.toml
 
-test: gds pytest signoff
+test: gds layout-check pytest signoff
 
 clean:
 	rm -rf build spec
