@@ -35,7 +35,7 @@ Each diffusion strip is contacted along its whole width and taken down on met1 t
      - one ``res_xhigh_po`` with the kit's 0.19 by 2 um contact slots at each end
      - the kit's widths only, and L of at least 0.51 um
 
-Dummies are tied to the net of the diffusion beside them, which is the common source of a pair and the rail of a mirror.
+Dummies are tied to the net of the diffusion beside them, which is the common source of a pair, the rail of a mirror, and the source or the drain of the single device of the ``guard_ring`` cell.
 
 Blocks
 ------
@@ -43,3 +43,81 @@ Blocks
 A block stacks its rows with their right edges aligned and runs one vertical met3 bus for each net to the right of them. Every track of every row is extended on met2 to its net's bus and dropped onto it with via2. The ports are labelled on met3 at the tops of their buses. Subcells are placed without their own labels, so that Magic names no net of the block after a subcell's port.
 
 The capacitor is held 2 um back from the buses, because Magic keeps unrelated met3 1.34 um away from capm. Its bottom plate is on the OTA's output, which is driven hard and can carry the plate's capacitance to the substrate, and its top plate is on the node between Cc and Rz.
+
+Layout check
+------------
+
+``python -m veelay.layout_check GDS...`` reads each GDS file, flattens its one top cell and checks every MOSFET row and every MIM array in it. ``make layout-check`` runs it on every built GDS, and ``make test`` calls that target. A file passes when it holds at least one row or array and each of them passes. The command exits with 1 unless every file passes.
+
+Nets are traced with ``klayout.db.LayoutToNetlist`` through the kit's stack. Diffusion, tap and poly connect through licon to li, and li connects through mcon, met1, via1, met2, via2, met3 and via3 up to met4. The diffusion under a gate and the poly under the resistor marker (66/13) do not conduct. A via3 on capm joins the top plate to met4, and any other via3 joins met3 to met4. A net is named by the labels of the top cell that reach it, and labels in subcells are dropped, as they are when a block places its rows.
+
+MOSFET rows
+~~~~~~~~~~~
+
+A row is one connected diffusion region (65/20) that holds at least one gate, which is poly over diffusion. A row passes when both of the following hold:
+
+* Its diffusion lies inside a hole of one merged tap (65/44) polygon. Tap shapes that meet only at a corner point are not joined, so a ring with an open side, a gap of any width down to one 5 nm grid step, or a corner that touches at a point is not closed.
+* The first and the last gate along the row are dummies. A finger is taken as a dummy when the diffusion strips on its two sides are one net. Its gate may be on any net, because a finger with its source shorted to its drain carries no current.
+
+The ends can only be found when the diffusion is a rectangle and every gate crosses it fully. Any other row is reported as not checked and fails. A row runs along x or along y, whichever way its gates cross it.
+
+MIM arrays
+~~~~~~~~~~
+
+Every capm (89/44) shape is one unit, and it must be a rectangle. Units of one size that lie less than their longer side plus 1.48 um apart belong to one array. A unit with no such neighbour is a single capacitor (the Miller capacitor of the OTA, for example) and is not checked. The units of an array must lie on a regular grid, whose pitch is the least distance between their corners along each axis. Every position of the outermost ring of that grid must hold a dummy.
+
+A unit is a dummy when its top plate (capm, the via3 on it and the met4 they reach) and its bottom plate (the met3 under it) are one net in the drawn cell. Two plates that are only labelled alike, but are not connected, do not make a dummy.
+
+``layout_check.mim_units`` returns every unit of a GDS file or cell with its box, the names of its two plate nets and whether they are one net. The centroid figures of an array are taken from it.
+
+Output
+~~~~~~
+
+One line is printed for each file, then one line for each problem, then a count of the files that pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Printed when
+   * - ``pass FILE: CELL: found``
+     - the cell passes
+   * - ``FAIL FILE: CELL: found``
+     - the cell has at least one problem
+   * - ``FAIL CELL: the row of N gates at (X, Y) problem``
+     - a row fails, placed by the lower left corner of its diffusion in um
+   * - ``FAIL CELL: the MIM array of N units at (X, Y) problem``
+     - an array fails, placed by the lower left corner of its units in um
+   * - ``FAIL CELL: holds no MOSFET row and no MIM array to check``
+     - there is nothing to check
+   * - ``FAIL FILE: reason``
+     - the file is missing, empty, not GDS or unreadable, or it has other than one top cell
+   * - ``layout check: N of M files pass``
+     - always, last
+
+The found part gives the number of rows and the gates of each, how many rows lie in closed tap rings and how many have dummies at both ends, then the arrays with their grid size and unit count, and the number of single MIM units. The problems are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Problem
+     - Meaning
+   * - ``has no closed tap ring``
+     - no unbroken tap loop encloses the row's diffusion
+   * - ``has no dummy finger at its left end (S and D beside the first gate)``
+     - the end finger is live, and the nets on its two sides are given (``right``, ``bottom`` and ``top`` for the other ends)
+   * - ``misses the dummy unit at column I, row J of its ring``
+     - a ring position of the array's grid is empty, counted from 1 at the lower left
+   * - ``has a live unit at column I, row J of its dummy ring (top A, bottom B)``
+     - a unit of the ring has its plates on two nets
+   * - ``has units off a regular grid``
+     - the array's ring cannot be found
+   * - ``has a diffusion that is not a rectangle``, ``has a gate that is not a rectangle`` or ``has a gate that does not cross its diffusion``
+     - the row's ends cannot be found
+
+The fault ``ota_no_guard_ring`` of ``signoff/postfilter.toml`` draws every guard ring without its tap, and the check of ``ota.gds`` must then print ``has no closed tap ring``.
+
+Not checked
+~~~~~~~~~~~
+
+The extracted coupling into a virtual ground is not checked, because no cell holds a virtual ground yet. The check does not look at the type of the tap, its contacts or the net that it is tied to, and it reads no rule that the sign-off DRC already covers.

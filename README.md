@@ -10,7 +10,7 @@ The main job, which builds every layout and signs them off:
 
     python3.11 -m venv .venv && .venv/bin/pip install -e . && make signoff PYTHON=.venv/bin/python
 
-The tests, which run pytest and then the whole sign-off:
+The tests, which run the layout check, pytest and then the whole sign-off:
 
     python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && make test PYTHON=.venv/bin/python
 
@@ -27,6 +27,6 @@ The project needs the command `signoff` on the PATH. `make test` ends with `sign
 | benches/ | ngspice decks for `signoff` |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | doc/ | the OTA and filter design notes and the design-review table |
-| tests/ | pytest |
+| tests/ | pytest, and in tests/faults/ the patches that plant the project's faults |
 
-`make` writes every layout to `build/gds/`. `make test` runs pytest and the sign-off. `make filter` prints the filter's capacitors beside the thesis's and rewrites the capacitor plan, `veelay/filter/cap_plan.toml`.
+`make` writes every layout to `build/gds/`. `make test` runs the layout check (`python -m veelay.layout_check`) on every built GDS, pytest and the sign-off. `make filter` prints the filter's capacitors beside the thesis's and rewrites the capacitor plan, `veelay/filter/cap_plan.toml`.
