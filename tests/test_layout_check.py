@@ -218,13 +218,28 @@ def test_array_with_a_live_unit_in_its_ring_fails(place, layout, tmp_path, capsy
     assert out.count("live unit") == 1
 
 
-def test_array_off_a_regular_grid_fails(layout, tmp_path, capsys):
-    cell, pitch, _ = cap_array(layout, 3, 3, missing={(2, 1)})
+@pytest.mark.parametrize("column, shift", [(2, 0.5), (0, -0.5)])
+def test_array_off_a_regular_grid_fails(column, shift, layout, tmp_path, capsys):
+    cell, pitch, _ = cap_array(layout, 3, 3, missing={(column, 1)})
     unit = layout.cell("array_unit")
-    geo.place(cell, unit, 2 * pitch + 0.5, pitch)
+    geo.place(cell, unit, column * pitch + shift, pitch)
     code, out = check([write(layout, cell, tmp_path)], capsys)
     assert code == 1
     assert "has units off a regular grid" in out
+
+
+@pytest.mark.parametrize("closer, found", [
+    (tech.GRID, "1 MIM array (2 x 1 grid, 2 units)"),
+    (0.0, "0 MIM arrays, 2 single MIM units"),
+])
+def test_units_join_an_array_below_a_side_plus_the_pitch_allowance(closer, found, layout, tmp_path, capsys):
+    cell = layout.create_cell("pair_of_units")
+    unit = mim_cap.draw(layout, "unit", UNIT, UNIT)[0]
+    geo.place(cell, unit)
+    geo.place(cell, unit, 2 * UNIT + tech.CAPM_PITCH_EXTRA - closer, 0)
+    code, out = check([write(layout, cell, tmp_path)], capsys)
+    assert code == 1
+    assert found in out
 
 
 def test_lone_mim_unit_is_not_an_array(layout, tmp_path, capsys):

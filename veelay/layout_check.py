@@ -228,20 +228,26 @@ class MimArray:
     problems: list
 
 
-def clusters(units):
-    """Groups units of one size that lie less than a unit side plus the pitch allowance apart."""
+def gap(first, second):
+    """The larger of the x and y gaps between two boxes in dbu, 0 where they overlap."""
+    return max(0, second.left - first.right, first.left - second.right, second.bottom - first.top, first.bottom - second.top)
+
+
+def clusters(units, dbu):
+    """Groups units of one size that lie less than their longer side plus the pitch allowance apart."""
     groups = []
     for unit in units:
-        size = (round(unit.box.width(), 3), round(unit.box.height(), 3))
-        reach = max(size) + tech.CAPM_PITCH_EXTRA
-        near = [group for group in groups if group[0] == size and any(
-            unit.box.enlarged(reach / 2, reach / 2).overlaps(other.box.enlarged(reach / 2, reach / 2)) for other in group[1])]
-        joined = (size, [unit])
+        box = unit.box.to_itype(dbu)
+        size = (box.width(), box.height())
+        reach = max(size) + round(tech.CAPM_PITCH_EXTRA / dbu)
+        near = [group for group in groups if group[0] == size and any(gap(box, other) < reach for other in group[1])]
+        joined = (size, [box], [unit])
         for group in near:
             joined[1].extend(group[1])
+            joined[2].extend(group[2])
             groups.remove(group)
         groups.append(joined)
-    return [members for _, members in groups]
+    return [members for _, _, members in groups]
 
 
 def grid(positions):
@@ -257,7 +263,7 @@ def grid(positions):
 
 def arrays_of(units, dbu):
     arrays, singles = [], []
-    for members in clusters(units):
+    for members in clusters(units, dbu):
         if len(members) == 1:
             singles.extend(members)
             continue
