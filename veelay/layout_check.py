@@ -82,9 +82,9 @@ class Connectivity:
             "via3_metal": drawn[tech.VIA3] - drawn[tech.CAPM],
             "via3_capm": drawn[tech.VIA3] & drawn[tech.CAPM],
         }
-        for name, region in self.layers.items():
-            l2n.register(region, name)
-        self.layers.update(tap=drawn[tech.TAP], met3=drawn[tech.MET3], capm=drawn[tech.CAPM])
+        for key, region in self.layers.items():
+            l2n.register(region, key)
+        self.layers.update(met3=drawn[tech.MET3], capm=drawn[tech.CAPM])
 
         # the kit's stack
         sd, poly, via3_metal, via3_capm = (self.layers[name] for name in ("sd", "poly", "via3_metal", "via3_capm"))
