@@ -88,7 +88,8 @@ Findings
        into each virtual ground. With the capacitor plan,
        ``python -m veelay.filter`` gives 0.37 fF into OA2's virtual ground
        and 1.02 fF into the deglitcher's for 0.2 dB at 200 kHz, since the
-       plan's C1'' is 64 fF. model_match and the layout check are open.
+       plan's C1'' is 64 fF. model_match is open, and the layout check
+       does not measure coupling yet.
    * - 7
      - Rounding every capacitor to 0.5 percent with a single unit size gives
        1,633 units and 163 pF (CB alone is 110.5 pF) on 0.136 mm2, OTA loads
