@@ -10,18 +10,17 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import tech
-
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "ota.spice"
 BENCH = ROOT / "benches" / "ota.sp"
 
 LOAD = 1.5e-12
 
-# The Rz zero lies near the crossing and lifts it, while the output pole and the
-# mirror pole pull it down. gm1 / (2 pi Cc) leaves all three out and lands within
-# about 10 percent at tt, so 25 percent still fails an error of a factor of 2.
-TOLERANCE = 0.25
+# The closed-form crossing lands within 6 percent of the bench at the three corners,
+# but half the Cc moves it by only 17 percent at ss_cold, where the Rz zero below
+# gm1 / (2 pi Cc) makes it follow gm1 Rz. The tolerance stays below that to fail a
+# Cc off by a factor of 2.
+TOLERANCE = 0.12
 
 # process, temperature and passives of each corner
 CORNERS = {"tt": ("tt", 27, None), "ss_cold": ("ss", -40, "high"), "ff_hot": ("ff", 125, "low")}
@@ -37,10 +36,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-def miller_cap(width, length):
-    return tech.mim_capacitance(width, length)
-
-
 def instance_sizes(netlist, name):
     """W and L in um of one instance of the schematic."""
     line = re.search(rf"(?im)^{name}\s.*$", netlist)
@@ -50,10 +45,6 @@ def instance_sizes(netlist, name):
     if set(sides) != {"w", "l"}:
         raise ValueError(f"{name} needs W and L in um: {line[0]}")
     return sides["w"], sides["l"]
-
-
-def drawn_miller_cap(netlist):
-    return miller_cap(*instance_sizes(netlist, "xc1"))
 
 
 def figure(text, name):
@@ -143,11 +134,13 @@ def simulate(folder, corner="tt"):
     return text
 
 
-def compare(text, netlist=None):
-    """(estimate, simulated) unity-gain bandwidth in Hz, the estimate from the drawn Cc at its nominal value."""
-    cap = drawn_miller_cap(SCHEMATIC.read_text() if netlist is None else netlist)
-    estimate = figure(text, "gm_pair") / (2 * math.pi * cap)
-    return estimate, figure(text, "ugbw_mhz") * 1e6
+def compare(text):
+    """(estimate, simulated) unity-gain bandwidth in Hz, the estimate the closed-form crossing of hand()."""
+    return hand(text)[1]["crossing"], figure(text, "ugbw_mhz") * 1e6
+
+
+def agrees(estimate, simulated):
+    return abs(simulated / estimate - 1) < TOLERANCE
 
 
 def hand(text):
@@ -174,6 +167,8 @@ def hand(text):
                 * (1 + s / (2 * found["mirror_pole"])) / (1 + s / found["mirror_pole"]))
 
     low, high = found["gbw"] / 100, found["gbw"] * 100
+    if not abs(loop(low)) > 1 > abs(loop(high)):
+        raise ValueError("the loop gain does not fall through 1 within two decades of gm1 / (2 pi Cc)")
     for _ in range(60):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
@@ -203,7 +198,7 @@ def main():
     simulated = figure(text, "ugbw_mhz") * 1e6
     print(f"bench: ugbw_mhz = {simulated / 1e6:.2f}, pm_deg = {figure(text, 'pm_deg'):.1f}, dc_gain_db = {figure(text, 'dc_gain_db'):.1f}, "
           f"slew_v_per_us = {figure(text, 'slew_v_per_us'):.2f}")
-    print(f"simulated ugbw / gbw = {simulated / found['gbw']:.3f}")
+    print(f"bench ugbw / crossing = {simulated / found['crossing']:.3f}, bench ugbw / gbw = {simulated / found['gbw']:.3f}")
 
 
 if __name__ == "__main__":
