@@ -223,12 +223,22 @@ z-domain, which give -63.1 dB at 200 kHz for the nominal cascade.
        resistor (W = 0.35 um, L = 10 um, 1 V, tt) draws 13.60 uA at -40, 27
        and 125 C in ngspice 45, because the kit writes its body as a
        voltage-dependent resistor, for which ngspice drops the tc1 and tc2 of
-       the model. With the tc1 of -2.47e-3/K and tc2 of 2.7e-6/K^2 of the kit,
-       R is 0.78 times its 27 C value at 125 C and 1.18 times at -40 C. A
-       bias current that follows 1/R then takes the 265 to 322 uA of the
-       budget at ff_hot to 338 to 411 uA, and to 398 to 484 uA once R is
-       lowered to restore gm at ss_cold, before the clocks. idd_active still
-       passes in simulation.
+       the model. The models under libs.tech/combined, which signoff loads,
+       give the body tc1 = -1.47e-3 - 5e-7 x rsheet and tc2 = 2.7e-6/K^2
+       about a tnom of 25 C, with rsheet of 1700, 2000 and 2300 Ohm at the
+       low, nominal and high resistor corners, so tc1 is -2.32e-3, -2.47e-3
+       and -2.62e-3/K. Against the value that ngspice holds, R is then 0.795
+       times at 125 C on the low corner (ff_hot) and 1.182 times at -40 C on
+       the high corner (ss_cold), or 0.799 and 1.188 times its 27 C value.
+       The current of a beta multiplier goes as 1/R^2 while its gm goes as
+       1/R, so the 265 to 322 uA of the budget at ff_hot become 419 to
+       509 uA, and 586 to 711 uA once R is lowered by 1.182 to restore gm at
+       ss_cold, before the clocks. idd_active still passes in simulation.
+       The older models under libs.ref write the term as 5e-7 x var_mult x
+       rsheet, with var_mult of -0.15, 0 and 0.15, which gives -1.32e-3 to
+       -1.62e-3/K and 413 to 501 uA in the same steps. ``python -m
+       veelay.resistor_tc`` prints these figures for both model sets and
+       the ngspice current of the resistor above.
      - Breaks idd_active in silicon while the row passes.
      - The bias is sized and compared at each corner with res_xhigh_po moved
        by its tc1 and tc2, and the switched-capacitor reference is taken if
