@@ -3,7 +3,7 @@ Two-stage Miller OTA
 
 The OTA of the biquad and the deglitcher is a two-stage Miller amplifier. A PMOS LVT input pair with a PMOS tail drives an NMOS mirror load, and an NMOS common-source second stage with a PMOS current-source load drives the output. A ``cap_mim_m3_1`` Miller capacitor in series with a ``res_xhigh_po`` nulling resistor closes the inner loop. A DC current pulled out of IBIAS sets every current through the diode-connected PMOS XM8, which the tail and the second-stage load mirror. The schematic is ``cells/ota.spice``.
 
-It is sized from gm/Id at ss_cold (ss, -40 C, passives high) for a 1.5 pF load in unity gain, where it must give at least 23 MHz of loop bandwidth with at least 70 degrees of phase margin. Its input-referred flicker noise from 10 Hz to 22.05 kHz must stay below 9 uVrms at ff_hot (ff, 125 C, passives low), and it should draw 25 to 30 uA at ss_cold.
+It is sized from gm/Id at ss_cold (ss, -40 C, passives high) for a 1.5 pF load in unity gain. The sizing conditions are design targets, not rows of the specification. Settling in the short phase at ss_cold needs at least 23 MHz of loop bandwidth with at least 70 degrees of phase margin (Design review, finding 10). The input-referred flicker noise from 10 Hz to 22.05 kHz must stay below 9 uVrms at ff_hot (ff, 125 C, passives low), which keeps the output noise of OA1 and the deglitcher in budget (Design review, finding 11). The OTA should draw 25 to 30 uA at ss_cold, which is the share taken for each of the three OTAs from the 115 uA that the supply budget gives the OTAs, the VCMI buffer and the bias at ss_cold (veelay architecture, section Budgets). The results against these targets are those of ``signoff run signoff/postfilter.toml`` in section After extraction.
 
 Ports
 -----
@@ -25,7 +25,7 @@ Ports
      - output, 0.35 to 0.85 V in the filter
    * - IBIAS
      - bias
-     - 2 uA drawn out of the pin to VSS, pin at 0.43 V at ss_cold and 0.85 V at ff_hot
+     - 2 uA drawn out of the pin to VSS
    * - VDD
      - supply
      - 1.2 V
@@ -33,10 +33,12 @@ Ports
      - supply
      - ground
 
+IBIAS sits at 0.43 V at ss_cold and 0.85 V at ff_hot, which is 1.2 V less the drain voltage of XM8 in the operating points of ``python3 -m veelay.ota_hand ss_cold`` and ``python3 -m veelay.ota_hand ff_hot``.
+
 Devices
 -------
 
-Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share the gate IBIAS, the finger width and L, so the ratio 2 : 8 : 20 is set by the finger count. The bulk of every PMOS, the input pair included, is VDD in one n-well. The currents and gm/Id are those of the operating point of the bench at ss_cold.
+Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share the gate IBIAS, the finger width and L, so the ratio 2 : 8 : 20 is set by the finger count. The bulk of every PMOS, the input pair included, is VDD in one n-well. The currents and gm/Id are those of the operating point printed by ``python3 -m veelay.ota_hand ss_cold``.
 
 .. list-table::
    :header-rows: 1
@@ -87,14 +89,14 @@ Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share th
      -
      -
 
-The input pair runs in weak inversion (0.036 uA per um at ss_cold), where gm/Id is highest, and its 200 um2 per side keeps its own flicker noise small. Each side is drawn as 8 fingers of 12.5 um so that the pair's row stays compact. The pair adds about 0.41 pF per side at its gates (the Cgg of the .op). The mirror is also in weak inversion, because its gate voltage must stay below the pair's drain at ff_hot. The second stage is a short NMOS in weak inversion for the most gm per current on the smallest gate. The current sources use L = 2 um for their output resistance and for the ratio at the tail's low drain voltage.
+The input pair runs in weak inversion (0.036 uA per um at ss_cold), where gm/Id is highest, and its 200 um2 per side keeps its own flicker noise small. Each side is drawn as 8 fingers of 12.5 um so that the pair's row stays compact. The pair adds about 0.41 pF per side at its gates (the Cgg of XM1 and XM2 printed by the same command). The mirror is also in weak inversion, because its gate voltage must stay below the pair's drain at ff_hot. The second stage is a short NMOS in weak inversion for the most gm per current on the smallest gate. The current sources use L = 2 um for their output resistance and for the ratio at the tail's low drain voltage.
 
-The supply current of the bench is 29.0 uA at ss_cold and 30.7 uA at ff_hot, IBIAS included.
+The supply current of the bench is 29.0 uA at ss_cold, -40 C and 30.7 uA at ff_hot, 125 C, IBIAS included (idd_ua of ``signoff sim signoff/postfilter.toml ota --corner ss_cold --schematic`` and ``--corner ff_hot``).
 
 Headroom
 --------
 
-With its inputs at 0.3 V the pair's source sits at 1.025 V at ss_cold, which leaves the tail 0.18 V against a saturation voltage of 0.11 V. At ff_hot the source falls to 0.64 V and the pair keeps 0.23 V across it above the mirror's 0.40 V. The common-mode input range is therefore about 0.16 to 0.36 V over the corners, and the inputs must stay near 0.3 V.
+The voltages of this section are read from the operating points of ``python3 -m veelay.ota_hand ss_cold`` and ``python3 -m veelay.ota_hand ff_hot``. With its inputs at 0.3 V the pair's source sits at 1.025 V at ss_cold, which leaves the tail 0.18 V against a saturation voltage of 0.11 V. At ff_hot the source falls to 0.64 V and the pair keeps 0.23 V across it above the mirror's 0.40 V. The common-mode input range is therefore about 0.16 to 0.36 V over the corners, and the inputs must stay near 0.3 V.
 
 The pair's bulk on VDD costs some headroom through the body effect (0.18 V of source-to-bulk voltage at ss_cold). Tying it to the source would need an n-well of its own, whose capacitance to the substrate then loads the tail, and the tail is in saturation without it.
 
@@ -144,14 +146,14 @@ Rz is 15.3 kOhm at tt, 17.6 kOhm at ss_cold and 13.0 kOhm at ff_hot, and Cc is 4
 Noise
 -----
 
-The input-referred flicker noise is the pair's own noise plus that of the mirror scaled by (gm3/gm1) squared. At ff_hot gm3/gm1 is 1.14, so the mirror's gate noise reaches the input almost unscaled, and its gate area of 40 um2 against the pair's 200 um2 makes it the larger part. A larger mirror lowers its noise but also its pole, which at ss_cold already lies near the crossing.
+The input-referred flicker noise is the pair's own noise plus that of the mirror scaled by (gm3/gm1) squared. At ff_hot gm3/gm1 is 1.14 (gm3 and gm_pair printed by ``python3 -m veelay.ota_hand ff_hot``), so the mirror's gate noise reaches the input almost unscaled, and its gate area of 40 um2 against the pair's 200 um2 makes it the larger part. A larger mirror lowers its noise but also its pole, which at ss_cold already lies near the crossing.
 
-The bench integrates the input-referred noise from 10 Hz to 22.05 kHz and subtracts the white floor taken at 500 kHz to leave the 1/f part. At ff_hot it gives 9.53 uVrms in all and 7.14 uVrms of flicker noise.
+The bench integrates the input-referred noise from 10 Hz to 22.05 kHz and subtracts the white floor taken at 500 kHz to leave the 1/f part. At ff_hot, 125 C it gives 9.53 uVrms in all and 7.14 uVrms of flicker noise on the schematic (noise_uvrms and flicker_uvrms of ``signoff sim signoff/postfilter.toml ota --corner ff_hot --schematic``).
 
 Slew rate
 ---------
 
-The rising output is limited by the current left to XM7 once the tail current flows in Cc, (I7 - I5) / CL = 8.5 V/us at ss_cold, against I5 / Cc = 13.8 V/us for the first stage. The falling output is pulled down by XM6, which can sink far more than XM7 sources, and in the bench at ss_cold it drops faster than I5 / Cc at first and then settles slowly. The rising edge still speeds up across its 20 to 80 percent window, and its slope reads 12 percent below (I7 - I5) / CL on the schematic at ss_cold, -40 C, and 18 percent below on the extracted OTA. The thesis (section 3.2.3, Eq. 3.41) asks for 1.385 V/us with fB = 22.05 kHz.
+The rising output is limited by the current left to XM7 once the tail current flows in Cc, (I7 - I5) / CL = 8.5 V/us at ss_cold, against I5 / Cc = 13.8 V/us for the first stage (from the currents and Cc printed by ``python3 -m veelay.ota_hand ss_cold``, which prints the lesser of the two as slew). The falling output is pulled down by XM6, which can sink far more than XM7 sources, and in the bench at ss_cold it drops faster than I5 / Cc at first and then settles slowly. The rising edge still speeds up across its 20 to 80 percent window, and its slope reads 12 percent below (I7 - I5) / CL on the schematic at ss_cold, -40 C (7.49 V/us from ``signoff sim signoff/postfilter.toml ota --corner ss_cold --schematic``) and 18 percent below on the extracted OTA (6.92 V/us from ``signoff run signoff/postfilter.toml``). Eq. 3.41 of "The Design of a Postfilter for a Delta-Sigma Digital-to-Analog Converter", section 3.2.3, asks for 1.385 V/us with fB = 22.05 kHz.
 
 Testbench
 ---------
@@ -176,7 +178,7 @@ Testbench
    * - noise_uvrms, flicker_uvrms
      - input-referred noise from 10 Hz to 22.05 kHz, in all and less the white floor
 
-The step spans the whole common-mode input range, and its rising edge slews because its linear slope (0.2 V times 2 pi times the crossing) is about five times the slew rate at ss_cold, -40 C.
+The bench runs alone with ``signoff sim signoff/postfilter.toml ota --corner CORNER``, on the schematic with ``--schematic``. The step spans the whole common-mode input range, and its rising edge slews because its linear slope (0.2 V times 2 pi times the crossing, 36.6 V/us) is about five times the slew rate of 7.49 V/us at ss_cold, -40 C in that run on the schematic.
 
 Results
 -------
@@ -317,11 +319,41 @@ XR1 was first drawn with L = 1.85 um (15.4 kOhm at ss_cold) and the same 15 x 15
 Closed-form check
 -----------------
 
-``tests/test_ota_hand.py`` runs the bench at tt, 27 C with ngspice and compares its ugbw_mhz with gm1 / (2 pi Cc), where gm1 is the mean gm of XM1 and XM2 in the .op and Cc is the drawn XC1 at the kit's nominal 2 fF per um2. The estimate is 23.42 MHz and the bench gives 23.05 MHz, 2 percent below it (``python3 -m veelay.ota_hand tt`` prints both). The test allows 25 percent, because the zero lifts the crossing while the output and mirror poles pull it down, and the simple estimate leaves all three out. A Cc of half or twice the area fails it, as the test also checks.
+``tests/test_ota_hand.py`` runs the bench with ngspice at tt (27 C), ss_cold (-40 C) and ff_hot (125 C), and compares its ugbw_mhz with the crossing of the closed-form loop of section Compensation. That loop takes gm1 as the mean gm of XM1 and XM2, Cc and Rz from the copies of XC1 and XR1 at the corner, and its poles from the .op. The two must agree within 12 percent at every one of the three corners. The figures below are printed by ``python3 -m veelay.ota_hand CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm1 / (2 pi Cc) (MHz)
+     - Crossing (MHz)
+     - ugbw_mhz
+     - ugbw_mhz / crossing
+     - ugbw_mhz / (gm1 / (2 pi Cc))
+   * - tt
+     - 23.42
+     - 23.17
+     - 23.05
+     - 0.995
+     - 0.984
+   * - ss_cold
+     - 22.42
+     - 27.49
+     - 29.13
+     - 1.060
+     - 1.300
+   * - ff_hot
+     - 24.21
+     - 20.12
+     - 19.42
+     - 0.965
+     - 0.802
+
+The bench's crossing is 30 percent above gm1 / (2 pi Cc) at ss_cold, where the zero lies below gm1 / (2 pi Cc) and lifts the crossing, and 20 percent below it at ff_hot, where the output and mirror poles pull the crossing down. The test therefore uses the crossing of the whole loop. It also checks that half or twice the Cc in the closed form fails the comparison at each corner. Half the Cc moves the crossing least, to 35.11 MHz at ss_cold (0.830 of the bench's figure), because above the zero the loop gain is near gm1 (Rz - 1/gm6) and does not depend on Cc. The tolerance is held below that 17 percent for this reason.
 
 Limits of this sizing
 ---------------------
 
-With the fixed IBIAS of the bench the extracted phase margin falls to 59.7 degrees at tt and 51.9 degrees at ff_hot, both at 125 C. Three effects add up at ff_hot: Cc is 22 percent lower than at ss_cold, gm/Id of the second stage is lower at 125 C, and Rz is 26 percent lower, which moves the zero up. A bias whose gm follows 1/R, as the bias cell's will, keeps Rz gm6 nearly constant and recovers part of this, and the optimiser over the corners is expected to settle it with the real bias and load.
+With the fixed IBIAS of the bench the extracted phase margin of ``signoff run signoff/postfilter.toml`` falls to 59.7 degrees at tt and 51.9 degrees at ff_hot, both at 125 C. Three effects add up at ff_hot, as ``python3 -m veelay.ota_hand ff_hot`` and ``ss_cold`` show. Cc is 22 percent lower than at ss_cold (403 against 518 fF), gm/Id of XM6 is lower at 125 C (17.8 against 26.4), and Rz is 26 percent lower (13.0 against 17.6 kOhm), which moves the zero up. A bias whose gm follows 1/R, as the bias cell's will, keeps Rz gm6 nearly constant and recovers part of this, and the optimiser over the corners is expected to settle it with the real bias and load.
 
-The schematic has no drain and source areas, so its junction capacitances are absent. Extraction adds them and the wiring, which takes 10 to 15 percent off the bandwidth at every point while it lowers the phase margin by no more than 2.1 degrees. The schematic results therefore overstate the bandwidth, and the extracted 24.7 MHz at ss_cold, -40 C is only 7 percent over the 23 MHz it must give.
+The schematic has no drain and source areas, so its junction capacitances are absent. Extraction adds them and the wiring, which takes 10 to 15 percent off the bandwidth at every point while it lowers the phase margin by no more than 2.1 degrees (the tables of sections Results and After extraction). The schematic results therefore overstate the bandwidth, and the extracted 24.7 MHz at ss_cold, -40 C is only 7 percent over the 23 MHz it must give.

@@ -27,8 +27,7 @@ def test_bench_crossing_follows_the_loop(log):
 
 @pytest.mark.parametrize("scale", [0.5, 2])
 def test_cc_off_by_two_fails(log, scale):
-    cc = ota_hand.figure(log, "cc_farad")
-    estimate, simulated = ota_hand.compare(replaced(log, cc_farad=scale * cc))
+    estimate, simulated = ota_hand.compare(log, scale)
     assert not ota_hand.agrees(estimate, simulated), f"estimate {estimate / 1e6:.2f} MHz, simulated {simulated / 1e6:.2f} MHz"
 
 

@@ -134,19 +134,22 @@ def simulate(folder, corner="tt"):
     return text
 
 
-def compare(text):
+def compare(text, cc_scale=1):
     """(estimate, simulated) unity-gain bandwidth in Hz, the estimate the closed-form crossing of hand()."""
-    return hand(text)[1]["crossing"], figure(text, "ugbw_mhz") * 1e6
+    return hand(text, cc_scale)[1]["crossing"], figure(text, "ugbw_mhz") * 1e6
 
 
 def agrees(estimate, simulated):
     return abs(simulated / estimate - 1) < TOLERANCE
 
 
-def hand(text):
-    """Poles, zero, crossing and slew from the operating point in a log of simulate; frequencies in Hz."""
+def hand(text, cc_scale=1):
+    """Poles, zero, crossing and slew from the operating point in a log of simulate; frequencies in Hz.
+
+    cc_scale multiplies the Cc of the log, to show how far an error in Cc moves the figures.
+    """
     device = {n: {quantity: abs(figure(text, f"{quantity}{n}")) for quantity in QUANTITIES} for n in DEVICES}
-    cc, rz = figure(text, "cc_farad"), figure(text, "rz_ohm")
+    cc, rz = figure(text, "cc_farad") * cc_scale, figure(text, "rz_ohm")
     gm1, gm3, gm6 = figure(text, "gm_pair"), device[3]["gm"], device[6]["gm"]
     c1 = device[6]["cgg"]
     found = {
@@ -199,6 +202,9 @@ def main():
     print(f"bench: ugbw_mhz = {simulated / 1e6:.2f}, pm_deg = {figure(text, 'pm_deg'):.1f}, dc_gain_db = {figure(text, 'dc_gain_db'):.1f}, "
           f"slew_v_per_us = {figure(text, 'slew_v_per_us'):.2f}")
     print(f"bench ugbw / crossing = {simulated / found['crossing']:.3f}, bench ugbw / gbw = {simulated / found['gbw']:.3f}")
+    for scale in (0.5, 2):
+        crossing = hand(text, scale)[1]["crossing"]
+        print(f"with Cc x {scale}: crossing = {crossing / 1e6:.2f} MHz, bench ugbw / crossing = {simulated / crossing:.3f}")
 
 
 if __name__ == "__main__":
