@@ -124,16 +124,67 @@ def test_mirror_gate_must_be_a_branch(layout):
         mirror.draw(layout, "mirror", "n", 1.0, 0.5, {"A": 2}, "G")
 
 
-def test_guard_ring_refuses_a_tiny_inside(layout):
-    cell = layout.create_cell("ring")
+@pytest.mark.parametrize("width, height", [(0.995, 3.0), (3.0, 0.995)])
+def test_guard_ring_refuses_an_inside_under_one_um(width, height, layout):
     with pytest.raises(ValueError):
-        guard_ring.draw_into(cell, db.DBox(0, 0, 0.5, 3), "p")
+        guard_ring.draw_into(layout.create_cell("ring"), db.DBox(0, 0, width, height), "p")
+
+
+@pytest.mark.parametrize("width, height", [(1.0, 3.0), (3.0, 1.0)])
+def test_guard_ring_takes_an_inside_of_one_um(width, height, layout):
+    ring = guard_ring.draw_into(layout.create_cell("ring"), db.DBox(0, 0, width, height), "p")
+    assert (ring.inner.width(), ring.inner.height()) == pytest.approx((width, height))
+
+
+@pytest.mark.parametrize("kind", ["x", "N", "np", ""])
+def test_guard_ring_refuses_an_unknown_kind(kind, layout):
+    with pytest.raises(ValueError):
+        guard_ring.draw_into(layout.create_cell("ring"), db.DBox(0, 0, 3, 3), kind)
+
+
+def test_label_refuses_a_net_without_a_track(layout):
+    row = mosfet.draw(layout, "row", "n", 1.0, 0.5, ["G"], ["S", "D"], "VSS")
+    with pytest.raises(ValueError):
+        mosfet.label_tracks(row, ["G", "Q"])
+
+
+def test_mirror_pattern_refuses_an_empty_branch():
+    with pytest.raises(ValueError):
+        mirror.pattern({"A": 2, "B": 0})
+    with pytest.raises(ValueError):
+        mirror.pattern({})
 
 
 def test_ota_labels_every_port_on_metal3(layout):
     cell = ota.draw(layout)
     texts = {shape.text.string for shape in cell.shapes(layout.layer(*tech.MET3_LABEL)).each()}
     assert texts == set(ota.PORTS)
+
+
+def test_second_stage_needs_an_even_finger_count(layout):
+    with pytest.raises(ValueError):
+        ota.second_stage(layout, "odd", "n", 4.0, 0.35, 11)
+    assert ota.second_stage(layout, "even", "n", 4.0, 0.35, 12).fingers == {"n2": 12}
+
+
+@pytest.mark.parametrize("part, change", [
+    ("second", dict(fingers=11)),
+    ("second", dict(width=0.41)),
+    ("pair", dict(fingers=6)),
+    ("pair", dict(length=0.34)),
+    ("bias", dict(branches={"IBIAS": 2, "tail": 7, "OUT": 20})),
+    ("load", dict(gate="n3")),
+    ("rz", dict(length=0.505)),
+    ("rz", dict(length=2.102)),
+    ("rz", dict(length=2.1, width=0.5)),
+    ("cc", dict(width=0.995)),
+    ("cc", dict(length=15.002)),
+])
+def test_ota_refuses_sizes_its_rows_refuse(part, change, layout):
+    sizes = {name: dict(values) for name, values in ota.SIZES.items()}
+    sizes[part].update(change)
+    with pytest.raises(ValueError):
+        ota.draw(layout, sizes=sizes)
 
 
 def test_build_refuses_an_unknown_cell(tmp_path):
