@@ -116,22 +116,27 @@ def check(text):
         raise SimulationError(f"ngspice: {bad[0].strip()}")
 
 
-def simulate(folder, corner="tt"):
-    """Runs the bench with the probes in folder, ngspice in batch mode on one thread; returns its log."""
+def run(folder, name, text):
+    """Runs the deck text as name.sp in folder, ngspice in batch mode on one thread; returns its checked log."""
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise SimulationError("ngspice is not on the PATH")
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "ota_hand.sp").write_text(deck(corner))
+    (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", "ota_hand.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / "ota_hand.log").write_text(text)
+    done = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"ngspice ended with code {done.returncode}")
-    check(text)
-    return text
+    check(log)
+    return log
+
+
+def simulate(folder, corner="tt"):
+    """Runs the bench with the probes in folder; returns its log."""
+    return run(folder, "ota_hand", deck(corner))
 
 
 def compare(text, cc_scale=1):

@@ -5,8 +5,6 @@ import ast
 import operator
 import os
 import re
-import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
@@ -103,11 +101,11 @@ def older(root, corner):
     return rsheet * (1 + multiplier), evaluate(tc1, names), evaluate(tc2, names), evaluate(tnom, names)
 
 
-def factor(tc1, tc2, tnom, temperature, reference):
-    """R at temperature over R at reference, both in C."""
+def factor(tc1, tc2, tnom, temperature, reference=None):
+    """R at temperature over R at reference (by default tnom), both in C."""
     def scale(t):
         return 1 + tc1 * (t - tnom) + tc2 * (t - tnom) ** 2
-    return scale(temperature) / scale(reference)
+    return scale(temperature) / scale(tnom if reference is None else reference)
 
 
 def currents(cold, hot, budget=BUDGET):
@@ -134,19 +132,8 @@ def deck():
 
 def simulate(folder):
     """Current in A of one resistor at each of TEMPERATURES, as ngspice gives it."""
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise ota_hand.SimulationError("ngspice is not on the PATH")
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "resistor_tc.sp").write_text(deck())
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", "resistor_tc.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise ota_hand.SimulationError(f"ngspice ended with code {done.returncode}")
-    ota_hand.check(text)
-    return {temperature: abs(ota_hand.figure(text, f"current_{name}")) for name, temperature in TEMPERATURES.items()}
+    log = ota_hand.run(folder, "resistor_tc", deck())
+    return {temperature: abs(ota_hand.figure(log, f"current_{name}")) for name, temperature in TEMPERATURES.items()}
 
 
 def main():
@@ -156,22 +143,21 @@ def main():
     if not root:
         raise SystemExit("PDK_ROOT is not set")
 
-    found = {}
     for title, read in (("libs.tech/combined, loaded by signoff and the benches", combined),
                         ("libs.ref with the libs.tech/ngspice corners", older)):
         print(title)
         print(f"{'corner':8}{'sheet':>7}{'tc1 1/K':>11}{'tc2 1/K2':>10}{'tnom':>6}"
               f"{'125/27':>8}{'-40/27':>8}{'125/tnom':>10}{'-40/tnom':>10}")
+        coefficients = {}
         for corner in CORNERS:
-            sheet, tc1, tc2, tnom = read(root, corner)
-            found[read, corner] = (tc1, tc2, tnom)
-            print(f"{corner:8}{sheet:7.0f}{tc1:11.3e}{tc2:10.2e}{tnom:6.0f}"
-                  f"{factor(tc1, tc2, tnom, 125, 27):8.3f}{factor(tc1, tc2, tnom, -40, 27):8.3f}"
-                  f"{factor(tc1, tc2, tnom, 125, tnom):10.3f}{factor(tc1, tc2, tnom, -40, tnom):10.3f}")
+            sheet, *coefficients[corner] = read(root, corner)
+            print(f"{corner:8}{sheet:7.0f}{coefficients[corner][0]:11.3e}{coefficients[corner][1]:10.2e}{coefficients[corner][2]:6.0f}"
+                  + "".join(f"{factor(*coefficients[corner], t, 27):8.3f}" for t in (125, -40))
+                  + "".join(f"{factor(*coefficients[corner], t):10.3f}" for t in (125, -40)))
 
         # ngspice holds the body at its value at tnom, so the simulated currents carry that value
-        cold = factor(*found[read, COLD[0]], COLD[1], found[read, COLD[0]][2])
-        hot = factor(*found[read, HOT[0]], HOT[1], found[read, HOT[0]][2])
+        cold = factor(*coefficients[COLD[0]], COLD[1])
+        hot = factor(*coefficients[HOT[0]], HOT[1])
         applied, restored = currents(cold, hot)
         print(f"beta multiplier, I as 1/R^2: {BUDGET[0] * 1e6:.0f} to {BUDGET[1] * 1e6:.0f} uA at ff_hot becomes "
               f"{applied[0] * 1e6:.0f} to {applied[1] * 1e6:.0f} uA, and {restored[0] * 1e6:.0f} to "
