@@ -22,7 +22,7 @@ The project needs the command `signoff` on the PATH. `make test` ends with `sign
 
 | path | holds |
 |---|---|
-| veelay/ | the Python package: tech rules, primitives, blocks, OTA hand calculation, filter equations and model |
+| veelay/ | the Python package: tech rules, primitives, blocks, OTA hand calculation, resistor temperature factors, filter equations and model |
 | cells/ | the schematics, as SPICE netlists |
 | benches/ | ngspice decks for `signoff` |
 | signoff/ | the sign-off configuration, the specification and the pending list |
