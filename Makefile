@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := guard_ring pair mirror ota
+CELLS := guard_ring pair mirror ota tgate
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import geometry as geo
 from .blocks import ota
-from .primitives import mirror, mosfet, pair
+from .primitives import mirror, mosfet, pair, tgate
 
 SIZES = {
     "pair": dict(kind="p", width=2.0, length=0.5, fingers=4),
@@ -35,7 +35,11 @@ def ota_cell(layout):
     return ota.draw(layout, "ota")
 
 
-CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell}
+def tgate_cell(layout):
+    return tgate.draw(layout, "tgate")
+
+
+CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "tgate": tgate_cell}
 
 
 def main():

@@ -1,0 +1,155 @@
+"""The charge-injection step of an NMOS switch from its operating point, against the switch bench."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .ota_hand import CORNERS, NUMBER, SimulationError, check, figure, models
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "tgate.spice"
+BENCH = ROOT / "benches" / "switch.sp"
+INSTANCE = "xnswitch"
+DEVICE = f"@m.{INSTANCE}.msky130_fd_pr__nfet_01v8_lvt"
+QUANTITIES = ("vgs", "vth", "cgdo", "capbd")
+EPSILON_0 = 8.854e-12
+VDD = 1.2
+
+# The hand step sends exactly half the channel charge to the held side and the
+# whole clock swing through the overlap. With 0.2 ns edges the source takes back
+# part of both while the switch turns off, and the channel charge of the model
+# differs from W L Cox (Vgs - Vt) in moderate inversion. Both stay within about
+# 10 percent at tt, so 30 percent still fails a factor of 2 or a lost term.
+TOLERANCE = 0.3
+
+
+def oxide(models_file=None):
+    """Cox in F/m2 of nfet_01v8_lvt, from epsrox and toxe of the kit's model card."""
+    if models_file is None:
+        if "PDK_ROOT" not in os.environ:
+            raise SimulationError("PDK_ROOT is not set")
+        models_file = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/continuous/models_fet.spice")
+    models_file = Path(models_file)
+    if not models_file.exists():
+        raise SimulationError(f"{models_file} does not exist")
+    card = re.search(r"(?ims)^\.subckt\s+sky130_fd_pr__nfet_01v8_lvt\s.*?^\.ends", models_file.read_text())
+    if not card:
+        raise ValueError(f"{models_file} has no subcircuit sky130_fd_pr__nfet_01v8_lvt")
+    values = {}
+    for name in ("epsrox", "toxe"):
+        found = re.search(rf"(?i)\b{name}\s*=\s*({NUMBER})(?=\s|$)", card[0])
+        if not found:
+            raise ValueError(f"the model card of sky130_fd_pr__nfet_01v8_lvt has no {name}")
+        values[name] = float(found[1])
+    return values["epsrox"] * EPSILON_0 / values["toxe"]
+
+
+def setup(bench):
+    """W and L in m of the NMOS switch and its held capacitance in F, from the bench."""
+    line = re.search(rf"(?im)^{INSTANCE}\s.*$", bench)
+    if not line:
+        raise ValueError(f"the bench has no {INSTANCE}")
+    sides = {key.lower(): float(value) * 1e-6 for key, value in re.findall(rf"\b([WLwl])\s*=\s*({NUMBER})(?=\s|$)", line[0])}
+    if set(sides) != {"w", "l"}:
+        raise ValueError(f"{INSTANCE} needs W and L in um: {line[0]}")
+    held = re.search(rf"(?im)^\.param\s+cheld\s*=\s*({NUMBER})f\s*$", bench)
+    if not held:
+        raise ValueError("the bench has no .param cheld in fF")
+    return sides["w"], sides["l"], float(held[1]) * 1e-15
+
+
+def deck(corner="tt"):
+    body = BENCH.read_text().split("\n")[1:]
+    probes = [f"let {quantity} = {DEVICE}[{quantity}]" for quantity in QUANTITIES]
+    return "\n".join([
+        f"switch bench at {corner}, with the operating point of the NMOS switch",
+        *models(corner),
+        f".param vdd={VDD}",
+        f".include {SCHEMATIC}",
+        *body,
+        "",
+        "* operating point with the switches closed",
+        ".control",
+        "op",
+        *probes,
+        f"print {' '.join(QUANTITIES)}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate(folder, corner="tt"):
+    """Runs the bench with the probes in folder, ngspice in batch mode on one thread; returns its log."""
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise SimulationError("ngspice is not on the PATH")
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "switch_hand.sp").write_text(deck(corner))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run([ngspice, "-b", "switch_hand.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / "switch_hand.log").write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice ended with code {done.returncode}")
+    check(text)
+    return text
+
+
+def hand(text, bench=None, cox=None):
+    """The parts of the step and the step in V, from the operating point in a log of simulate."""
+    width, length, held = setup(BENCH.read_text() if bench is None else bench)
+    cox = oxide() if cox is None else cox
+    point = {quantity: figure(text, quantity) for quantity in QUANTITIES}
+    overdrive = point["vgs"] - point["vth"]
+    if overdrive <= 0:
+        raise ValueError(f"the switch is not in inversion: Vgs = {point['vgs']:.3f} V, Vt = {point['vth']:.3f} V")
+    channel = width * length * cox * overdrive
+    total = held + point["cgdo"] + point["capbd"]
+    found = {
+        "cox": cox,
+        "overdrive": overdrive,
+        "channel": channel,
+        "overlap": point["cgdo"] * VDD,
+        "held": total,
+    }
+    found["step"] = -(channel / 2 + found["overlap"]) / total
+    return found
+
+
+def agrees(estimate, simulated):
+    """Whether the simulated step has the sign of the estimate and lies within TOLERANCE of it."""
+    if not (math.isfinite(estimate) and math.isfinite(simulated)) or estimate == 0:
+        raise ValueError(f"cannot compare a step of {simulated} with an estimate of {estimate}")
+    return simulated / estimate > 0 and abs(simulated / estimate - 1) <= TOLERANCE
+
+
+def compare(text, bench=None, cox=None):
+    """(estimate, simulated) step of the NMOS switch in mV."""
+    return hand(text, bench, cox)["step"] * 1e3, figure(text, "qinj_nswitch_mv")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="charge-injection step of the NMOS switch by hand, against the switch bench")
+    parser.add_argument("corner", nargs="?", default="tt", choices=list(CORNERS))
+    corner = parser.parse_args().corner
+    with tempfile.TemporaryDirectory() as folder:
+        text = simulate(folder, corner)
+    found = hand(text)
+    estimate, simulated = found["step"] * 1e3, figure(text, "qinj_nswitch_mv")
+    print(f"Cox = {found['cox'] * 1e3:.2f} fF/um2, Vgs - Vt = {found['overdrive']:.3f} V")
+    print(f"channel charge = {found['channel'] * 1e15:.2f} fC, overlap charge = {found['overlap'] * 1e15:.2f} fC")
+    print(f"held capacitance = {found['held'] * 1e15:.2f} fF")
+    print(f"hand_mv = {estimate:.1f}")
+    print(f"bench: qinj_nswitch_mv = {simulated:.1f}")
+    print(f"simulated / hand = {simulated / estimate:.3f}, {'within' if agrees(estimate, simulated) else 'outside'} {TOLERANCE:.0%}")
+
+
+if __name__ == "__main__":
+    main()
