@@ -14,8 +14,8 @@ xron sig far vdd vss vdd vss tgate
 * The main switches alone, for the step without dummies. Their sizes must
 * stay those of XMN1 and XMP1 of the tgate schematic.
 .subckt tgate_main A B CK CKB VDD VSS
-XMN1 A CK B VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=34 nf=4
-XMP1 A CKB B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=34 nf=4
+XMN1 A CK B VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=36 nf=4
+XMP1 A CKB B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 nf=4
 .ends tgate_main
 
 * charge injection: each gate holds 25 fF at 0.6 V and opens at 5 ns

@@ -13,7 +13,7 @@ ORDER = {"tg": ["A", "CK", "VDD", "VSS", "CKB", "B"], "n": ["A", "CK", "VSS", "C
 ROW_GAP = 1.5
 
 SIZES = {
-    "tg": dict(width=8.5, length=0.35, units=2),
+    "tg": dict(width=9.0, length=0.35, units=2),
     "n": dict(width=2.5, length=0.35, units=1),
 }
 
