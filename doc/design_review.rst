@@ -138,8 +138,12 @@ Findings
        77.8 degrees of phase margin, and the margin is lowest at ff_hot,
        125 C with 51.9 degrees (Two-stage Miller OTA, section After
        extraction). No row judges the phase margin, and the bandwidth row is
-       a stretch row at 28.224 MHz. The switch bench, model_match, passband
-       and thd are open.
+       a stretch row at 28.224 MHz. The switch bench of ``signoff sim
+       signoff/postfilter.toml switch --corner ss_cold`` on the extracted
+       gate gives 14.10 kOhm at 0.6 V and 35.7 ns to settle C12 to 0.05
+       percent through the gate and an NMOS switch, against the 37.5 ns left
+       to the switches (Transmission gate, section Sizing). model_match,
+       passband and thd are open.
    * - 11
      - An OTA sized for speed alone (a 20/0.5 input pair) has 22 uVrms of
        input flicker noise in band. Through the noise gain of 1.89 of OA1 the

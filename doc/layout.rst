@@ -25,6 +25,9 @@ Each diffusion strip is contacted along its whole width and taken down on met1 t
    * - ``mirror.draw``
      - a mirror whose branches share the reference's gate, units spread evenly, a dummy at each end
      - an even number of fingers per branch
+   * - ``tgate.draw``
+     - a transmission gate (an NMOS row over a PMOS row) or an NMOS switch, each main switch with a dummy of half its width on each terminal gated by the other phase, and a finger held off at one end of each row, wired to met3 buses
+     - a whole number of units of four fingers per row, at least one, and the row rules above
    * - ``guard_ring.draw_into``
      - a tap ring around a box, p tap to the substrate or n tap in an n-well that covers the ring and all inside
      - an inside of at least 1 um each way
@@ -35,7 +38,7 @@ Each diffusion strip is contacted along its whole width and taken down on met1 t
      - one ``res_xhigh_po`` with the kit's 0.19 by 2 um contact slots at each end
      - the kit's widths only, and L of at least 0.51 um
 
-Dummies are tied to the net of the diffusion beside them, which is the common source of a pair and the rail of a mirror.
+Dummies are tied to the net of the diffusion beside them, which is the common source of a pair and the rail of a mirror. The dummies of a switch are not of that kind. Their source and drain are on a terminal of the switch and their gate is on the other phase, so LVS keeps them, and the end finger of each switch row has its gate on the row's rail.
 
 Blocks
 ------
