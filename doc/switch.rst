@@ -210,7 +210,7 @@ The stretch row switch_ron (at most 4.47 kOhm, from Eq. 3.10 of the thesis with 
 Hand check
 ----------
 
-``python3 -m veelay.switch_hand tt`` runs the switch bench at tt with probes on the NMOS switch at its closed operating point, and estimates the step of ``qinj_nswitch_mv`` as half the channel charge plus the overlap charge of the whole clock swing, over the capacitance of the held node:
+``python3 -m veelay.switch_hand tt`` runs the switch bench at tt on the schematic with probes on the NMOS switch and on the devices of the gate, and checks three kinds of figure of the bench. For the injection step it takes the NMOS switch at its closed operating point and estimates the step of ``qinj_nswitch_mv`` as half the channel charge plus the overlap charge of the whole clock swing, over the capacitance of the held node:
 
     step = -(W L Cox (Vgs - Vt) / 2 + Cov x 1.2 V) / (25 fF + Cov + Cj)
 
@@ -235,3 +235,5 @@ Cox is 3.9 epsilon_0 / toxe with toxe = 4.148 nm, read from the model card of ``
      - -130.5 mV
 
 The bench gives 0.93 times the hand step. The hand step is held to the bench within 30 percent and must have its sign. With 0.2 ns edges the source takes back part of the channel and overlap charge while the switch turns off, and the channel charge of the model in moderate inversion differs from W L Cox (Vgs - Vt), which together account for about 10 percent, so the tolerance still fails a factor of 2 or a lost term. The NMOS switch is used rather than the gate, because the NMOS and PMOS terms of a gate nearly cancel and their difference is no test of either. ``tests/test_switch_hand.py`` holds the comparison and its failures.
+
+The clock load is checked against the gate charges of two operating points, one with the gate closed and one with CK at 0 V and CKB at 1.2 V. The charge that each line gives up is the change in the intrinsic gate charge ``[qg]`` of the devices that it drives plus their overlap charge (``[cgdo]`` and ``[cgso]`` times 1.2 V), because ngspice leaves the overlap out of ``[qg]``. A 1 GOhm resistor from the held node to A, present only in the deck of the hand check, keeps the node of the open gate at 0.6 V in the second operating point. This gives 72.2 fF for CK and 71.3 fF for CKB against 71.8 fF from the bench at tt, and the two must agree within 10 percent, which fails a missing dummy or the wrong edge. C12 is checked against 9 x ``tech.mim_capacitance(3.71, 3.71)`` at the corner's capacitor values, read from the capacitor plan, within 1 percent, and it is 268.2 fF both ways at tt.

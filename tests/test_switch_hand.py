@@ -126,3 +126,52 @@ def test_pdk_root_without_the_kit_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(switch_hand.SimulationError):
         switch_hand.simulate(tmp_path)
+
+
+# clock load and C12
+
+@pytest.mark.parametrize("line", ["ck", "ckb"])
+def test_clock_load_agrees_with_the_bench(log, line):
+    estimate = switch_hand.clock_load(log, line) * 1e15
+    assert switch_hand.agrees(estimate, switch_hand.figure(log, f"{line}_ff"), switch_hand.CLOCK_TOLERANCE)
+
+
+@pytest.mark.parametrize("line", ["ck", "ckb"])
+def test_clock_load_without_a_dummy_fails(line, monkeypatch):
+    simulated = switch_hand.figure(LOG, f"{line}_ff")
+    assert switch_hand.agrees(switch_hand.clock_load(LOG, line) * 1e15, simulated, switch_hand.CLOCK_TOLERANCE)
+    monkeypatch.setitem(switch_hand.GATES, line, switch_hand.GATES[line][:2])
+    assert not switch_hand.agrees(switch_hand.clock_load(LOG, line) * 1e15, simulated, switch_hand.CLOCK_TOLERANCE)
+
+
+@pytest.mark.parametrize("line", ["ck", "ckb"])
+def test_clock_load_of_the_wrong_edge_fails(line):
+    swapped = LOG.replace("closed_", "was_closed_").replace("open_", "closed_").replace("was_closed_", "open_")
+    simulated = switch_hand.figure(LOG, f"{line}_ff")
+    assert not switch_hand.agrees(switch_hand.clock_load(swapped, line) * 1e15, simulated, switch_hand.CLOCK_TOLERANCE)
+
+
+def test_clock_load_needs_every_charge():
+    with pytest.raises(ValueError):
+        switch_hand.clock_load(LOG.replace("open_xmp3", "open_xmp4"), "ck")
+    with pytest.raises(ValueError):
+        switch_hand.clock_load(LOG.replace("cgso_xmn2 = 4.477541e-15", "cgso_xmn2 = 4.47x7541e-15"), "ckb")
+
+
+def test_c12_agrees_with_the_bench():
+    assert switch_hand.agrees(switch_hand.c12("tt") * 1e15, switch_hand.figure(LOG, "c12_ff"), switch_hand.C12_TOLERANCE)
+    assert switch_hand.c12("ss_cold") == pytest.approx(313.9e-15, abs=0.1e-15)
+
+
+def test_c12_of_a_unit_less_fails():
+    group = switch_hand.plan.read()
+    group["oa1"]["counts"]["C12"] -= 1
+    assert not switch_hand.agrees(switch_hand.c12("tt", group) * 1e15, switch_hand.figure(LOG, "c12_ff"), switch_hand.C12_TOLERANCE)
+
+
+def test_bench_c12_is_the_planned_capacitor():
+    group = switch_hand.plan.read()["oa1"]
+    lines = [line for line in BENCH.splitlines() if line.lower().startswith("xc12")]
+    assert len(lines) == group["counts"]["C12"]
+    side = group["side_um"]
+    assert all(f"W={side} L={side}" in line for line in lines)

@@ -8,7 +8,7 @@ from ..blocks import route
 from . import mosfet
 
 PORTS = {"tg": ["A", "B", "CK", "CKB", "VDD", "VSS"], "n": ["A", "B", "CK", "CKB", "VSS"]}
-# A and B are kept apart, as their coupling bypasses the open switch.
+# The buses of A and B sit at opposite ends, because their coupling bypasses the open switch.
 ORDER = {"tg": ["A", "CK", "VDD", "VSS", "CKB", "B"], "n": ["A", "CK", "VSS", "CKB", "B"]}
 ROW_GAP = 1.5
 
@@ -40,7 +40,7 @@ def pattern(kind, units, near, far):
 
 
 def rows(kind):
-    """(row kind, nets at the left end, nets at the right end) of each row of the cell."""
+    """(row kind, terminal that the row starts and ends on, other terminal) of each row of the cell."""
     if kind == "tg":
         # the PMOS row starts on B, so that A and B each carry one end finger
         return [("n", "A", "B"), ("p", "B", "A")]
@@ -51,11 +51,12 @@ def rows(kind):
 
 def draw(layout, name="tgate", kind="tg", width=None, length=None, units=None):
     """A transmission gate (kind 'tg') or an NMOS switch (kind 'n'), closed while CK is high."""
-    sizes = dict(SIZES.get(kind, {}))
+    plan = rows(kind)
+    sizes = dict(SIZES[kind])
     sizes.update({key: value for key, value in (("width", width), ("length", length), ("units", units)) if value is not None})
     cell = layout.create_cell(name)
     drawn = []
-    for row_kind, near, far in rows(kind):
+    for row_kind, near, far in plan:
         gates, diffusions = pattern(row_kind, sizes["units"], near, far)
         rail = "VSS" if row_kind == "n" else "VDD"
         drawn.append(mosfet.draw(layout, f"{name}_{row_kind}", row_kind, sizes["width"], sizes["length"], gates, diffusions, rail))
