@@ -116,7 +116,7 @@ The figures are ``ron_kohm``, ``ron_nswitch_kohm``, ``c12_ff`` and ``settle_ns``
 Clock load
 ----------
 
-The clock load is the charge that the CK and CKB sources of the bench move on the edge that opens the gate, divided by the 1.2 V swing. Most of the gate area is in weak inversion or depletion at 0.6 V, so this is well below the area times Cox. The extracted gate loads each clock line with 84 to 110 fF and draws 1.1 to 1.5 uA from the clock drivers at 5.6448 MHz (the table under Results). The 10 uA that the plan gives all the clocks at ss_cold covers about eight gates of this size. Gate-boosted NMOS switches are therefore needed only if the biquad and the deglitcher use more such gates than that.
+The clock load is the charge that the CK and CKB sources of the bench move on the edge that opens the gate, divided by the 1.2 V swing. Most of the gate area is in weak inversion or depletion at 0.6 V, so this is well below the area times Cox. The extracted gate loads each clock line with 84 to 110 fF and draws 1.1 to 1.5 uA from the clock drivers at 5.6448 MHz (the table under Results). The 10 uA that the plan gives all the clocks at ss_cold would cover about eight gates of this size and nothing else. Gate-boosted NMOS switches are therefore needed only if the biquad and the deglitcher use more gates of this size than the clock budget can carry.
 
 Charge injection
 ----------------
