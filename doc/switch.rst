@@ -116,17 +116,17 @@ The figures are ``ron_kohm``, ``ron_nswitch_kohm``, ``c12_ff`` and ``settle_ns``
 Clock load
 ----------
 
-The clock load is the charge that the CK and CKB sources of the bench move on the edge that opens the gate, divided by the 1.2 V swing. Most of the gate area is in weak inversion or depletion at 0.6 V, so this is well below the area times Cox. The extracted gate loads each clock line with 84 to 110 fF and draws 1.1 to 1.5 uA from the clock drivers at 5.6448 MHz (the table under Results). The 10 uA that the plan gives all the clocks at ss_cold would cover about eight gates of this size and nothing else. Gate-boosted NMOS switches are therefore needed only if the biquad and the deglitcher use more gates of this size than the clock budget can carry.
+The clock load is the charge that the CK and CKB sources of the bench move on the edge that opens the gate, divided by the 1.2 V swing. Most of the gate area is in weak inversion or depletion at 0.6 V, so this is well below the area times Cox. The extracted gate loads each clock line with 84 to 110 fF and draws 1.1 to 1.5 uA from the clock drivers at 5.6448 MHz (``ck_ff``, ``ckb_ff`` and ``clock_ua`` from ``signoff sim signoff/postfilter.toml switch --corner CORNER`` on the extracted gate, as under Results). The 10 uA that the plan gives all the clocks at ss_cold would cover about eight gates of this size and nothing else. Gate-boosted NMOS switches are therefore needed only if the biquad and the deglitcher use more gates of this size than the clock budget can carry.
 
 Charge injection
 ----------------
 
-With CK and CKB switching together in 0.2 ns, the extracted gate steps 25 fF held at 0.6 V by 2.5 mV at tt and 2.6 mV at ss_cold, and by -0.5 mV at ff_hot. The main switches alone step it by -308 mV at tt. The kit's PMOS LVT model has about a twelfth of the overlap capacitance of the NMOS one (cgdo of 0.02 against 0.24 fF/um), so the NMOS term dominates a gate without dummies even though its two devices are of equal width, and the step is large because 25 fF is small against the 72 um of main switch.
+With CK and CKB switching together in 0.2 ns, the extracted gate steps 25 fF held at 0.6 V by 2.5 mV at tt and 2.6 mV at ss_cold, and by -0.5 mV at ff_hot. The main switches alone step it by -308 mV at tt. These are ``qinj_mv`` and ``qinj_nodummy_mv`` of the runs named under Results. The cgdo values are those of the operating point of ``python3 -m veelay.switch_hand tt``. The kit's PMOS LVT model has about a twelfth of the overlap capacitance of the NMOS one (cgdo of 0.02 against 0.24 fF/um), so the NMOS term dominates a gate without dummies even though its two devices are of equal width, and the step is large because 25 fF is small against the 72 um of main switch.
 
 Testbench
 ---------
 
-``benches/switch.sp`` places one ``tgate`` closed between a swept source and a 1 mV drop for the on-resistance, and a second one holding 25 fF at 0.6 V, which opens at 5 ns with CK and CKB switching together in 0.2 ns. The held voltage is read at 4.9 ns and at 12 ns. For the step without dummies the bench holds its own subcircuit ``tgate_main``, made of kit devices of the sizes of XMN1 and XMP1 only, because a cell with separate dummy-gate ports would no longer be the cell that the filter uses. signoff substitutes the extracted netlist for ``tgate`` but not for ``tgate_main``, so ``qinj_nodummy_mv`` is always a schematic figure. The bench prints:
+``benches/switch.sp`` places one ``tgate`` closed between a swept source and a 1 mV drop for the on-resistance (the sweep runs from 0.35 to 0.85 V in 5 mV steps), and a second one holding 25 fF at 0.6 V, which opens at 5 ns with CK and CKB switching together in 0.2 ns. The held voltage is read at 4.9 ns and at 12 ns. For the step without dummies the bench holds its own subcircuit ``tgate_main``, made of kit devices of the sizes of XMN1 and XMP1 only, because a cell with separate dummy-gate ports would no longer be the cell that the filter uses. signoff substitutes the extracted netlist for ``tgate`` but not for ``tgate_main``, so ``qinj_nodummy_mv`` is always a schematic figure. The bench prints:
 
 .. list-table::
    :header-rows: 1

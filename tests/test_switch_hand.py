@@ -5,7 +5,7 @@ import pytest
 from veelay import switch_hand
 
 CASES = Path(__file__).resolve().parent / "cases"
-LOG = (CASES / "switch_hand_tt.log").read_text()
+LOG = (CASES / "switch_hand_tt.txt").read_text()
 BENCH = switch_hand.BENCH.read_text()
 COX = 8.32e-3
 
@@ -101,11 +101,6 @@ def test_model_card_without_toxe_raises(tmp_path):
         switch_hand.oxide(card)
     with pytest.raises(switch_hand.SimulationError):
         switch_hand.oxide(tmp_path / "nofile.spice")
-
-
-def test_failed_measure_raises():
-    with pytest.raises(switch_hand.SimulationError):
-        switch_hand.check(" meas tran after_nswitch find v(held_nswitch) at=12n failed!\n")
 
 
 def test_missing_ngspice_raises(tmp_path, monkeypatch):

@@ -10,7 +10,7 @@ from veelay.primitives import tgate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-LOG = (CASES / "switch_hand_tt.log").read_text()
+LOG = (CASES / "switch_hand_tt.txt").read_text()
 
 
 @pytest.fixture

@@ -1,17 +1,15 @@
-"""Figures of the switch bench again by hand: the injection step of an NMOS switch, the clock charge of the gate and C12."""
+"""Closed-form figures of the switch bench: the injection step of an NMOS switch, the clock charge of the gate and C12."""
 
 import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 from . import tech
 from .filter import plan
-from .ota_hand import CORNERS, NUMBER, SimulationError, check, figure, models
+from .ota_hand import CORNERS, NUMBER, SimulationError, figure, models, run
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "tgate.spice"
@@ -118,21 +116,8 @@ def deck(corner="tt"):
 
 
 def simulate(folder, corner="tt"):
-    """Runs the bench with the probes in folder, ngspice in batch mode on one thread; returns its log."""
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise SimulationError("ngspice is not on the PATH")
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "switch_hand.sp").write_text(deck(corner))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", "switch_hand.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / "switch_hand.log").write_text(text)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice ended with code {done.returncode}")
-    check(text)
-    return text
+    """Runs the bench with the probes in folder; returns its log."""
+    return run(folder, "switch_hand", deck(corner))
 
 
 def hand(text, bench=None, cox=None):
@@ -194,7 +179,7 @@ def compare(text, bench=None, cox=None):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="injection step, clock load and C12 by hand, against the switch bench")
+    parser = argparse.ArgumentParser(description="injection step, clock load and C12 in closed form, against the switch bench")
     parser.add_argument("corner", nargs="?", default="tt", choices=list(CORNERS))
     corner = parser.parse_args().corner
     with tempfile.TemporaryDirectory() as folder:
