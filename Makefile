@@ -1,7 +1,7 @@
 PYTHON ?= python3
-CELLS := guard_ring pair mirror ota
+CELLS := guard_ring pair mirror ota cap_array
 GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py)
+SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml
 
 .PHONY: all gds filter test pytest signoff clean
 

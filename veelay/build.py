@@ -5,12 +5,14 @@ from pathlib import Path
 
 from . import geometry as geo
 from .blocks import ota
-from .primitives import mirror, mosfet, pair
+from .filter import plan
+from .primitives import cap_array, mirror, mosfet, pair
 
 SIZES = {
     "pair": dict(kind="p", width=2.0, length=0.5, fingers=4),
     "mirror": dict(kind="n", width=1.0, length=1.0, branches={"D1": 2, "D2": 2}, gate="D1"),
 }
+CAP_ARRAY_GROUP = "oa1"
 
 
 def guard_ring_cell(layout):
@@ -31,11 +33,16 @@ def mirror_cell(layout):
     return row.cell
 
 
+def cap_array_cell(layout):
+    group = plan.read()[CAP_ARRAY_GROUP]
+    return cap_array.draw(layout, "cap_array", group["counts"], group["side_um"])[0]
+
+
 def ota_cell(layout):
     return ota.draw(layout, "ota")
 
 
-CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell}
+CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "cap_array": cap_array_cell}
 
 
 def main():

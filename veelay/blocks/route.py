@@ -20,16 +20,17 @@ class Buses:
         self.x = {net: tech.snap(x + i * BUS_PITCH) for i, net in enumerate(nets)}
         self.span = {}
 
-    def tap(self, net, y, x_from, metal=2):
-        """Runs met2 (or met4) at height y from x_from to the net's bus and drops a via2 (or via3) there."""
+    def tap(self, net, y, x_from, metal=2, height=MET4_STUB_HEIGHT):
+        """Runs met2 (or met4 of the given height) at y from x_from to the net's bus and drops a via2 (or via3) there."""
         if net not in self.x:
             raise KeyError(f"no bus for net {net}")
         x = self.x[net]
+        beyond = 1 if x_from <= x else -1
         if metal == 2:
-            geo.box(self.cell, tech.MET2, x_from, y - STUB_HEIGHT / 2, x + VIA2_PAD / 2, y + STUB_HEIGHT / 2)
+            geo.box(self.cell, tech.MET2, x_from, y - STUB_HEIGHT / 2, x + beyond * VIA2_PAD / 2, y + STUB_HEIGHT / 2)
             geo.via(self.cell, 2, x, y)
         elif metal == 4:
-            geo.box(self.cell, tech.MET4, x_from, y - MET4_STUB_HEIGHT / 2, x + BUS_WIDTH / 2, y + MET4_STUB_HEIGHT / 2)
+            geo.box(self.cell, tech.MET4, x_from, y - height / 2, x + beyond * BUS_WIDTH / 2, y + height / 2)
             geo.via(self.cell, 3, x, y)
         else:
             raise ValueError(f"a bus is tapped from met2 or met4, not met{metal}")

@@ -14,15 +14,16 @@ def check_sizes(width, length):
             raise ValueError(f"{value} um is off the {tech.GRID} um grid")
 
 
-def draw(layout, name, width, length):
+def draw(layout, name, width, length, strip=tech.MIM_BOT_STRIP):
     """Draws a capm of width (x) by length (y) um and returns the cell with {port: DBox of its metal}.
 
-    The met3 plate starts at the origin. The BOT box is the strip of met3 left of the capm, where a via2 may land.
+    The met3 plate starts at the origin. The BOT box is the strip of met3, `strip` um wide, left of the capm's
+    enclosure, where a via2 may land.
     """
     check_sizes(width, length)
     cell = layout.create_cell(name)
     around = tech.MET3_AROUND_CAPM
-    left = tech.MIM_BOT_STRIP + around
+    left = strip + around
 
     # plates
     plate = geo.box(cell, tech.MET3, 0, 0, left + width + around, length + 2 * around)
@@ -39,7 +40,7 @@ def draw(layout, name, width, length):
             geo.box(cell, tech.VIA3, x - half, y - half, x + half, y + half)
 
     # ports
-    bottom = db.DBox(plate.left, plate.bottom, plate.left + tech.MIM_BOT_STRIP, plate.top)
+    bottom = db.DBox(plate.left, plate.bottom, plate.left + strip, plate.top)
     geo.label(cell, tech.MET4, "TOP", top.center().x, top.center().y, top)
     geo.label(cell, tech.MET3, "BOT", bottom.center().x, bottom.center().y, bottom)
     return cell, {"TOP": top, "BOT": bottom}
