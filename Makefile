@@ -3,7 +3,7 @@ CELLS := guard_ring pair mirror ota cap_array
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml
 
-.PHONY: all gds filter test pytest signoff clean
+.PHONY: all gds filter cap-report test pytest signoff clean
 
 all: gds
 
@@ -15,6 +15,10 @@ build/gds/%.gds: $(SOURCES)
 # rewrites the committed capacitor plan, which a test holds to what the generator gives
 filter:
 	$(PYTHON) -m veelay.filter --plan veelay/filter/cap_plan.toml
+
+cap-report: build/gds/cap_array.gds
+	signoff extract signoff/postfilter.toml cap_array
+	$(PYTHON) -m veelay.cap_report build/gds/cap_array.gds build/extracted/cap_array.spice
 
 pytest:
 	$(PYTHON) -m pytest -q
