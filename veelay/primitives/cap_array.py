@@ -16,7 +16,8 @@ PLATE_SPACE = 1.2
 PITCH_X_EXTRA = STRIP + 2 * tech.MET3_AROUND_CAPM + PLATE_SPACE
 PITCH_Y_EXTRA = 2 * tech.MET3_AROUND_CAPM + PLATE_SPACE
 
-# met2 tracks under each row, one for each bottom-plate net of the row
+# met2 tracks under each row, for the filler, one other capacitor and the dummies
+BOTTOM_TRACKS = 3
 BOTTOM_TRACK_PITCH = 0.42
 
 # Met4 tracks in the channel above and below each row. A row reaches only the track next to it on each side,
@@ -61,8 +62,8 @@ def check_group(counts, side):
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise ValueError(f"{capacitor} has {count!r} units; every capacitor needs a whole number of at least one")
     mim_cap.check_sizes(side, side)
-    tracks = 3
-    if (tracks - 1) * BOTTOM_TRACK_PITCH > side + 2 * tech.MET3_AROUND_CAPM - 2 * (tech.VIA2_SIZE / 2 + tech.MET3_AROUND_VIA2):
+    room = side + 2 * tech.MET3_AROUND_CAPM - 2 * (tech.VIA2_SIZE / 2 + tech.MET3_AROUND_VIA2)
+    if (BOTTOM_TRACKS - 1) * BOTTOM_TRACK_PITCH > room:
         raise ValueError(f"a unit side of {side} um leaves no room for the bottom-plate tracks")
     singles = [capacitor for capacitor, count in counts.items() if count == 1]
     if len(singles) > 1:
@@ -274,13 +275,9 @@ def draw(layout, name, counts, side):
 
         # met4 tracks above and below
         above, below = (None, None) if ring else tracks_of(placement, i)
-        track_y = {}
-        if above is not None:
-            track_y[above, "up"] = y0 + top_plate.top + TRACK_GAP + TRACK_WIDTH / 2
-        if below is not None:
-            track_y[below, "down"] = y0 + top_plate.bottom - TRACK_GAP - TRACK_WIDTH / 2
-        for (net, _), y in track_y.items():
-            left_buses.tap(top_port(net), tech.snap(y), right_edge, metal=4, height=TRACK_WIDTH)
+        for net, y in ((above, top_plate.top + TRACK_GAP), (below, top_plate.bottom - TRACK_GAP - TRACK_WIDTH)):
+            if net is not None:
+                left_buses.tap(top_port(net), tech.snap(y0 + y + TRACK_WIDTH / 2), right_edge, metal=4, height=TRACK_WIDTH)
 
         for j in range(-half_columns, half_columns + 1):
             x, y = origin(i, j)
