@@ -31,6 +31,9 @@ Each diffusion strip is contacted along its whole width and taken down on met1 t
    * - ``mim_cap.draw``
      - one ``cap_mim_m3_1`` with via3 to a met4 top plate and a met3 strip for the bottom plate's port
      - sides of at least 1 um
+   * - ``cap_array.draw``
+     - a common-centroid array of ``cap_mim_m3_1`` units of one side inside a ring of dummy units, with its met2 and met4 tracks and buses (``doc/cap_array.rst``)
+     - at most two capacitors in a row, at most one capacitor of a single unit, and sides of at least 1 um
    * - ``resistor.draw``
      - one ``res_xhigh_po`` with the kit's 0.19 by 2 um contact slots at each end
      - the kit's widths only, and L of at least 0.51 um

@@ -23,7 +23,7 @@ CENTROID_LIMIT = 0.005
 # A ratio off by 0.5 percent moves the DC gain -C11/C12 by 0.04 dB.
 RATIO_TOLERANCE = 0.005
 # The MIM devices of the extracted netlist, through the kit's model, against count x unit_nom_ff of the plan.
-# One unit more or less of C11 is 12.5 percent, and dW taken off instead of added is 16 percent at 3.71 um.
+# One unit more or less of C11 is 12.5 percent, and dW taken off instead of added is 15 percent at 3.71 um.
 MIM_TOLERANCE = 0.01
 FREQUENCY = 1e6
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"

@@ -1,6 +1,6 @@
 # veelay
 
-veelay is a Python library of SKY130 layout primitives and of the analog blocks built from them, at 1.2 V with `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`. Its first block is the switched-capacitor part of the smoothing filter of an oversampled audio DAC. This release holds the layout primitives (MOSFET rows, matched pair, current mirror, tap guard ring), the two-stage Miller OTA, and the filter's capacitor ratios, capacitor plan and z-domain model (`veelay.filter`).
+veelay is a Python library of SKY130 layout primitives and of the analog blocks built from them, at 1.2 V with `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`. Its first block is the switched-capacitor part of the smoothing filter of an oversampled audio DAC. This release holds the layout primitives (MOSFET rows, matched pair, current mirror, tap guard ring, common-centroid MIM array), the two-stage Miller OTA, and the filter's capacitor ratios, capacitor plan and z-domain model (`veelay.filter`).
 
 ## Set-up
 
@@ -26,7 +26,7 @@ The project needs the command `signoff` on the PATH. `make test` ends with `sign
 | cells/ | the schematics, as SPICE netlists |
 | benches/ | ngspice decks for `signoff` |
 | signoff/ | the sign-off configuration, the specification and the pending list |
-| doc/ | the OTA and filter design notes and the design-review table |
+| doc/ | the OTA, filter and MIM array design notes and the design-review table |
 | tests/ | pytest |
 
 `make` writes every layout to `build/gds/`. `make test` runs pytest and the sign-off. `make filter` prints the filter's capacitors beside the thesis's and rewrites the capacitor plan, `veelay/filter/cap_plan.toml`.
