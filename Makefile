@@ -3,7 +3,7 @@ CELLS := guard_ring pair mirror ota cap_array
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml
 
-.PHONY: all gds filter cap-report test pytest signoff clean
+.PHONY: all gds filter cap-report test layout-check pytest signoff clean
 
 all: gds
 
@@ -20,13 +20,16 @@ cap-report: build/gds/cap_array.gds
 	signoff extract signoff/postfilter.toml cap_array
 	$(PYTHON) -m veelay.cap_report build/gds/cap_array.gds build/extracted/cap_array.spice
 
+layout-check: gds
+	$(PYTHON) -m veelay.layout_check $(GDS)
+
 pytest:
 	$(PYTHON) -m pytest -q
 
 signoff: gds
 	signoff run signoff/postfilter.toml
 
-test: gds pytest signoff
+test: gds layout-check pytest signoff
 
 clean:
 	rm -rf build spec

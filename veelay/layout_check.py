@@ -82,9 +82,9 @@ class Connectivity:
             "via3_metal": drawn[tech.VIA3] - drawn[tech.CAPM],
             "via3_capm": drawn[tech.VIA3] & drawn[tech.CAPM],
         }
-        for name, region in self.layers.items():
-            l2n.register(region, name)
-        self.layers.update(tap=drawn[tech.TAP], met3=drawn[tech.MET3], capm=drawn[tech.CAPM])
+        for key, region in self.layers.items():
+            l2n.register(region, key)
+        self.layers.update(met3=drawn[tech.MET3], capm=drawn[tech.CAPM])
 
         # the kit's stack
         sd, poly, via3_metal, via3_capm = (self.layers[name] for name in ("sd", "poly", "via3_metal", "via3_capm"))
@@ -182,14 +182,15 @@ def end_nets(nets, diffusion, gates, along_x):
 
 def rows_of(layout, nets):
     cell, dbu = layout.top_cell(), layout.dbu
-    gates = merged(cell, tech.DIFF) & nets.layers["poly"]
+    gates = merged(cell, tech.DIFF) & (merged(cell, tech.POLY) - merged(cell, tech.POLY_RES))
     holes = merged(cell, tech.TAP).holes()
     rows = []
     for polygon in merged(cell, tech.DIFF).each():
         shape = db.Region(polygon)
-        inside = [dbox(gate.bbox(), dbu) for gate in (gates & shape).merged().each()]
-        if not inside:
+        polygons = list((gates & shape).merged().each())
+        if not polygons:
             continue
+        inside = [dbox(gate.bbox(), dbu) for gate in polygons]
         box = dbox(polygon.bbox(), dbu)
         row = MosRow(box, len(inside), (shape - holes).is_empty(), False, [])
         rows.append(row)
@@ -197,6 +198,9 @@ def rows_of(layout, nets):
             row.problems.append("has no closed tap ring")
         if not polygon.is_box():
             row.problems.append("has a diffusion that is not a rectangle, so its ends are not checked")
+            continue
+        if not all(gate.is_box() for gate in polygons):
+            row.problems.append("has a gate that is not a rectangle, so its ends are not checked")
             continue
         if all(gate.bottom == box.bottom and gate.top == box.top for gate in inside):
             along_x = True
@@ -224,20 +228,26 @@ class MimArray:
     problems: list
 
 
-def clusters(units):
-    """Groups units of one size that lie less than a unit side plus the pitch allowance apart."""
+def gap(first, second):
+    """The larger of the x and y gaps between two boxes in dbu, 0 where they overlap."""
+    return max(0, second.left - first.right, first.left - second.right, second.bottom - first.top, first.bottom - second.top)
+
+
+def clusters(units, dbu):
+    """Groups units of one size that lie less than their longer side plus the pitch allowance apart."""
     groups = []
     for unit in units:
-        size = (round(unit.box.width(), 3), round(unit.box.height(), 3))
-        reach = max(size) + tech.CAPM_PITCH_EXTRA
-        near = [group for group in groups if group[0] == size and any(
-            unit.box.enlarged(reach / 2, reach / 2).overlaps(other.box.enlarged(reach / 2, reach / 2)) for other in group[1])]
-        joined = (size, [unit])
+        box = unit.box.to_itype(dbu)
+        size = (box.width(), box.height())
+        reach = max(size) + round(tech.CAPM_PITCH_EXTRA / dbu)
+        near = [group for group in groups if group[0] == size and any(gap(box, other) < reach for other in group[1])]
+        joined = (size, [box], [unit])
         for group in near:
             joined[1].extend(group[1])
+            joined[2].extend(group[2])
             groups.remove(group)
         groups.append(joined)
-    return [members for _, members in groups]
+    return [members for _, _, members in groups]
 
 
 def grid(positions):
@@ -253,7 +263,7 @@ def grid(positions):
 
 def arrays_of(units, dbu):
     arrays, singles = [], []
-    for members in clusters(units):
+    for members in clusters(units, dbu):
         if len(members) == 1:
             singles.extend(members)
             continue
@@ -294,15 +304,15 @@ def check_cell(layout):
         where = f"the row of {count(row.gates, 'gate')} at ({row.box.left:.3f}, {row.box.bottom:.3f})"
         problems += [f"{where} {problem}" for problem in row.problems]
     for array in arrays:
-        corner = array.units[0].box
-        where = f"the MIM array of {count(len(array.units), 'unit')} at ({corner.left:.3f}, {corner.bottom:.3f})"
+        left, bottom = min(unit.box.left for unit in array.units), min(unit.box.bottom for unit in array.units)
+        where = f"the MIM array of {count(len(array.units), 'unit')} at ({left:.3f}, {bottom:.3f})"
         problems += [f"{where} {problem}" for problem in array.problems]
     if not rows and not arrays:
         problems.append("holds no MOSFET row and no MIM array to check")
 
     found = [count(len(rows), "MOSFET row")]
     if rows:
-        found[0] += " of " + ", ".join(str(row.gates) for row in rows) + " gates"
+        found[0] += " of " + (count(rows[0].gates, "gate") if len(rows) == 1 else ", ".join(str(row.gates) for row in rows) + " gates")
         found.append(f"{sum(row.ringed for row in rows)} in closed tap rings")
         found.append(f"{sum(row.dummies for row in rows)} with end dummies")
     found.append(count(len(arrays), "MIM array"))
