@@ -331,6 +331,12 @@ def test_a_missing_kit_fails(tmp_path, monkeypatch):
         cap_report.capacitances(small_netlist(tmp_path), SMALL, pdk_root=str(tmp_path / "nokit"))
 
 
+def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cap_report.shutil, "which", lambda name: None)
+    with pytest.raises(cap_report.ReportError, match="ngspice is not on PATH"):
+        cap_report.capacitances(small_netlist(tmp_path), SMALL)
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("built")
