@@ -1,7 +1,7 @@
 Common-centroid MIM array
 =========================
 
-The capacitors of one OTA input are drawn together as one array of ``cap_mim_m3_1`` units of one size. Each capacitor is a whole number of units from the capacitor plan (``veelay/filter/cap_plan.toml``), and the units of every capacitor are placed so that their centroid is exactly the centre of the array. A complete ring of dummy units surrounds the active grid, so that every live unit sees the same neighbours on all four sides. ``cap_array.draw`` draws any group of the plan. The signed-off cell ``cap_array`` is the group of OA1, which holds C11 (8 units), C12 (9 units) and CA (362 units) of 3.71 um, or 29.799 fF each at the nominal corner.
+The capacitors of one OTA input are drawn together as one array of ``cap_mim_m3_1`` units of one size. Each capacitor is a whole number of units from the capacitor plan (``veelay/filter/cap_plan.toml``), and the units of every capacitor are placed so that their centroid is exactly the centre of the array. A complete ring of dummy units surrounds the active grid, so that every live unit has a unit of the same size on all four sides. ``cap_array.draw`` draws any group of the plan. The signed-off cell ``cap_array`` is the group of OA1, which holds C11 (8 units), C12 (9 units) and CA (362 units) of 3.71 um, or 29.799 fF each at the nominal corner.
 
 In the biquad the top plate (met4) of CA, C11 and C12 faces OA1's virtual-ground side, and the bottom plate (met3, which carries the plate's capacitance to the substrate) faces the driven side. CA_BOT is on V1, C11_BOT is switched to VIN and C12_BOT to V2.
 
@@ -29,7 +29,7 @@ Every port is labelled on its met3 bus beside the array. The schematic is ``cell
 Unit and pitch
 --------------
 
-Each unit is one ``mim_cap.draw`` cell with its own met3 bottom plate. The plate encloses the capm by 0.14 um (capm.3) and reaches 0.45 um past it on the left, where the via2 and via3 cuts land at least 0.14 um from the capm. Neighbouring plates are 1.2 um apart (capm.2b), which also keeps every plate 1.34 um from the capm of its neighbour, as Magic requires of unrelated met3 (capm.11). The pitch is therefore the unit side plus 1.79 um across and plus 1.48 um down. No met3 other than the plates lies inside the array.
+Each unit is one ``mim_cap.draw`` cell with its own met3 bottom plate. The plate encloses the capm by 0.14 um (capm.3) and reaches 0.45 um past it on the left, where the via2 and via3 cuts land at least 0.14 um from the capm. Neighbouring plates are 1.2 um apart (capm.2b), which also keeps every plate 1.34 um from the capm of its neighbour, as Magic requires of unrelated met3 (capm.11). The pitch is therefore the unit side plus 1.79 um horizontally and plus 1.48 um vertically. No met3 other than the plates lies inside the array.
 
 Placement
 ---------
@@ -102,7 +102,7 @@ These figures were made by ``make cap-report``, which runs ``signoff extract sig
 
 The report fails when a capacitor has another number of units than the plan, when a centroid is more than 0.005 um (one grid step) from the centre, when the MIM devices of a capacitor differ from count x unit_nom_ff of the plan by more than 1 percent, or when a ratio to the group's smallest capacitor differs from the plan's by more than 0.5 percent. The plan's unit figure is the kit's C = Ca (W + dW)(L + dW) with Ca = 2 fF/um2 and dW = 0.15 um, so the 1 percent bound compares the extracted devices with that hand figure. It catches a unit more or less of C11 (12.5 percent) and dW taken off instead of added (15 percent at 3.71 um). A ratio off by 0.5 percent moves the DC gain -C11/C12 by 0.04 dB.
 
-The wiring adds about 1.5 fF between the plates of each unit, 5.1 percent of C11 and C12 and 5.3 percent of CA. A unit of C11 or C12 carries 1.51 fF of it and a unit of CA 1.59 fF, because CA's tracks run beside its own plates in every row. This gives the 0.25 percent error of CA/C11.
+The wiring adds about 1.5 fF between the plates of each unit, 5.1 percent of C11 and C12 and 5.35 percent of CA. A unit of C11 or C12 carries 1.51 fF of it and a unit of CA 1.59 fF, because CA's tracks run beside its own plates in every row. This gives the 0.25 percent error of CA/C11.
 
 Coupling between the capacitors of the group, from the same extraction, is listed below for the pairs of a driven plate and a top plate of another capacitor. Coupling from VIN into OA1's virtual ground moves the gain at 200 kHz by 0.2 dB only at 28.8 fF (``coupling_budget(capacitances(read()), "vg1")`` of ``veelay.filter.plan``), so C11_BOT to CA_TOP uses about 6 percent of it.
 
@@ -134,6 +134,6 @@ Coupling between the capacitors of the group, from the same extraction, is liste
 Verification
 ------------
 
-``signoff run signoff/postfilter.toml --only drc,lvs,pex`` passes for ``cap_array``, which measures 112.7 by 128.6 um (14489 um2). Magic extracts each unit as its own device, and LVS sums the units of each capacitor and compares the sums within 1 percent. One unit of CA more or less (0.28 percent) would therefore pass LVS, and only the unit count of the report catches it. The layout check (``python -m veelay.layout_check build/gds/cap_array.gds``) finds one 19 by 25 array with a complete ring, and the fault ``cap_array_no_dummy_ring`` of ``signoff/postfilter.toml`` removes the ring so that the check fails.
+``signoff run signoff/postfilter.toml --only drc,lvs,pex`` passes for ``cap_array``, which measures 112.7 by 128.6 um (14489 um2). Magic extracts each unit as its own device, and LVS sums the units of each capacitor and compares the sums within 1 percent. One unit of CA more or less (0.28 percent) would therefore pass LVS, and the unit count of the report catches it. The layout check (``python -m veelay.layout_check build/gds/cap_array.gds``) finds one 19 by 25 array with a complete ring, and the fault ``cap_array_no_dummy_ring`` of ``signoff/postfilter.toml`` removes the ring so that the check fails.
 
 ``pytest tests/test_cap_array.py`` draws all three groups of the plan and checks the unit counts, the exact centroid of every capacitor, the complete dummy ring and the ports. The groups of OA2 (17 by 23 active units of 2.38 um) and of the deglitcher (5 by 7 active units of 10.96 um) are drawn by the same rules, but they have not been through DRC, LVS or extraction.
