@@ -376,3 +376,11 @@ def test_command_fails_on_a_missing_or_garbled_input(built, tmp_path, capsys, da
         group = "oa3"
     assert cap_report.main([str(gds), str(netlist), "--group", group, "--plan", str(plan_path)]) == 1
     assert message in capsys.readouterr().out
+
+
+def test_unit_strip_is_the_asked_width():
+    layout = geo.new_layout()
+    cell, ports = cap_array.mim_cap.draw(layout, "unit", 3.71, 3.71, strip=cap_array.STRIP)
+    capm = region(cell, tech.CAPM).bbox()
+    assert ports["BOT"].width() == pytest.approx(cap_array.STRIP)
+    assert capm.left * tech.DBU == pytest.approx(cap_array.STRIP + tech.MET3_AROUND_CAPM)

@@ -155,3 +155,15 @@ def test_bus_refuses_a_port_that_was_never_tapped(layout):
     buses.tap("A", 0.0, -2.0)
     with pytest.raises(ValueError):
         buses.draw(["A", "B"])
+
+
+@pytest.mark.parametrize("metal, layer, x_from", [(2, tech.MET2, -3.0), (2, tech.MET2, 3.0), (4, tech.MET4, -3.0), (4, tech.MET4, 3.0)])
+def test_bus_tap_covers_its_via_from_either_side(layout, metal, layer, x_from):
+    cell = layout.create_cell("top")
+    buses = route.Buses(cell, ["A"], 0.0)
+    buses.tap("A", 0.0, x_from, metal=metal, height=0.3)
+    drawn = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    cut = db.Region(cell.begin_shapes_rec(layout.layer(*(tech.VIA2 if metal == 2 else tech.VIA3))))
+    assert drawn.count() == 1
+    assert (cut - drawn).is_empty()
+    assert drawn.bbox().contains(db.Point(round(x_from / tech.DBU), 0))
