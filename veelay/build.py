@@ -5,12 +5,13 @@ from pathlib import Path
 
 from . import geometry as geo
 from .blocks import ota
-from .primitives import mirror, mosfet, pair, tgate
+from .primitives import cap_array, mirror, mosfet, pair, tgate
 
 SIZES = {
     "pair": dict(kind="p", width=2.0, length=0.5, fingers=4),
     "mirror": dict(kind="n", width=1.0, length=1.0, branches={"D1": 2, "D2": 2}, gate="D1"),
 }
+CAP_ARRAY_GROUP = "oa1"
 
 
 def guard_ring_cell(layout):
@@ -31,6 +32,14 @@ def mirror_cell(layout):
     return row.cell
 
 
+def cap_array_cell(layout):
+    # The plan's reader comes with the filter model and scipy, which no other cell needs.
+    from .filter import plan
+
+    group = plan.read()[CAP_ARRAY_GROUP]
+    return cap_array.draw(layout, "cap_array", group["counts"], group["side_um"])[0]
+
+
 def ota_cell(layout):
     return ota.draw(layout, "ota")
 
@@ -39,7 +48,7 @@ def tgate_cell(layout):
     return tgate.draw(layout, "tgate")
 
 
-CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "tgate": tgate_cell}
+CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "tgate": tgate_cell, "cap_array": cap_array_cell}
 
 
 def main():
