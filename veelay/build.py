@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import geometry as geo
 from .blocks import ota
+from .filter import plan
 from .primitives import cap_array, mirror, mosfet, pair, tgate
 
 SIZES = {
@@ -33,9 +34,6 @@ def mirror_cell(layout):
 
 
 def cap_array_cell(layout):
-    # The plan's reader comes with the filter model and scipy, which no other cell needs.
-    from .filter import plan
-
     group = plan.read()[CAP_ARRAY_GROUP]
     return cap_array.draw(layout, "cap_array", group["counts"], group["side_um"])[0]
 

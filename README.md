@@ -8,15 +8,15 @@ Python 3.11 is needed, with the tools that `signoff` drives (Magic, Netgen, KLay
 
 The main job, which builds every layout and signs them off:
 
-    python3.11 -m venv .venv && .venv/bin/pip install -e . && make signoff PYTHON=.venv/bin/python
+    python3.11 -m venv .venv && . .venv/bin/activate && pip install -e . && make signoff PYTHON=python
 
 The tests, which run the layout check, pytest and then the whole sign-off:
 
-    python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && make test PYTHON=.venv/bin/python
+    python3.11 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]" && make test PYTHON=python
 
 ## Sign-off
 
-The project needs the command `signoff` on the PATH. `make test` ends with `signoff run signoff/postfilter.toml`, whose last line is the verdict. Only SIGNOFF PASS on that line is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met yet. The specification is `signoff/postfilter.limits.toml`, copied unchanged from the locked specification.
+The project needs the command `signoff` on the PATH. `make test` ends with `signoff run signoff/postfilter.toml`, whose last line is the verdict. Only SIGNOFF PASS on that line is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met yet. The specification is `signoff/postfilter.limits.toml`, copied unchanged from the locked specification. The faults check rebuilds cells in a copy of the project with the `python` on the PATH, so the set-up commands activate the venv.
 
 ## Layout
 
