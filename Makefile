@@ -29,7 +29,7 @@ pytest:
 signoff: gds
 	signoff run signoff/postfilter.toml
 
-test: gds layout-check pytest signoff
+test: gds layout-check cap-report pytest signoff
 
 clean:
 	rm -rf build spec

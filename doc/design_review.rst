@@ -96,8 +96,12 @@ Findings
        into each virtual ground. With the capacitor plan,
        ``python -m veelay.filter`` gives 0.37 fF into OA2's virtual ground
        and 1.02 fF into the deglitcher's for 0.2 dB at 200 kHz, since the
-       plan's C1'' is 64 fF. model_match is open, and the layout check
-       does not measure coupling yet.
+       plan's C1'' is 64 fF. In the signed-off ``cap_array`` (OA1's group)
+       the extraction of ``make cap-report`` gives 1.77 fF from C11's bottom
+       plate into CA's top plate, OA1's virtual ground, where 28.8 fF would
+       move the gain at 200 kHz by 0.2 dB (Common-centroid MIM array,
+       section Figures). model_match is open, and the layout check does not measure
+       coupling yet.
    * - 7
      - Rounding every capacitor to 0.5 percent with a single unit size gives
        1,633 units and 163 pF (CB alone is 110.5 pF) on 0.136 mm2, OTA loads
@@ -111,7 +115,10 @@ Findings
        response rows with margins are 8, 5 and 1 (780 units), and the unit
        sizes of least area at 38 uVrms of kT/C are 29.8, 12.8 and 247 fF,
        22.5 pF in all (Filter equations and capacitor plan, section
-       Capacitor plan).
+       Capacitor plan). The group of OA1 is drawn and signed off as
+       ``cap_array``, 475 units with its dummy ring on 14489 um2. The pex
+       check of ``signoff run signoff/postfilter.toml`` took 4 s for all six
+       cells in the CI run of this landing.
    * - 8
      - A constant-gm bias on res_xhigh_po makes gm follow 1/R. At ss_cold gm/C
        is then 0.66 to 0.77 times its tt value, at ff_hot 1.33 to 1.66 times,
@@ -254,7 +261,10 @@ z-domain. The nominal cascade gives -63.1 dB at 200 kHz, which
        ss_cold, before the clocks. idd_active still passes in simulation.
        The older models under libs.ref write the term as 5e-7 x var_mult x
        rsheet, with var_mult of -0.15, 0 and 0.15, which gives -1.32e-3 to
-       -1.62e-3/K and 413 to 501 uA in the same steps. ``python -m
+       -1.62e-3/K, and in the same steps 331 to 402 uA, or 413 to 501 uA
+       with R lowered. The combined models thus take the whole sheet
+       resistance where the older ones take only its variation, and the kit
+       does not say which is meant, so the bias must hold with either. ``python -m
        veelay.resistor_tc`` prints these figures for both model sets and
        the ngspice current of the resistor above.
      - Breaks idd_active in silicon while the row passes.
