@@ -1,7 +1,7 @@
 Common-centroid MIM array
 =========================
 
-The capacitors of one OTA input are drawn together as one array of ``cap_mim_m3_1`` units of one size. Each capacitor is a whole number of units from the capacitor plan (``veelay/filter/cap_plan.toml``), and the units of every capacitor are placed so that their centroid is exactly the centre of the array. A complete ring of dummy units surrounds the active grid, so that every live unit has a unit of the same size on all four sides. ``cap_array.draw`` draws any group of the plan. The signed-off cell ``cap_array`` is the group of OA1, which holds C11 (8 units), C12 (9 units) and CA (362 units) of 3.71 um, or 29.799 fF each at the nominal corner.
+The capacitors of one OTA input are drawn together as one array of ``cap_mim_m3_1`` units of one size. Each capacitor is a whole number of units from the capacitor plan (``veelay/filter/cap_plan.toml``), and the units of every capacitor are placed so that their centroid is exactly the centre of the array. A complete ring of dummy units surrounds the active grid, so that every live unit has a unit of the same size on all four sides. ``cap_array.draw`` draws any group of the plan. The signed-off cell ``cap_array`` is the group of OA1, which holds C11 (8 units), C12 (9 units) and CA (362 units) of 3.71 um, or 29.799 fF each at the nominal corner, as ``python -m veelay.filter`` writes them in the plan.
 
 In the biquad the top plate (met4) of CA, C11 and C12 faces OA1's virtual-ground side, and the bottom plate (met3, which carries the plate's capacitance to the substrate) faces the driven side. CA_BOT is on V1, C11_BOT is switched to VIN and C12_BOT to V2.
 

@@ -332,8 +332,8 @@ def test_a_missing_kit_fails(tmp_path, monkeypatch):
 
 
 def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(cap_report.shutil, "which", lambda name: None)
-    with pytest.raises(cap_report.ReportError, match="ngspice is not on PATH"):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(cap_report.ReportError, match="ngspice is not on the PATH"):
         cap_report.capacitances(small_netlist(tmp_path), SMALL)
 
 

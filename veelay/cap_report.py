@@ -5,15 +5,13 @@ import dataclasses
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
-from . import layout_check
+from . import layout_check, ota_hand
 from . import tech
 from .filter import plan as cap_plan
 from .primitives import cap_array
@@ -143,20 +141,17 @@ def capacitances(netlist, counts, pdk_root=None):
     library = Path(pdk_root) / KIT_LIBRARY
     if not library.is_file():
         raise ReportError(f"{library}: no such file")
-    if shutil.which("ngspice") is None:
-        raise ReportError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory(prefix="cap_report_") as folder:
-        path = Path(folder) / "capacitance.sp"
-        path.write_text(deck(text, name, ports, counts, library))
-        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = run.stdout + run.stderr
+        try:
+            output = ota_hand.run(folder, "capacitance", deck(text, name, ports, counts, library))
+        except ota_hand.SimulationError as error:
+            raise ReportError(f"ngspice did not measure the capacitors of {netlist}: {error}") from None
     values = {key: float(value) for key, value in re.findall(r"^(c_\w+)\s*=\s*(\S+)", output, re.MULTILINE)}
     result = {}
     for capacitor in counts:
         keys = (f"c_full_{capacitor}".lower(), f"c_mim_{capacitor}".lower())
-        if run.returncode or re.search(r"^\s*error", output, re.MULTILINE | re.IGNORECASE) or any(k not in values for k in keys):
-            tail = "\n".join(output.strip().splitlines()[-5:])
-            raise ReportError(f"ngspice did not measure {capacitor} in {netlist} (exit {run.returncode}):\n{tail}")
+        if any(k not in values for k in keys):
+            raise ReportError(f"ngspice did not measure {capacitor} in {netlist}")
         result[capacitor] = Capacitance(*(values[k] for k in keys))
     return result
 
