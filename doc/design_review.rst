@@ -117,8 +117,8 @@ Findings
        22.5 pF in all (Filter equations and capacitor plan, section
        Capacitor plan). The group of OA1 is drawn and signed off as
        ``cap_array``, 475 units with its dummy ring on 14489 um2. The pex
-       check of ``signoff run signoff/postfilter.toml`` took 4 s for all six
-       cells in the CI run of this landing.
+       check of ``signoff run signoff/postfilter.toml`` took 4 to 6 s for all six
+       cells in the CI runs of this landing.
    * - 8
      - A constant-gm bias on res_xhigh_po makes gm follow 1/R. At ss_cold gm/C
        is then 0.66 to 0.77 times its tt value, at ff_hot 1.33 to 1.66 times,
