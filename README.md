@@ -10,7 +10,7 @@ The main job, which builds every layout and signs them off:
 
     python3.11 -m venv .venv && . .venv/bin/activate && pip install -e . && make signoff PYTHON=python
 
-The tests, which run the layout check, pytest and then the whole sign-off:
+The tests, which run the layout check, the MIM array report, pytest and then the whole sign-off:
 
     python3.11 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]" && make test PYTHON=python
 
@@ -29,4 +29,4 @@ The project needs the command `signoff` on the PATH. `make test` ends with `sign
 | doc/ | the OTA, switch, MIM array and filter design notes, the layout notes and the design-review table |
 | tests/ | pytest, and in tests/faults/ the patches that plant the project's faults |
 
-`make` writes every layout to `build/gds/`. `make test` runs the layout check (`python -m veelay.layout_check`) on every built GDS, pytest and the sign-off. `make filter` prints the filter's capacitors beside the thesis's and rewrites the capacitor plan, `veelay/filter/cap_plan.toml`.
+`make` writes every layout to `build/gds/`. `make test` runs the layout check (`python -m veelay.layout_check`) on every built GDS, the report of the MIM array (`make cap-report`: centroid error and extracted capacitance of each capacitor of `cap_array`), pytest and the sign-off. `make filter` prints the filter's capacitors beside the thesis's and rewrites the capacitor plan, `veelay/filter/cap_plan.toml`.
