@@ -1,5 +1,8 @@
 """Two-stage Miller OTA: PMOS pair, NMOS mirror load, NMOS second stage, PMOS bias mirror, Cc with Rz."""
 
+import tomllib
+from pathlib import Path
+
 import klayout.db as db
 
 from .. import geometry as geo
@@ -13,14 +16,73 @@ ROW_GAP = 1.5
 # Magic keeps unrelated met3 1.34 um from capm.
 CAPM_CLEARANCE = 2.0
 
-SIZES = {
-    "bias": dict(kind="p", width=4.0, length=2.0, branches={"IBIAS": 2, "tail": 8, "OUT": 20}, gate="IBIAS"),
-    "pair": dict(kind="p", width=12.5, length=2.0, fingers=8, nets=("n1", "n2", "INN", "INP", "tail")),
-    "load": dict(kind="n", width=5.0, length=2.0, branches={"n1": 4, "n2": 4}, gate="n1"),
-    "second": dict(kind="n", width=4.0, length=0.35, fingers=12),
-    "rz": dict(length=2.1),
-    "cc": dict(width=15.0, length=15.0),
-}
+SIZES_FILE = Path(__file__).resolve().parent.parent / "ota_sizes.toml"
+RZ_WIDTH = 0.35
+
+
+def read_sizes(path=SIZES_FILE, design="ota"):
+    """One design of the sizes file, as its table."""
+    tables = tomllib.loads(Path(path).read_text())
+    if design not in tables:
+        raise ValueError(f"{path} has no design {design}")
+    return tables[design]
+
+
+def layout_sizes(design):
+    """The arguments of draw for each part, from a table of the sizes file."""
+    bias, pair, load, second = (design[part] for part in ("bias", "pair", "load", "second"))
+    return {
+        "bias": dict(kind="p", width=bias["width"], length=bias["length"], branches=dict(bias["fingers"]), gate="IBIAS"),
+        "pair": dict(kind="p", width=pair["width"], length=pair["length"], fingers=pair["fingers"],
+                     nets=("n1", "n2", "INN", "INP", "tail")),
+        "load": dict(kind="n", width=load["width"], length=load["length"],
+                     branches={"n1": load["fingers"], "n2": load["fingers"]}, gate="n1"),
+        "second": dict(kind="n", width=second["width"], length=second["length"], fingers=second["fingers"]),
+        "rz": dict(length=design["rz"]["length"]),
+        "cc": dict(width=design["cc"]["side"], length=design["cc"]["side"]),
+    }
+
+
+SIZES = layout_sizes(read_sizes())
+
+
+def schematic(design, name="ota"):
+    """The subcircuit of one design of the sizes file; W is the total of the fingers."""
+    bias, pair, load, second = (design[part] for part in ("bias", "pair", "load", "second"))
+    fingers = bias["fingers"]
+
+    def device(instance, drain, gate, source, bulk, kind, part, count):
+        return (f"{instance} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}fet_01v8_lvt "
+                f"L={part['length']:g} W={part['width'] * count:g} nf={count}")
+
+    return "\n".join([
+        "* two-stage Miller OTA, PMOS input",
+        "",
+        f".subckt {name} INP INN OUT IBIAS VDD VSS",
+        "",
+        "* input pair",
+        device("XM1", "n1", "INN", "tail", "VDD", "p", pair, pair["fingers"]),
+        device("XM2", "n2", "INP", "tail", "VDD", "p", pair, pair["fingers"]),
+        "",
+        "* mirror load",
+        device("XM3", "n1", "n1", "VSS", "VSS", "n", load, load["fingers"]),
+        device("XM4", "n2", "n1", "VSS", "VSS", "n", load, load["fingers"]),
+        "",
+        "* bias",
+        device("XM8", "IBIAS", "IBIAS", "VDD", "VDD", "p", bias, fingers["IBIAS"]),
+        device("XM5", "tail", "IBIAS", "VDD", "VDD", "p", bias, fingers["tail"]),
+        "",
+        "* second stage",
+        device("XM6", "OUT", "n2", "VSS", "VSS", "n", second, second["fingers"]),
+        device("XM7", "OUT", "IBIAS", "VDD", "VDD", "p", bias, fingers["OUT"]),
+        "",
+        "* compensation",
+        f"XR1 n2 nz VSS sky130_fd_pr__res_xhigh_po W={RZ_WIDTH:g} L={design['rz']['length']:g}",
+        f"XC1 nz OUT sky130_fd_pr__cap_mim_m3_1 W={design['cc']['side']:g} L={design['cc']['side']:g}",
+        "",
+        f".ends {name}",
+        "",
+    ])
 
 
 def second_stage(layout, name, kind, width, length, fingers):
