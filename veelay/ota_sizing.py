@@ -28,9 +28,8 @@ PHASE_MARGIN = 70.0
 DC_GAIN = 60.0
 FLICKER = 9e-6
 COMMON_MODE_MARGIN = 0.05
-# largest loop gain allowed beyond BEYOND times the crossover
-BEYOND = 3.0
-PEAK_BEYOND = -6.0
+GAIN_MARGIN = 10.0
+GAIN_MARGIN_CAP = 60.0
 
 VDD = 1.2
 VREF = 0.6
@@ -198,7 +197,7 @@ def settle_deck(loop, netlist, model, caps, ibias):
              TGATE.read_text(), NSWITCH]
     lines += sources(loop) + clocks(True) + loop_circuit(loop, "", caps) + ["vclose inn vg 0"]
     stop = PREVIOUS + GAP + WINDOW
-    lines += [".options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-16",
+    lines += [".options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-16 method=gear",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {stop:.4g} 0 50p", "wrdata settle.txt v(out)", "print mean(v(out))", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -315,11 +314,13 @@ def tian(vv, iv, vi, ii):
 
 
 def margin(frequencies, gain):
-    """(crossover in Hz, phase margin in degrees, largest |T| in dB beyond BEYOND times the crossover).
+    """(crossover in Hz, phase margin in degrees, gain margin in dB) of a loop gain T.
 
-    The crossover is where |T| falls through 1 for the first time. The last figure catches a loop gain
-    that climbs back towards 1 above the crossover, which a phase margin alone does not see.
+    The crossover is where |T| falls through 1 for the first time, and the gain margin is read where
+    the phase of T first reaches -180 degrees above it. A phase that never gets there gives
+    GAIN_MARGIN_CAP.
     """
+    frequencies, gain = np.asarray(frequencies, float), np.asarray(gain, complex)
     magnitude = np.abs(gain)
     below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if not len(below) or magnitude[0] < 1:
@@ -329,13 +330,16 @@ def margin(frequencies, gain):
     w = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
     crossing = math.exp(math.log(frequencies[k]) + w * (math.log(frequencies[k + 1]) - math.log(frequencies[k])))
     phase = np.unwrap(np.angle(gain))
-    # the phase of T starts near 0 at low frequency, or near 360 degrees away
+    # the phase of T starts near 0 at low frequency, or a whole turn away
     phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
     at = phase[k] + w * (phase[k + 1] - phase[k])
-    beyond = frequencies > BEYOND * crossing
-    if not beyond.any():
-        raise EvaluationError(f"the sweep ends below {BEYOND} times the crossover")
-    return crossing, 180 + math.degrees(at), 20 * math.log10(magnitude[beyond].max())
+    late = np.nonzero(phase[k + 1:] <= -math.pi)[0]
+    if not len(late):
+        return crossing, 180 + math.degrees(at), GAIN_MARGIN_CAP
+    j = k + 1 + late[0]
+    u = (phase[j - 1] + math.pi) / (phase[j - 1] - phase[j])
+    level = math.exp(math.log(magnitude[j - 1]) + u * (math.log(magnitude[j]) - math.log(magnitude[j - 1])))
+    return crossing, 180 + math.degrees(at), min(GAIN_MARGIN_CAP, -20 * math.log10(level))
 
 
 def complex_columns(data, start):
@@ -353,13 +357,13 @@ def run_settle(folder, loop, netlist, model, caps, ibias):
 
 
 def run_loop_gain(folder, loop, netlist, model, caps, ibias):
-    """(crossover in MHz, phase margin in degrees, largest loop gain beyond the crossover in dB) of one loop."""
+    """(crossover in MHz, phase margin in degrees, gain margin in dB) of one loop."""
     folder.mkdir(parents=True, exist_ok=True)
     ota_hand.run(folder, "loop", loop_gain_deck(loop, netlist, model, caps, ibias))
     # frequency, then the real and imaginary parts of each vector
     _, data = read_table(folder / "loop.txt", 9)
-    crossing, phase_margin, peak = margin(data[:, 0], tian(*(complex_columns(data, 1 + 2 * k) for k in range(4))))
-    return crossing / 1e6, phase_margin, peak
+    crossing, phase_margin, gain_margin = margin(data[:, 0], tian(*(complex_columns(data, 1 + 2 * k) for k in range(4))))
+    return crossing / 1e6, phase_margin, gain_margin
 
 
 def run_open_loop(folder, netlist, model, ibias):
@@ -379,13 +383,14 @@ def run_open_loop(folder, netlist, model, ibias):
     return found
 
 
-def evaluate_point(design, point, folder, netlist=None, loops=LOOPS):
+def evaluate_point(design, point, folder, netlist=None, loops=LOOPS, model=None):
     """Figures of one design at one point, a name of POINTS or (process, temperature, passives).
 
-    netlist replaces the schematic of the design, as an extracted OTA does.
+    netlist replaces the schematic of the design, as an extracted OTA does, and model replaces the
+    model lines of the point, as signoff's header does.
     """
     process, temperature, passives = POINTS[point] if isinstance(point, str) else point
-    model = header(process, temperature, passives)
+    model = model or header(process, temperature, passives)
     subcircuit = scale_resistors(netlist or ota.schematic(design), resistor_factor(passives, temperature))
     ibias = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
     caps = plan_capacitors()
@@ -393,7 +398,77 @@ def evaluate_point(design, point, folder, netlist=None, loops=LOOPS):
     found = {"ibias_ua": ibias * 1e6}
     for loop in loops:
         found[f"{loop}_settle_ns"] = float(run_settle(folder / loop, loop, subcircuit, model, caps, ibias))
-        found[f"{loop}_crossing_mhz"], found[f"{loop}_pm_deg"], found[f"{loop}_peak_db"] = run_loop_gain(
+        found[f"{loop}_crossing_mhz"], found[f"{loop}_pm_deg"], found[f"{loop}_gm_db"] = run_loop_gain(
             folder / f"{loop}_loop", loop, subcircuit, model, caps, ibias)
     found.update(run_open_loop(folder / "open_loop", subcircuit, model, ibias))
     return found
+
+
+# the whole evaluation
+
+def evaluate(design, folder, points=tuple(POINTS), workers=1):
+    """{point: figures} of one design; a point whose runs fail has its error as text in place of figures."""
+    folder = Path(folder)
+
+    def one(point):
+        try:
+            return evaluate_point(design, point, folder / point)
+        except (EvaluationError, ota_hand.SimulationError, ValueError) as error:
+            return str(error)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(points, pool.map(one, points)))
+
+
+def worst(results, figure, sense):
+    """(value, point) of the largest (sense 'max') or least (sense 'min') figure over the points.
+
+    A point without figures, or without this figure, or with a value that is not finite fails.
+    """
+    if sense not in ("max", "min"):
+        raise ValueError(f"sense must be 'max' or 'min', not {sense!r}")
+    if not results:
+        raise EvaluationError("there are no points")
+    values = []
+    for point, found in results.items():
+        if not isinstance(found, dict):
+            raise EvaluationError(f"{point}: {found}")
+        if figure not in found:
+            raise EvaluationError(f"{point} has no {figure}")
+        value = found[figure]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise EvaluationError(f"{point}: {figure} = {value!r} is not a number")
+        values.append((value, point))
+    return (max if sense == "max" else min)(values, key=lambda pair: pair[0])
+
+
+def limits():
+    """(figure, sense, limit, points) of every condition of the sizing; points None means all."""
+    rows = []
+    for loop in LOOPS:
+        rows += [(f"{loop}_settle_ns", "max", SHORT_PHASE * 1e9, None),
+                 (f"{loop}_pm_deg", "min", PHASE_MARGIN, None),
+                 (f"{loop}_gm_db", "min", GAIN_MARGIN, None)]
+    rows += [("dc_gain_db", "min", DC_GAIN, None),
+             ("flicker_uvrms", "max", FLICKER * 1e6, ("ff_hot",)),
+             ("headroom_v", "min", COMMON_MODE_MARGIN, None)]
+    return rows
+
+
+def judge(results):
+    """[(figure, worst value, its point, limit, slack)], slack >= 0 where the condition holds, scaled by the limit."""
+    rows = []
+    for figure, sense, limit, points in limits():
+        chosen = {point: results[point] for point in (points or results) if point in results}
+        value, point = worst(chosen, figure, sense)
+        slack = (limit - value) if sense == "max" else (value - limit)
+        rows.append((figure, value, point, limit, slack / abs(limit)))
+    return rows
+
+
+def supply(results, point="ff_hot", otas=3):
+    """Supply current of the filter's OTAs in uA at one point, each OTA with its own IBIAS."""
+    found = results.get(point)
+    if not isinstance(found, dict) or "idd_ua" not in found:
+        raise EvaluationError(f"there is no supply current at {point}")
+    return otas * found["idd_ua"]
