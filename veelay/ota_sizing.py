@@ -9,6 +9,7 @@ import os
 import re
 import tempfile
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -366,7 +367,8 @@ def run_loop_gain(folder, loop, netlist, model, caps, ibias):
     return crossing / 1e6, phase_margin, gain_margin
 
 
-def run_open_loop(folder, netlist, model, ibias):
+def run_open_loop(folder, netlist, model, ibias, loops=LOOPS):
+    """Open-loop figures; the DC gain is the least over the swing with the loads of the loops given."""
     folder.mkdir(parents=True, exist_ok=True)
     text, levels = open_loop_deck(netlist, model, ibias)
     log = ota_hand.run(folder, "open_loop", text)
@@ -377,9 +379,15 @@ def run_open_loop(folder, netlist, model, ibias):
         vds, vdsat = (abs(ota_hand.figure(log, f"{device}_{quantity}")) for quantity in ("vds", "vdsat"))
         found[f"{device}_headroom_v"] = vds - vdsat
     found["headroom_v"] = min(found[f"{device}_headroom_v"] for device in ("xm1", "xm2", "xm5"))
+    loads = {"r"} if "deglitcher" in loops else set()
+    if set(loops) - {"deglitcher"}:
+        loads.add("")
+    used = []
     for x in levels:
         found[f"gain{x}_db"] = ota_hand.figure(log, f"gain{x}_db")
-    found["dc_gain_db"] = min(found[f"gain{x}_db"] for x in levels)
+        if x[3:-1] in loads:
+            used.append(found[f"gain{x}_db"])
+    found["dc_gain_db"] = min(used)
     return found
 
 
@@ -400,24 +408,53 @@ def evaluate_point(design, point, folder, netlist=None, loops=LOOPS, model=None)
         found[f"{loop}_settle_ns"] = float(run_settle(folder / loop, loop, subcircuit, model, caps, ibias))
         found[f"{loop}_crossing_mhz"], found[f"{loop}_pm_deg"], found[f"{loop}_gm_db"] = run_loop_gain(
             folder / f"{loop}_loop", loop, subcircuit, model, caps, ibias)
-    found.update(run_open_loop(folder / "open_loop", subcircuit, model, ibias))
+    found.update(run_open_loop(folder / "open_loop", subcircuit, model, ibias, loops))
     return found
 
 
 # the whole evaluation
 
-def evaluate(design, folder, points=tuple(POINTS), workers=1):
-    """{point: figures} of one design; a point whose runs fail has its error as text in place of figures."""
-    folder = Path(folder)
+def evaluate(design, folder, points=tuple(POINTS), loops=LOOPS, workers=1):
+    """{point: figures} of one design, every run of every point in one pool of workers.
 
-    def one(point):
+    A point whose runs fail has its first error as text in place of figures.
+    """
+    folder = Path(folder)
+    subcircuit = ota.schematic(design)
+    caps = plan_capacitors()
+    tasks = []
+    for point in points:
+        process, temperature, passives = POINTS[point]
+        model = header(process, temperature, passives)
+        netlist = scale_resistors(subcircuit, resistor_factor(passives, temperature))
+        ibias = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
+        for loop in loops:
+            tasks.append((point, f"{loop}_settle_ns", run_settle, (folder / point / loop, loop, netlist, model, caps, ibias)))
+            tasks.append((point, loop, run_loop_gain, (folder / point / f"{loop}_loop", loop, netlist, model, caps, ibias)))
+        tasks.append((point, None, run_open_loop, (folder / point / "open_loop", netlist, model, ibias, loops)))
+
+    def one(task):
+        point, name, function, arguments = task
         try:
-            return evaluate_point(design, point, folder / point)
+            return function(*arguments)
         except (EvaluationError, ota_hand.SimulationError, ValueError) as error:
-            return str(error)
+            return EvaluationError(f"{name or 'open loop'}: {error}")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return dict(zip(points, pool.map(one, points)))
+        outcomes = list(pool.map(one, tasks))
+    results = {point: {"ibias_ua": bias_law.current(design["ibias_ua"], POINTS[point][2], POINTS[point][1])} for point in points}
+    for (point, name, function, _), outcome in zip(tasks, outcomes):
+        if isinstance(results[point], str):
+            continue
+        if isinstance(outcome, EvaluationError):
+            results[point] = str(outcome)
+        elif function is run_settle:
+            results[point][name] = float(outcome)
+        elif function is run_loop_gain:
+            results[point][f"{name}_crossing_mhz"], results[point][f"{name}_pm_deg"], results[point][f"{name}_gm_db"] = outcome
+        else:
+            results[point].update(outcome)
+    return results
 
 
 def worst(results, figure, sense):
@@ -442,10 +479,10 @@ def worst(results, figure, sense):
     return (max if sense == "max" else min)(values, key=lambda pair: pair[0])
 
 
-def limits():
+def limits(loops=LOOPS):
     """(figure, sense, limit, points) of every condition of the sizing; points None means all."""
     rows = []
-    for loop in LOOPS:
+    for loop in loops:
         rows += [(f"{loop}_settle_ns", "max", SHORT_PHASE * 1e9, None),
                  (f"{loop}_pm_deg", "min", PHASE_MARGIN, None),
                  (f"{loop}_gm_db", "min", GAIN_MARGIN, None)]
@@ -455,10 +492,15 @@ def limits():
     return rows
 
 
-def judge(results):
-    """[(figure, worst value, its point, limit, slack)], slack >= 0 where the condition holds, scaled by the limit."""
+def judge(results, loops=LOOPS):
+    """[(figure, worst value, its point, limit, slack)], slack >= 0 where the condition holds, scaled by the limit.
+
+    A condition held at some points only is judged on those of them that were run.
+    """
     rows = []
-    for figure, sense, limit, points in limits():
+    for figure, sense, limit, points in limits(loops):
+        if points and not set(points) & set(results):
+            continue
         chosen = {point: results[point] for point in (points or results) if point in results}
         value, point = worst(chosen, figure, sense)
         slack = (limit - value) if sense == "max" else (value - limit)
@@ -472,3 +514,182 @@ def supply(results, point="ff_hot", otas=3):
     if not isinstance(found, dict) or "idd_ua" not in found:
         raise EvaluationError(f"there is no supply current at {point}")
     return otas * found["idd_ua"]
+
+
+# the optimiser
+
+# the loops that each design of the sizes file serves
+DESIGNS = {"ota": ("oa1", "oa2"), "ota_deglitcher": ("deglitcher",)}
+# the points run first; the rest are run only for a sizing that holds every condition there
+FIRST = ("ss_cold", "ff_hot")
+GRID = 0.05
+
+
+def space(trial, start):
+    """A design drawn by the trial, on the layout grid, with the fixed parts of start."""
+    design = copy.deepcopy(start)
+
+    def length(name, low, high):
+        return round(trial.suggest_float(name, low, high, step=GRID), 2)
+
+    def even(name, low, high):
+        return trial.suggest_int(name, low, high, step=2)
+
+    design["ibias_ua"] = length("ibias_ua", 1.0, 4.0)
+    design["bias"]["fingers"] = {"IBIAS": 2, "tail": even("tail_fingers", 4, 16), "OUT": even("out_fingers", 8, 48)}
+    design["pair"].update(width=length("pair_width", 4.0, 20.0), length=length("pair_length", 0.5, 2.0))
+    design["load"].update(width=length("load_width", 2.0, 10.0), length=length("load_length", 0.5, 3.0),
+                          fingers=even("load_fingers", 2, 8))
+    design["second"].update(width=length("second_width", 2.0, 8.0), fingers=even("second_fingers", 8, 32))
+    design["rz"]["length"] = length("rz_length", 1.0, 8.0)
+    design["cc"]["side"] = length("cc_side", 8.0, 24.0)
+    return design
+
+
+def parameters(design):
+    """The trial parameters that give a design, for seeding the search with it."""
+    return {"ibias_ua": design["ibias_ua"], "tail_fingers": design["bias"]["fingers"]["tail"],
+            "out_fingers": design["bias"]["fingers"]["OUT"], "pair_width": design["pair"]["width"],
+            "pair_length": design["pair"]["length"], "load_width": design["load"]["width"],
+            "load_length": design["load"]["length"], "load_fingers": design["load"]["fingers"],
+            "second_width": design["second"]["width"], "second_fingers": design["second"]["fingers"],
+            "rz_length": design["rz"]["length"], "cc_side": design["cc"]["side"]}
+
+
+def assess(design, folder, loops, workers):
+    """(results, judged rows, supply current in uA at ff_hot), the remaining points run only after FIRST holds."""
+    results = evaluate(design, folder, FIRST, loops, workers)
+    try:
+        rows = judge(results, loops)
+    except EvaluationError:
+        return results, None, None
+    if all(row[4] >= 0 for row in rows):
+        results.update(evaluate(design, folder, tuple(point for point in POINTS if point not in FIRST), loops, workers))
+        try:
+            rows = judge(results, loops)
+        except EvaluationError:
+            return results, None, None
+    return results, rows, results["ff_hot"]["idd_ua"]
+
+
+def optimise(name, start, trials, seed, workers, folder, log=print):
+    """Runs the search for one design; returns (best design, its results and rows, trial records)."""
+    import optuna
+
+    loops = DESIGNS[name]
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    records = []
+
+    def objective(trial):
+        design = space(trial, start)
+        before = os.times()
+        results, rows, current = assess(design, Path(folder) / f"{name}_{trial.number:04d}", loops, workers)
+        after = os.times()
+        cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+        judged = {} if rows is None else {row[0]: max(0.0, -row[4]) for row in rows}
+        violations = [judged.get(figure, 1.0 if rows is None else 0.0) for figure, *_ in limits(loops)]
+        for (figure, *_), violation in zip(limits(loops), violations):
+            trial.set_constraint(figure, violation)
+        records.append({"trial": trial.number, "design": design, "results": results, "rows": rows,
+                        "current": current, "cpu": cpu})
+        state = "failed" if rows is None else ("holds" if not any(violations) else f"misses {sum(v > 0 for v in violations)}")
+        log(f"{name} trial {trial.number}: {state}, {current if current is None else round(current, 2)} uA at ff_hot, "
+            f"{len(results)} points, {cpu:.0f} s of CPU")
+        # an infeasible sizing is ranked by its current too, and the constraints steer the sampler away
+        return current if current is not None else 1e3
+
+    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True,
+                                         n_startup_trials=max(1, min(20, trials // 4)))
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    study.enqueue_trial(parameters(start))
+    study.optimize(objective, n_trials=trials)
+
+    feasible = [record for record in records if record["rows"] and all(row[4] >= 0 for row in record["rows"])
+                and len(record["results"]) == len(POINTS)]
+    if feasible:
+        best = min(feasible, key=lambda record: record["current"])
+    else:
+        # the least summed violation, so that the file still holds the nearest sizing found
+        ranked = [record for record in records if record["rows"]]
+        if not ranked:
+            raise EvaluationError(f"no trial of {name} could be evaluated")
+        best = min(ranked, key=lambda record: sum(max(0.0, -row[4]) for row in record["rows"]))
+    return best, records
+
+
+def sizes_text(designs, command):
+    """The sizes file for {name: design}."""
+    def number(value):
+        if isinstance(value, int):
+            return str(value)
+        text = f"{value:g}"
+        return text if "." in text or "e" in text else text + ".0"
+
+    def inline(table):
+        return "{ " + ", ".join(f"{key} = {inline(value) if isinstance(value, dict) else number(value)}"
+                                for key, value in table.items()) + " }"
+
+    lines = [f"# Written by {command}; do not edit.",
+             "# Read by veelay.blocks.ota for the layouts and the schematics of the OTAs.",
+             "# Widths and lengths are in um and per finger; fingers are counted per device."]
+    for name, design in designs.items():
+        lines += ["", f"[{name}]", f"ibias_ua = {number(design['ibias_ua'])}"]
+        lines += [f"{part} = {inline(design[part])}" for part in ("bias", "pair", "load", "second", "rz", "cc")]
+    return "\n".join(lines) + "\n"
+
+
+def report(name, results, rows, log=print):
+    log(f"{name}: worst figure of each condition over {len(results)} points")
+    for figure, value, point, limit, slack in rows:
+        log(f"  {figure:24} {value:9.2f} at {point:8} limit {limit:7.2f}  {'holds' if slack >= 0 else 'MISSED'}")
+    log(f"  supply current at ff_hot {results['ff_hot']['idd_ua']:.2f} uA per OTA, IBIAS included")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m veelay.ota_sizing",
+                                     description="sizes the OTAs in the filter's loops at every point")
+    parser.add_argument("--design", choices=list(DESIGNS), action="append", help="the designs to size; all by default")
+    parser.add_argument("--trials", type=int, default=120)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--folder", type=Path, default=Path("build/ota_sizing"))
+    parser.add_argument("--write", action="store_true", help=f"write the best sizes to {ota.SIZES_FILE.name}")
+    parser.add_argument("--check", action="store_true", help="run the sizes of the file at every point, without a search")
+    args = parser.parse_args()
+    names = args.design or list(DESIGNS)
+    tables = tomllib.loads(ota.SIZES_FILE.read_text())
+
+    chosen = dict(tables)
+    if args.check:
+        for name in names:
+            design = tables.get(name) or tables["ota"]
+            results = evaluate(design, args.folder / f"{name}_check", tuple(POINTS), DESIGNS[name], args.workers)
+            report(name, results, judge(results, DESIGNS[name]))
+        return
+
+    def size(name):
+        began = time.time()
+        best, records = optimise(name, tables.get(name) or tables["ota"], args.trials, args.seed, args.workers, args.folder)
+        # the chosen sizing is run again at every point, so that its figures are complete
+        results = evaluate(best["design"], args.folder / f"{name}_best", tuple(POINTS), DESIGNS[name], args.workers)
+        return best, records, results, time.time() - began
+
+    # the designs are searched side by side, each with its own workers
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+        outcomes = dict(zip(names, pool.map(size, names)))
+    for name, (best, records, results, seconds) in outcomes.items():
+        cpu = [record["cpu"] for record in records]
+        print(f"{name}: {len(records)} trials in {seconds:.0f} s, {sum(cpu) / len(cpu):.0f} s of ngspice CPU per trial, "
+              f"best trial {best['trial']}")
+        report(name, results, judge(results, DESIGNS[name]))
+        chosen[name] = best["design"]
+
+    if args.write and not args.check:
+        command = (f"python -m veelay.ota_sizing --trials {args.trials} --seed {args.seed} --workers {args.workers} "
+                   + "".join(f"--design {name} " for name in args.design or ()) + "--write")
+        ota.SIZES_FILE.write_text(sizes_text(chosen, command))
+        print(f"wrote {ota.SIZES_FILE}")
+
+
+if __name__ == "__main__":
+    main()
