@@ -7,6 +7,7 @@ import copy
 import math
 import os
 import re
+import shutil
 import tempfile
 import time
 import tomllib
@@ -537,7 +538,8 @@ def space(trial, start):
 
     design["ibias_ua"] = length("ibias_ua", 1.0, 4.0)
     design["bias"]["fingers"] = {"IBIAS": 2, "tail": even("tail_fingers", 4, 16), "OUT": even("out_fingers", 8, 48)}
-    design["pair"].update(width=length("pair_width", 4.0, 20.0), length=length("pair_length", 0.5, 2.0))
+    design["pair"].update(width=length("pair_width", 4.0, 20.0), length=length("pair_length", 0.5, 2.0),
+                          fingers=trial.suggest_int("pair_fingers", 8, 16, step=4))
     design["load"].update(width=length("load_width", 2.0, 10.0), length=length("load_length", 0.5, 3.0),
                           fingers=even("load_fingers", 2, 8))
     design["second"].update(width=length("second_width", 2.0, 8.0), fingers=even("second_fingers", 8, 32))
@@ -550,7 +552,7 @@ def parameters(design):
     """The trial parameters that give a design, for seeding the search with it."""
     return {"ibias_ua": design["ibias_ua"], "tail_fingers": design["bias"]["fingers"]["tail"],
             "out_fingers": design["bias"]["fingers"]["OUT"], "pair_width": design["pair"]["width"],
-            "pair_length": design["pair"]["length"], "load_width": design["load"]["width"],
+            "pair_length": design["pair"]["length"], "pair_fingers": design["pair"]["fingers"], "load_width": design["load"]["width"],
             "load_length": design["load"]["length"], "load_fingers": design["load"]["fingers"],
             "second_width": design["second"]["width"], "second_fingers": design["second"]["fingers"],
             "rz_length": design["rz"]["length"], "cc_side": design["cc"]["side"]}
@@ -583,7 +585,10 @@ def optimise(name, start, trials, seed, workers, folder, log=print):
     def objective(trial):
         design = space(trial, start)
         before = os.times()
-        results, rows, current = assess(design, Path(folder) / f"{name}_{trial.number:04d}", loops, workers)
+        # a trial's runs are kept only while it is judged
+        run_folder = Path(folder) / f"{name}_{trial.number:04d}"
+        results, rows, current = assess(design, run_folder, loops, workers)
+        shutil.rmtree(run_folder, ignore_errors=True)
         after = os.times()
         cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
         judged = {} if rows is None else {row[0]: max(0.0, -row[4]) for row in rows}
