@@ -31,6 +31,10 @@ DC_GAIN = 60.0
 FLICKER = 9e-6
 COMMON_MODE_MARGIN = 0.05
 GAIN_MARGIN = 10.0
+# The schematic has the drawn diffusion areas but no wiring, which took 10 to 15 percent off the
+# bandwidth and up to 2.1 degrees off the margin of the first OTA. The search keeps that much in hand.
+SETTLE_TARGET = 0.9 * SHORT_PHASE
+MARGIN_TARGET = PHASE_MARGIN + 2.0
 GAIN_MARGIN_CAP = 60.0
 
 VDD = 1.2
@@ -480,12 +484,16 @@ def worst(results, figure, sense):
     return (max if sense == "max" else min)(values, key=lambda pair: pair[0])
 
 
-def limits(loops=LOOPS):
-    """(figure, sense, limit, points) of every condition of the sizing; points None means all."""
+def limits(loops=LOOPS, targets=False):
+    """(figure, sense, limit, points) of every condition of the sizing; points None means all.
+
+    targets takes the search's own settling and margin targets, which keep a reserve for extraction.
+    """
+    settle, phase = (SETTLE_TARGET, MARGIN_TARGET) if targets else (SHORT_PHASE, PHASE_MARGIN)
     rows = []
     for loop in loops:
-        rows += [(f"{loop}_settle_ns", "max", SHORT_PHASE * 1e9, None),
-                 (f"{loop}_pm_deg", "min", PHASE_MARGIN, None),
+        rows += [(f"{loop}_settle_ns", "max", settle * 1e9, None),
+                 (f"{loop}_pm_deg", "min", phase, None),
                  (f"{loop}_gm_db", "min", GAIN_MARGIN, None)]
     rows += [("dc_gain_db", "min", DC_GAIN, None),
              ("flicker_uvrms", "max", FLICKER * 1e6, ("ff_hot",)),
@@ -493,13 +501,13 @@ def limits(loops=LOOPS):
     return rows
 
 
-def judge(results, loops=LOOPS):
+def judge(results, loops=LOOPS, targets=False):
     """[(figure, worst value, its point, limit, slack)], slack >= 0 where the condition holds, scaled by the limit.
 
     A condition held at some points only is judged on those of them that were run.
     """
     rows = []
-    for figure, sense, limit, points in limits(loops):
+    for figure, sense, limit, points in limits(loops, targets):
         if points and not set(points) & set(results):
             continue
         chosen = {point: results[point] for point in (points or results) if point in results}
@@ -562,13 +570,13 @@ def assess(design, folder, loops, workers):
     """(results, judged rows, supply current in uA at ff_hot), the remaining points run only after FIRST holds."""
     results = evaluate(design, folder, FIRST, loops, workers)
     try:
-        rows = judge(results, loops)
+        rows = judge(results, loops, targets=True)
     except EvaluationError:
         return results, None, None
     if all(row[4] >= 0 for row in rows):
         results.update(evaluate(design, folder, tuple(point for point in POINTS if point not in FIRST), loops, workers))
         try:
-            rows = judge(results, loops)
+            rows = judge(results, loops, targets=True)
         except EvaluationError:
             return results, None, None
     return results, rows, results["ff_hot"]["idd_ua"]
@@ -592,8 +600,8 @@ def optimise(name, start, trials, seed, workers, folder, log=print):
         after = os.times()
         cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
         judged = {} if rows is None else {row[0]: max(0.0, -row[4]) for row in rows}
-        violations = [judged.get(figure, 1.0 if rows is None else 0.0) for figure, *_ in limits(loops)]
-        for (figure, *_), violation in zip(limits(loops), violations):
+        violations = [judged.get(figure, 1.0 if rows is None else 0.0) for figure, *_ in limits(loops, True)]
+        for (figure, *_), violation in zip(limits(loops, True), violations):
             trial.set_constraint(figure, violation)
         records.append({"trial": trial.number, "design": design, "results": results, "rows": rows,
                         "current": current, "cpu": cpu})

@@ -18,6 +18,8 @@ CAPM_CLEARANCE = 2.0
 
 SIZES_FILE = Path(__file__).resolve().parent.parent / "ota_sizes.toml"
 RZ_WIDTH = 0.35
+# width of the diffusion between two gates of a row
+STRIP = 2 * mosfet.CONTACT_TO_GATE
 
 
 def read_sizes(path=SIZES_FILE, design="ota"):
@@ -52,8 +54,12 @@ def schematic(design, name="ota"):
     fingers = bias["fingers"]
 
     def device(instance, drain, gate, source, bulk, kind, part, count):
+        # drain and source areas of the drawn row, where each strip between two gates is shared by two fingers
+        area = count * part["width"] * STRIP / 2
+        perimeter = count * (part["width"] + STRIP)
         return (f"{instance} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}fet_01v8_lvt "
-                f"L={part['length']:g} W={part['width'] * count:g} nf={count}")
+                f"L={part['length']:g} W={part['width'] * count:g} nf={count} "
+                f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
     return "\n".join([
         "* two-stage Miller OTA, PMOS input",
