@@ -50,6 +50,8 @@ WINDOW = 260e-9
 EDGE = 0.2e-9
 FINAL = 10e-9
 VIN_CHANGE = 8e-9
+# the settling time given in the search to a run that has not settled by its end, in ns
+UNSETTLED = 1.5 * WINDOW * 1e9
 
 LOOPS = ("oa1", "oa2", "deglitcher")
 # the OTAs whose input flicker is held, since OA2's low-frequency gain to the output is near zero
@@ -67,6 +69,10 @@ XMN3 B CKB B VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2.5 nf=1
 
 class EvaluationError(RuntimeError):
     pass
+
+
+class NotSettled(EvaluationError):
+    """The output still moves at the end of the run, so its settling time is longer than the run."""
 
 
 # models and passives
@@ -296,7 +302,7 @@ def settling_time(times, values, start, accuracy=ACCURACY, final=FINAL):
         raise EvaluationError("the output does not step")
     band = accuracy * abs(step)
     if np.ptp(values[tail]) > band:
-        raise EvaluationError(f"the output still moves by {np.ptp(values[tail]):.3g} V in its final window, against a band of {band:.3g} V")
+        raise NotSettled(f"the output still moves by {np.ptp(values[tail]):.3g} V in its final window, against a band of {band:.3g} V")
     outside = np.nonzero((np.abs(values - settled) > band) & (times >= start))[0]
     if not len(outside):
         return 0.0
@@ -442,6 +448,9 @@ def evaluate(design, folder, points=tuple(POINTS), loops=LOOPS, workers=1):
         point, name, function, arguments = task
         try:
             return function(*arguments)
+        except NotSettled:
+            # longer than the run, which is enough to rank the sizing as too slow
+            return UNSETTLED
         except (EvaluationError, ota_hand.SimulationError, ValueError) as error:
             return EvaluationError(f"{name or 'open loop'}: {error}")
 
