@@ -1,6 +1,6 @@
 # veelay
 
-veelay is a Python library of SKY130 layout primitives and of the analog blocks built from them, at 1.2 V with `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`. Its first block is the switched-capacitor part of the smoothing filter of an oversampled audio DAC. This release holds the layout primitives (MOSFET rows, matched pair, current mirror, tap guard ring, transmission gate, common-centroid MIM array), the two-stage Miller OTA, and the filter's capacitor ratios, capacitor plan and z-domain model (`veelay.filter`).
+veelay is a Python library of SKY130 layout primitives and of the analog blocks built from them, at 1.2 V with `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`. Its first block is the switched-capacitor part of the smoothing filter of an oversampled audio DAC. This release holds the layout primitives (MOSFET rows, matched pair, current mirror, tap guard ring, transmission gate, common-centroid MIM array), the two-stage Miller OTA with its sizing in the filter's own loops, and the filter's capacitor ratios, capacitor plan and z-domain model (`veelay.filter`).
 
 ## Set-up
 
@@ -18,11 +18,15 @@ The tests, which run the layout check, the MIM array report, pytest and then the
 
 The project needs the command `signoff` on the PATH. `make test` ends with `signoff run signoff/postfilter.toml`, whose last line is the verdict. Only SIGNOFF PASS on that line is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met yet. The specification is `signoff/postfilter.limits.toml`, copied unchanged from the locked specification. The faults check rebuilds cells in a copy of the project with the `python` on the PATH, so the set-up commands activate the venv.
 
+## OTA sizing
+
+`python -m veelay.ota_sizing --trials N --seed S --write` sizes the OTAs of OA1 and OA2 (design `ota`) and of the deglitcher (design `ota_deglitcher`) with Optuna's TPE sampler over batch ngspice, in the filter's loops at tt, ss and ff at -40 and 125 C and at ss_cold and ff_hot, and writes the best sizes to `veelay/ota_sizes.toml`, which the layout and the schematic read. `--workers` sets how many ngspice runs go at a time, and `--check` runs the committed sizes at every point without a search. The first line of the sizes file gives the command that wrote it. It drives ngspice as a batch program. InSpice was tried first and installs, but its releases 1.6.2 and 1.6.3.3 do not import under Python 3.11 (an f-string syntax of Python 3.12 in `InSpice.Spice.NgSpice.Shared`).
+
 ## Layout
 
 | path | holds |
 |---|---|
-| veelay/ | the Python package: tech rules, primitives, blocks, layout check, OTA and switch hand calculations, resistor temperature factors, filter equations and model |
+| veelay/ | the Python package: tech rules, primitives, blocks, layout check, OTA and switch hand calculations, OTA sizing and bias law, resistor temperature factors, filter equations and model |
 | cells/ | the schematics, as SPICE netlists |
 | benches/ | ngspice decks for `signoff` |
 | signoff/ | the sign-off configuration, the specification and the pending list |
