@@ -27,7 +27,10 @@ FC = 5.6448e6
 SHORT_PHASE = 0.45 / FC - 2e-9
 ACCURACY = 5e-4
 PHASE_MARGIN = 70.0
-DC_GAIN = 60.0
+# OA1 and OA2 keep the thesis's 60 dB, which also holds the notch. The deglitcher's finite gain gives a
+# flat error of about (1 + (C21 + Cin) / C22) / A, 0.4 percent or 0.03 dB at 50 dB against the 0.2 dB
+# of model_match, so it keeps 50 dB with its 100 kOhm load.
+DC_GAIN = {"oa1": 60.0, "oa2": 60.0, "deglitcher": 50.0}
 FLICKER = 9e-6
 COMMON_MODE_MARGIN = 0.05
 GAIN_MARGIN = 10.0
@@ -504,7 +507,7 @@ def limits(loops=LOOPS, targets=False):
         rows += [(f"{loop}_settle_ns", "max", settle * 1e9, None),
                  (f"{loop}_pm_deg", "min", phase, None),
                  (f"{loop}_gm_db", "min", GAIN_MARGIN, None)]
-    rows += [("dc_gain_db", "min", DC_GAIN, None),
+    rows += [("dc_gain_db", "min", max(DC_GAIN[loop] for loop in loops), None),
              ("flicker_uvrms", "max", FLICKER * 1e6, ("ff_hot",)),
              ("headroom_v", "min", COMMON_MODE_MARGIN, None)]
     return rows
@@ -614,7 +617,8 @@ def optimise(name, start, trials, seed, workers, folder, log=print):
             trial.set_constraint(figure, violation)
         records.append({"trial": trial.number, "design": design, "results": results, "rows": rows,
                         "current": current, "cpu": cpu})
-        state = "failed" if rows is None else ("holds" if not any(violations) else f"misses {sum(v > 0 for v in violations)}")
+        missed = [figure for (figure, *_), violation in zip(limits(loops, True), violations) if violation > 0]
+        state = "failed" if rows is None else ("holds" if not missed else f"misses {len(missed)} ({' '.join(missed)})")
         log(f"{name} trial {trial.number}: {state}, {current if current is None else round(current, 2)} uA at ff_hot, "
             f"{len(results)} points, {cpu:.0f} s of CPU")
         # an infeasible sizing is ranked by its current too, and the constraints steer the sampler away
