@@ -9,12 +9,14 @@ from veelay.blocks import ota
 
 def test_sizes_file_reads_back():
     designs = {"ota": ota.read_sizes()}
-    assert tomllib.loads(ota_sizing.sizes_text(designs, "a command")) == designs
+    assert tomllib.loads(ota_sizing.sizes_text(designs)) == designs
 
 
-def test_sizes_file_names_its_command():
-    text = ota_sizing.sizes_text({"ota": ota.read_sizes()}, "python -m veelay.ota_sizing --trials 7 --seed 3 --write")
-    assert text.startswith("# Written by python -m veelay.ota_sizing --trials 7 --seed 3 --write")
+def test_sizes_file_names_each_command():
+    design = dict(ota.read_sizes(), written_by="python -m veelay.ota_sizing --design ota --trials 7 --seed 3 --write")
+    text = ota_sizing.sizes_text({"ota": design})
+    assert 'written_by = "python -m veelay.ota_sizing --design ota --trials 7 --seed 3 --write"' in text
+    assert tomllib.loads(text)["ota"] == design
 
 
 def test_search_space_is_drawable():

@@ -643,8 +643,8 @@ def optimise(name, start, trials, seed, workers, folder, log=print):
     return best, records
 
 
-def sizes_text(designs, command):
-    """The sizes file for {name: design}."""
+def sizes_text(designs):
+    """The sizes file for {name: design}; each design names the command that wrote it."""
     def number(value):
         if isinstance(value, int):
             return str(value)
@@ -655,11 +655,11 @@ def sizes_text(designs, command):
         return "{ " + ", ".join(f"{key} = {inline(value) if isinstance(value, dict) else number(value)}"
                                 for key, value in table.items()) + " }"
 
-    lines = [f"# Written by {command}; do not edit.",
+    lines = ["# Written by python -m veelay.ota_sizing --write, each design by the command that it names; do not edit.",
              "# Read by veelay.blocks.ota for the layouts and the schematics of the OTAs.",
              "# Widths and lengths are in um and per finger; fingers are counted per device."]
     for name, design in designs.items():
-        lines += ["", f"[{name}]", f"ibias_ua = {number(design['ibias_ua'])}"]
+        lines += ["", f"[{name}]", f'written_by = "{design.get("written_by", "")}"', f"ibias_ua = {number(design['ibias_ua'])}"]
         lines += [f"{part} = {inline(design[part])}" for part in ("bias", "pair", "load", "second", "rz", "cc")]
     return "\n".join(lines) + "\n"
 
@@ -710,10 +710,13 @@ def main():
         report(name, results, judge(results, DESIGNS[name]))
         chosen[name] = best["design"]
 
-    if args.write and not args.check:
-        command = (f"python -m veelay.ota_sizing --trials {args.trials} --seed {args.seed} --workers {args.workers} "
-                   + "".join(f"--design {name} " for name in args.design or ()) + "--write")
-        ota.SIZES_FILE.write_text(sizes_text(chosen, command))
+    if args.write:
+        # read again, since another search may have written its design meanwhile
+        tables = tomllib.loads(ota.SIZES_FILE.read_text())
+        for name in names:
+            tables[name] = dict(chosen[name], written_by=(
+                f"python -m veelay.ota_sizing --design {name} --trials {args.trials} --seed {args.seed} --write"))
+        ota.SIZES_FILE.write_text(sizes_text(tables))
         print(f"wrote {ota.SIZES_FILE}")
 
 
