@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CELLS := guard_ring pair mirror ota tgate cap_array
 GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml
+SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml veelay/ota_sizes.toml
 
-.PHONY: all gds filter cap-report test layout-check pytest signoff clean
+.PHONY: all gds filter ota-schematic cap-report test layout-check pytest signoff clean
 
 all: gds
 
@@ -15,6 +15,10 @@ build/gds/%.gds: $(SOURCES)
 # rewrites the committed capacitor plan, which a test holds to what the generator gives
 filter:
 	$(PYTHON) -m veelay.filter --plan veelay/filter/cap_plan.toml
+
+# rewrites the committed schematic of the OTA from its sizes file, which a test holds to what the generator gives
+ota-schematic:
+	$(PYTHON) -m veelay.blocks.ota --schematic cells/ota.spice
 
 cap-report: build/gds/cap_array.gds
 	signoff extract signoff/postfilter.toml cap_array

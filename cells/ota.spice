@@ -1,3 +1,4 @@
+* Generated from veelay/ota_sizes.toml by python -m veelay.blocks.ota --schematic cells/ota.spice; do not edit.
 * two-stage Miller OTA, PMOS input
 
 .subckt ota INP INN OUT IBIAS VDD VSS

@@ -16,20 +16,102 @@ ROW_GAP = 1.5
 # Magic keeps unrelated met3 1.34 um from capm.
 CAPM_CLEARANCE = 2.0
 
-SIZES_FILE = Path(__file__).resolve().parent.parent / "ota_sizes.toml"
+ROOT = Path(__file__).resolve().parent.parent.parent
+SIZES_FILE = ROOT / "veelay" / "ota_sizes.toml"
+COMMAND = "python -m veelay.blocks.ota"
 RZ_WIDTH = 0.35
 
 
+# keys of each part of a design
+PARTS = {
+    "bias": ("width", "length", "fingers"),
+    "pair": ("width", "length", "fingers"),
+    "load": ("width", "length", "fingers"),
+    "second": ("width", "length", "fingers"),
+    "rz": ("length",),
+    "cc": ("side",),
+}
+BIAS_BRANCHES = ("IBIAS", "tail", "OUT")
+
+
+def check_design(design, where="the design"):
+    """Raises ValueError, naming the key, on a design that the generators cannot draw as it stands."""
+    if not isinstance(design, dict):
+        raise ValueError(f"{where} is not a table")
+    check_keys(where, design, ["ibias_ua", *PARTS])
+    ibias = design["ibias_ua"]
+    if not is_number(ibias) or ibias <= 0:
+        raise ValueError(f"{where}: ibias_ua must be a positive number, not {ibias!r}")
+
+    for part, keys in PARTS.items():
+        table = design[part]
+        if not isinstance(table, dict):
+            raise ValueError(f"{where}: {part} is not a table")
+        check_keys(f"{where}: {part}", table, keys)
+        for key in keys:
+            if key != "fingers":
+                check_size(where, f"{part} {key}", table[key])
+
+    # device limits
+    for part in ("bias", "pair", "load", "second"):
+        if design[part]["width"] < tech.W_MIN - 1e-9:
+            raise ValueError(f"{where}: {part} width {design[part]['width']} um is below {tech.W_MIN} um")
+        if design[part]["length"] < tech.L_MIN - 1e-9:
+            raise ValueError(f"{where}: {part} length {design[part]['length']} um is below {tech.L_MIN} um")
+    if design["rz"]["length"] < tech.PRES_LENGTH_MIN - 1e-9:
+        raise ValueError(f"{where}: rz length {design['rz']['length']} um is below {tech.PRES_LENGTH_MIN} um")
+    if design["cc"]["side"] < tech.CAPM_WIDTH - 1e-9:
+        raise ValueError(f"{where}: cc side {design['cc']['side']} um is below {tech.CAPM_WIDTH} um")
+
+    # finger counts
+    branches = design["bias"]["fingers"]
+    if not isinstance(branches, dict) or set(branches) != set(BIAS_BRANCHES):
+        raise ValueError(f"{where}: bias fingers must be a table of {', '.join(BIAS_BRANCHES)}, not {branches!r}")
+    counts = [(f"bias fingers {branch}", branches[branch], 2) for branch in BIAS_BRANCHES]
+    counts += [(f"{part} fingers", design[part]["fingers"], rule) for part, rule in (("pair", 4), ("load", 2), ("second", 2))]
+    for name, count, multiple in counts:
+        if not isinstance(count, int) or isinstance(count, bool) or count < multiple or count % multiple:
+            raise ValueError(f"{where}: {name} must be a whole multiple of {multiple}, at least {multiple}, not {count!r}")
+
+
+def check_keys(where, table, keys):
+    missing = [key for key in keys if key not in table]
+    unknown = sorted(set(table) - set(keys))
+    if missing:
+        raise ValueError(f"{where} misses {', '.join(missing)}")
+    if unknown:
+        raise ValueError(f"{where} has unknown {', '.join(unknown)}")
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def check_size(where, name, value):
+    if not is_number(value) or value <= 0:
+        raise ValueError(f"{where}: {name} must be a positive number of um, not {value!r}")
+    if abs(tech.snap(value) - value) > 1e-9:
+        raise ValueError(f"{where}: {name} {value} um is off the {tech.GRID} um grid")
+
+
 def read_sizes(path=SIZES_FILE, design="ota"):
-    """One design of the sizes file, as its table."""
-    tables = tomllib.loads(Path(path).read_text())
+    """One design of the sizes file, as its table, checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"there is no sizes file {path}")
+    try:
+        tables = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path} is not TOML: {error}") from None
     if design not in tables:
         raise ValueError(f"{path} has no design {design}")
+    check_design(tables[design], f"{path} [{design}]")
     return tables[design]
 
 
 def layout_sizes(design):
     """The arguments of draw for each part, from a table of the sizes file."""
+    check_design(design)
     bias, pair, load, second = (design[part] for part in ("bias", "pair", "load", "second"))
     return {
         "bias": dict(kind="p", width=bias["width"], length=bias["length"], branches=dict(bias["fingers"]), gate="IBIAS"),
@@ -148,3 +230,49 @@ def draw(layout, name="ota", sizes=SIZES):
 
     buses.draw(PORTS)
     return cell
+
+
+def shown(path):
+    """The path as the command line from the project's root gives it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def schematic_file(sizes=SIZES_FILE, design="ota", out=ROOT / "cells" / "ota.spice"):
+    """The text of the generated schematic file, with the line that names its source and command first."""
+    options = f"--schematic {shown(out)}"
+    if Path(sizes).resolve() != SIZES_FILE:
+        options += f" --sizes {shown(sizes)}"
+    if design != "ota":
+        options += f" --design {design}"
+    header = f"* Generated from {shown(sizes)} by {COMMAND} {options}; do not edit."
+    return header + "\n" + schematic(read_sizes(sizes, design))
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Writes the OTA's schematic or layout from a sizes file.")
+    parser.add_argument("--sizes", type=Path, default=SIZES_FILE, help="the sizes file (default: %(default)s)")
+    parser.add_argument("--design", default="ota", help="the table of the sizes file (default: %(default)s)")
+    parser.add_argument("--schematic", type=Path, help="writes the subcircuit here")
+    parser.add_argument("--gds", type=Path, help="writes the layout here, as the cell ota")
+    args = parser.parse_args(argv)
+    if not (args.schematic or args.gds):
+        parser.error("give --schematic, --gds or both")
+    try:
+        design = read_sizes(args.sizes, args.design)
+    except ValueError as error:
+        parser.exit(1, f"{parser.prog}: {error}\n")
+    if args.schematic:
+        args.schematic.parent.mkdir(parents=True, exist_ok=True)
+        args.schematic.write_text(schematic_file(args.sizes, args.design, args.schematic))
+        print(args.schematic)
+    if args.gds:
+        layout = geo.new_layout()
+        geo.save(layout, draw(layout, "ota", layout_sizes(design)), args.gds)
+        print(args.gds)
+
+
+if __name__ == "__main__":
+    main()
