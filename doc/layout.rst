@@ -50,6 +50,44 @@ A block stacks its rows with their right edges aligned and runs one vertical met
 
 The capacitor is held 2 um back from the buses, because Magic keeps unrelated met3 1.34 um away from capm. Its bottom plate is on the OTA's output, which is driven hard and can carry the plate's capacitance to the substrate, and its top plate is on the node between Cc and Rz.
 
+The OTA's sizes are read from the table ``[ota]`` of ``veelay/ota_sizes.toml`` by its layout generator (``veelay.blocks.ota.draw``) and by its schematic generator. ``make ota-schematic`` runs ``python -m veelay.blocks.ota --schematic cells/ota.spice``, which rewrites the committed schematic, and a test holds that file to what the generator writes. A sizes file is refused, with the key named, when it is missing or is not TOML, when a table or key is missing or unknown, when a size is off the 5 nm grid or below the rules of the rows, the resistor or the capacitor, and when a finger count is odd or the pair's is not a multiple of 4 per side. ``--sizes FILE --design TABLE --gds PATH`` draws another design as the cell ``ota``.
+
+The OTA generator was run through ``signoff run signoff/postfilter.toml --only drc,lvs,pex`` and ``python -m veelay.layout_check build/gds/ota.gds`` over the range below, with every size a multiple of 0.05 um. The seven designs of ``tests/cases/ota_edges.toml`` (every part at its smallest, every part at its largest, and mixtures of large and small parts) were each written by ``python -m veelay.blocks.ota --sizes tests/cases/ota_edges.toml --design NAME --gds build/gds/ota.gds --schematic cells/ota.spice`` in place of the committed layout and schematic, and each passed DRC, LVS, parasitic extraction and the layout check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - W per finger (um)
+     - L (um)
+     - Fingers
+   * - input pair
+     - 4 to 20
+     - 0.5 to 2
+     - 8, 12 or 16 a side
+   * - mirror load
+     - 2 to 10
+     - 0.5 to 3
+     - 2 to 8 a side, even
+   * - second stage
+     - 2 to 8
+     - 0.35 to 1
+     - 8 to 32, even
+   * - bias mirror
+     - 2 to 6
+     - 1 to 3
+     - IBIAS 2, tail 4 to 16, OUT 8 to 48, even
+   * - Rz
+     - 0.35
+     - 1 to 8
+     -
+   * - Cc
+     - 8 to 24 (side)
+     - 8 to 24 (side)
+     -
+
+Each row keeps its tracks below and above the diffusion, inside its guard ring, so the middle of a wide finger is about W / 2 + 3 um from the nearest tap. With the other committed sizes kept, a pair finger of 23.5 um passes DRC and one of 24 um fails the latch-up rule LU.3, which keeps every p diffusion within 15 um of an n tap.
+
 Layout check
 ------------
 
