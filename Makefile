@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := guard_ring pair mirror ota tgate cap_array
+CELLS := guard_ring pair mirror ota ota_deglitcher tgate cap_array
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml veelay/ota_sizes.toml
 
@@ -16,9 +16,10 @@ build/gds/%.gds: $(SOURCES)
 filter:
 	$(PYTHON) -m veelay.filter --plan veelay/filter/cap_plan.toml
 
-# rewrites the committed schematic of the OTA from its sizes file, which a test holds to what the generator gives
+# rewrites the committed schematics of the OTAs from their sizes file, which a test holds to what the generator gives
 ota-schematic:
 	$(PYTHON) -m veelay.blocks.ota --schematic cells/ota.spice
+	$(PYTHON) -m veelay.blocks.ota --design ota_deglitcher --schematic cells/ota_deglitcher.spice
 
 cap-report: build/gds/cap_array.gds
 	signoff extract signoff/postfilter.toml cap_array

@@ -13,7 +13,7 @@ from veelay.blocks import ota
 
 ROOT = Path(__file__).resolve().parent.parent
 EDGES = Path(__file__).parent / "cases" / "ota_edges.toml"
-SIZES_TEXT = ota.SIZES_FILE.read_text()
+SIZES_TEXT = (Path(__file__).parent / "cases" / "ota_sizes_first.toml").read_text()
 
 
 def sizes_file(tmp_path, text):
@@ -31,6 +31,13 @@ def garbled(old, new):
 
 def test_committed_schematic_is_the_one_written_from_the_sizes_file():
     assert (ROOT / "cells" / "ota.spice").read_text() == ota.schematic_file(), "make ota-schematic rewrites it"
+
+
+def test_committed_deglitcher_schematic_is_the_one_written_from_the_sizes_file():
+    out = ROOT / "cells" / "ota_deglitcher.spice"
+    text = ota.schematic_file(design="ota_deglitcher", out=out)
+    assert out.read_text() == text, "make ota-schematic rewrites it"
+    assert re.search(r"(?m)^\.subckt ota_deglitcher INP INN OUT IBIAS VDD VSS$", text)
 
 
 def test_schematic_says_it_is_generated_and_keeps_its_ports_and_names():

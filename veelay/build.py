@@ -42,11 +42,15 @@ def ota_cell(layout):
     return ota.draw(layout, "ota")
 
 
+def ota_deglitcher_cell(layout):
+    return ota.draw(layout, "ota_deglitcher", ota.layout_sizes(ota.read_sizes(design="ota_deglitcher")))
+
+
 def tgate_cell(layout):
     return tgate.draw(layout, "tgate")
 
 
-CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "tgate": tgate_cell, "cap_array": cap_array_cell}
+CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "ota_deglitcher": ota_deglitcher_cell, "tgate": tgate_cell, "cap_array": cap_array_cell}
 
 
 def main():

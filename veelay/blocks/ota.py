@@ -40,7 +40,9 @@ def check_design(design, where="the design"):
     """Raises ValueError, naming the key, on a design that the generators cannot draw as it stands."""
     if not isinstance(design, dict):
         raise ValueError(f"{where} is not a table")
-    check_keys(where, design, ["ibias_ua", *PARTS])
+    if not isinstance(design.get("written_by", ""), str):
+        raise ValueError(f"{where}: written_by must be the text of a command")
+    check_keys(where, {key: value for key, value in design.items() if key != "written_by"}, ["ibias_ua", *PARTS])
     ibias = design["ibias_ua"]
     if not is_number(ibias) or ibias <= 0:
         raise ValueError(f"{where}: ibias_ua must be a positive number, not {ibias!r}")
@@ -252,7 +254,7 @@ def schematic_file(sizes=SIZES_FILE, design="ota", out=ROOT / "cells" / "ota.spi
     if design != "ota":
         options += f" --design {design}"
     header = f"* Generated from {shown(sizes)} by {COMMAND} {options}; do not edit."
-    return header + "\n" + schematic(read_sizes(sizes, design))
+    return header + "\n" + schematic(read_sizes(sizes, design), name=design)
 
 
 def main(argv=None):
@@ -262,7 +264,7 @@ def main(argv=None):
     parser.add_argument("--sizes", type=Path, default=SIZES_FILE, help="the sizes file (default: %(default)s)")
     parser.add_argument("--design", default="ota", help="the table of the sizes file (default: %(default)s)")
     parser.add_argument("--schematic", type=Path, help="writes the subcircuit here")
-    parser.add_argument("--gds", type=Path, help="writes the layout here, as the cell ota")
+    parser.add_argument("--gds", type=Path, help="writes the layout here, as a cell named after the design")
     args = parser.parse_args(argv)
     if not (args.schematic or args.gds):
         parser.error("give --schematic, --gds or both")
@@ -276,7 +278,7 @@ def main(argv=None):
         print(args.schematic)
     if args.gds:
         layout = geo.new_layout()
-        geo.save(layout, draw(layout, "ota", layout_sizes(design)), args.gds)
+        geo.save(layout, draw(layout, args.design, layout_sizes(design)), args.gds)
         print(args.gds)
 
 
