@@ -236,9 +236,12 @@ def loop_gain_deck(loop, netlist, model, caps, ibias):
     return "\n".join(lines)
 
 
-def open_loop_deck(netlist, model, ibias):
+def open_loop_deck(netlist, model, ibias, probes=True):
     """The OTA open loop at both ends and the middle of the output swing, with and without the
-    deglitcher's 100 kOhm; supply current, headroom and input noise in the middle."""
+    deglitcher's 100 kOhm; supply current, headroom and input noise in the middle.
+
+    The headroom reads devices by their schematic names, so an extracted OTA is run without probes.
+    """
     lines = ["OTA open loop over the output swing", model, f".param ibias={ibias:.6g}", netlist,
              f"vss vss 0 0", f"vrefsrc vref 0 {VREF}"]
     levels = []
@@ -252,13 +255,13 @@ def open_loop_deck(netlist, model, ibias):
                       f"vshift{x} out{x} fb{x} {level - VCMI:g}", f"rfb{x} fb{x} inn{x} 1g", f"cfb{x} inn{x} 0 1"]
             if load:
                 lines.append(f"rload{x} out{x} vref 100k")
-    devices = (("xm1", "pfet"), ("xm2", "pfet"), ("xm5", "pfet"))
+    devices = (("xm1", "pfet"), ("xm2", "pfet"), ("xm5", "pfet")) if probes else ()
     probes = [f"let {device}_{quantity} = @m.xota_ol2.{device}.msky130_fd_pr__{kind}_01v8_lvt[{quantity}]"
               for device, kind in devices for quantity in ("vds", "vdsat")]
     names = " ".join(f"{device}_{quantity}" for device, _ in devices for quantity in ("vds", "vdsat"))
     gains = [f"meas ac gain{x}_db find vdb(out{x}) at=10" for x in levels]
     lines += [".options reltol=1e-5", ".control", "set num_threads=1", "op",
-              "let idd_ua = -i(vdd_ol2)*1e6", "print idd_ua", *probes, f"print {names}",
+              "let idd_ua = -i(vdd_ol2)*1e6", "print idd_ua", *probes, *([f"print {names}"] if names else []),
               "ac dec 10 10 100", *gains,
               "noise v(out_ol2) vinp_ol2 dec 20 10 22.05k",
               "noise v(out_ol2) vinp_ol2 lin 1 500k 500k",
@@ -381,18 +384,19 @@ def run_loop_gain(folder, loop, netlist, model, caps, ibias):
     return crossing / 1e6, phase_margin, gain_margin
 
 
-def run_open_loop(folder, netlist, model, ibias, loops=LOOPS):
+def run_open_loop(folder, netlist, model, ibias, loops=LOOPS, probes=True):
     """Open-loop figures; the DC gain is the least over the swing with the loads of the loops given."""
     folder.mkdir(parents=True, exist_ok=True)
-    text, levels = open_loop_deck(netlist, model, ibias)
+    text, levels = open_loop_deck(netlist, model, ibias, probes)
     log = ota_hand.run(folder, "open_loop", text)
     found = {name: ota_hand.figure(log, name) for name in ("idd_ua", "flicker_uvrms", "noise_uvrms")}
 
     # the tail and the pair in saturation at VCMI, with margin
-    for device in ("xm1", "xm2", "xm5"):
-        vds, vdsat = (abs(ota_hand.figure(log, f"{device}_{quantity}")) for quantity in ("vds", "vdsat"))
-        found[f"{device}_headroom_v"] = vds - vdsat
-    found["headroom_v"] = min(found[f"{device}_headroom_v"] for device in ("xm1", "xm2", "xm5"))
+    if probes:
+        for device in ("xm1", "xm2", "xm5"):
+            vds, vdsat = (abs(ota_hand.figure(log, f"{device}_{quantity}")) for quantity in ("vds", "vdsat"))
+            found[f"{device}_headroom_v"] = vds - vdsat
+        found["headroom_v"] = min(found[f"{device}_headroom_v"] for device in ("xm1", "xm2", "xm5"))
     loads = {"r"} if "deglitcher" in loops else set()
     if set(loops) - {"deglitcher"}:
         loads.add("")
@@ -422,7 +426,7 @@ def evaluate_point(design, point, folder, netlist=None, loops=LOOPS, model=None)
         found[f"{loop}_settle_ns"] = float(run_settle(folder / loop, loop, subcircuit, model, caps, ibias))
         found[f"{loop}_crossing_mhz"], found[f"{loop}_pm_deg"], found[f"{loop}_gm_db"] = run_loop_gain(
             folder / f"{loop}_loop", loop, subcircuit, model, caps, ibias)
-    found.update(run_open_loop(folder / "open_loop", subcircuit, model, ibias, loops))
+    found.update(run_open_loop(folder / "open_loop", subcircuit, model, ibias, loops, probes=netlist is None))
     return found
 
 
