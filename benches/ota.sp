@@ -33,8 +33,8 @@ meas ac dc_gain_db find gain_db at=10
 meas ac ugbw when gain_db=0 fall=1
 meas ac phase_at_ugbw find phase_deg when gain_db=0 fall=1
 let ugbw_mhz = ugbw/1e6
-let pm_deg = 180 + phase_at_ugbw
-print ugbw_mhz pm_deg
+let ol_pm_deg = 180 + phase_at_ugbw
+print ugbw_mhz ol_pm_deg
 
 * The in-band total less the white floor taken at 500 kHz leaves the 1/f part.
 noise v(out) vinp dec 20 10 22.05k

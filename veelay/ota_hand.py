@@ -204,7 +204,7 @@ def main():
     print(f"dc_gain_db = {found['dc_gain_db']:.1f}")
     print(f"slew = {found['slew'] / 1e6:.2f} V/us")
     simulated = figure(text, "ugbw_mhz") * 1e6
-    print(f"bench: ugbw_mhz = {simulated / 1e6:.2f}, pm_deg = {figure(text, 'pm_deg'):.1f}, dc_gain_db = {figure(text, 'dc_gain_db'):.1f}, "
+    print(f"bench: ugbw_mhz = {simulated / 1e6:.2f}, ol_pm_deg = {figure(text, 'ol_pm_deg'):.1f}, dc_gain_db = {figure(text, 'dc_gain_db'):.1f}, "
           f"slew_v_per_us = {figure(text, 'slew_v_per_us'):.2f}")
     print(f"bench ugbw / crossing = {simulated / found['crossing']:.3f}, bench ugbw / gbw = {simulated / found['gbw']:.3f}")
     for scale in (0.5, 2):
