@@ -1,0 +1,182 @@
+"""The ota bench of signoff: the open-loop deck and the OTA in the filter's three loops, both with the bias law."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import bias_law, ota_hand, ota_sizing
+from .blocks import ota
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "ota.sp"
+
+# figures of the open-loop deck, printed as the deck gives them
+DECK_FIGURES = ("idd_ua", "dc_gain_db", "ugbw_mhz", "ol_pm_deg", "noise_uvrms", "flicker_uvrms",
+                "slew_rise", "slew_fall", "slew_v_per_us")
+
+# OA1's figures go out without the prefix of the loop
+LOOP_FIGURES = ("settle_ns", "crossing_mhz", "pm_deg", "gm_db")
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = {"typ": "nom", "low": "low", "high": "high"}
+
+# One finger of each of these is given its schematic name, because the open-loop run of
+# evaluate_point reads the operating point of XM1, XM2 and XM5 by name and Magic renumbers them.
+PROBED = {"XM1": ("n1", "INN", "tail", "VDD"), "XM2": ("n2", "INP", "tail", "VDD"), "XM5": ("tail", "IBIAS", "VDD", "VDD")}
+
+IBIAS_LINE = re.compile(r"(?im)^\.param\s+ibias\s*=\s*\S+[ \t]*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def variable(variables, name):
+    value = variables.get(name, "").strip()
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def number(variables, name):
+    text = variable(variables, name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {text!r} is not a number")
+    return value
+
+
+def point(variables):
+    """(process, temperature, passives) of signoff's run, as evaluate_point takes it."""
+    process = variable(variables, "SIGNOFF_PROCESS")
+    if process not in PROCESSES:
+        raise BenchError(f"SIGNOFF_PROCESS = {process!r} is not one of {', '.join(PROCESSES)}")
+    temperature = number(variables, "SIGNOFF_TEMP")
+
+    # the loops are drawn for one supply
+    vdd = number(variables, "SIGNOFF_VDD")
+    if abs(vdd - ota_sizing.VDD) > 1e-9:
+        raise BenchError(f"SIGNOFF_VDD = {vdd:g} V, but the loops are built for {ota_sizing.VDD:g} V")
+
+    # The bias law follows the capacitors and the resistor factor the resistors, and
+    # evaluate_point takes one corner for both.
+    resistors, capacitors = (variable(variables, f"SIGNOFF_{part}") for part in ("RES", "CAP"))
+    for name, corner in (("SIGNOFF_RES", resistors), ("SIGNOFF_CAP", capacitors)):
+        if corner not in PASSIVES:
+            raise BenchError(f"{name} = {corner!r} is not one of {', '.join(PASSIVES)}")
+    if resistors != capacitors:
+        raise BenchError(f"the resistors are at {resistors} and the capacitors at {capacitors}; the bench needs one corner for both")
+    return process, temperature, PASSIVES[resistors]
+
+
+def read(variables, name):
+    path = Path(variable(variables, name))
+    if not path.is_file():
+        raise BenchError(f"{name} names {path}, which does not exist")
+    text = path.read_text()
+    if not text.strip():
+        raise BenchError(f"{name} names {path}, which is empty")
+    return text
+
+
+def with_bias(body, current):
+    """The deck text with its lone '.param ibias=' line set to current in A."""
+    lines = [line for line in body.splitlines() if re.match(r"(?i)\s*\.param\b.*\bibias\s*=", line)]
+    if len(lines) != 1 or len(IBIAS_LINE.findall(body)) != 1:
+        raise BenchError(f"the deck must set ibias once, on a .param line of its own; {len(lines)} .param lines set it")
+    return IBIAS_LINE.sub(f".param ibias={current:.6g}", body)
+
+
+def deck(bench, header, netlist, current):
+    """The open-loop deck: its title, signoff's models, the OTA, then its body with IBIAS set."""
+    title, _, body = bench.partition("\n")
+    return "\n".join([title, header, netlist, with_bias(body, current)])
+
+
+def named_for_probes(netlist):
+    """The netlist with one finger of each of XM1, XM2 and XM5 named as in the schematic."""
+    for name, nodes in PROBED.items():
+        if re.search(rf"(?im)^{name}\s", netlist):
+            continue
+        terminals = r"\s+".join(nodes)
+        finger = re.compile(rf"(?im)^X\S*(?=\s+{terminals}\s+sky130_fd_pr__pfet_01v8_lvt\s)")
+        if not finger.search(netlist):
+            raise BenchError(f"the netlist has no pfet from {nodes[0]} to {nodes[2]} with its gate on {nodes[1]}, to name {name}")
+        netlist = finger.sub(name, netlist, count=1)
+    return netlist
+
+
+def deck_figures(log):
+    return {name: ota_hand.figure(log, name) for name in DECK_FIGURES}
+
+
+def loop_figures(found):
+    """The figures of evaluate_point that the bench prints, OA1's under plain names."""
+    printed = {}
+    for loop in ota_sizing.LOOPS:
+        for name in LOOP_FIGURES:
+            key = f"{loop}_{name}"
+            if key not in found:
+                raise BenchError(f"evaluate_point gave no {key}")
+            printed[name if loop == "oa1" else key] = found[key]
+    return printed
+
+
+def lines(figures):
+    """'name = number' lines; a value that is not a finite number fails."""
+    out = []
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{name} = {value!r} is not a number")
+        out.append(f"{name} = {value:.6g}")
+    return out
+
+
+def measure(variables):
+    """Every figure of the bench at signoff's corner, run in SIGNOFF_DIR."""
+    process, temperature, passives = point(variables)
+    folder = Path(variable(variables, "SIGNOFF_DIR"))
+    if not folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR names {folder}, which is not a folder")
+    header = read(variables, "SIGNOFF_HEADER")
+    netlist = read(variables, "SIGNOFF_NETLIST")
+    if not re.search(r"(?im)^\.subckt\s+ota\s", netlist):
+        raise BenchError("SIGNOFF_NETLIST holds no subcircuit ota")
+
+    design = ota.read_sizes()
+    factor = ota_sizing.resistor_factor(passives, temperature)
+    current = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
+    scaled = ota_sizing.scale_resistors(netlist, factor)
+    probed = named_for_probes(netlist)
+
+    # open loop, step and noise
+    (folder / "deck").mkdir(exist_ok=True)
+    log = ota_hand.run(folder / "deck", "ota", deck(BENCH.read_text(), header, scaled, current))
+    figures = deck_figures(log)
+
+    # the three loops, one run at a time
+    found = ota_sizing.evaluate_point(design, (process, temperature, passives), folder / "loops", netlist=probed, model=header)
+    figures.update(loop_figures(found))
+    figures["ibias_ua"] = current * 1e6
+    figures["resistor_factor"] = factor
+    return figures
+
+
+def main(variables=None):
+    variables = os.environ if variables is None else variables
+    try:
+        printed = lines(measure(variables))
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"ota_bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(printed))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
