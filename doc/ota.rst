@@ -158,27 +158,61 @@ The rising output is limited by the current left to XM7 once the tail current fl
 Testbench
 ---------
 
-``benches/ota.sp`` loads OUT with 1.5 pF and closes the loop from OUT to INN through a 0.3 V source, so that the inputs sit at 0.3 V while OUT sits at 0.6 V. A 1 GOhm resistor and a 1 F capacitor open this loop for ``.ac`` and ``.noise`` above a fraction of a hertz, and are shorted by ``alter`` for the step. IBIAS is a fixed 2 uA at every corner. The bench prints:
+The ota bench of signoff is the command ``python -m veelay.ota_bench``, which signoff runs on the extracted OTA once for each corner at -40 and 125 C. IBIAS follows the switched-capacitor reference of ``veelay.bias_law``: the nominal 2 uA of ``veelay/ota_sizes.toml`` at tt, 27 C is scaled by the MIM capacitance of the corner's passives and by absolute temperature. ngspice holds the body of ``res_xhigh_po`` at one value over temperature, so the body length of every ``res_xhigh_po`` in the netlist (Rz) is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature. The command then makes two sets of runs in its own folder under SIGNOFF_DIR, one ngspice run at a time. It exits non-zero when a variable of signoff is missing or garbled, when the resistor and capacitor corners differ, when the netlist holds no subcircuit ota or no ``res_xhigh_po``, and when an ngspice run fails or leaves out a figure.
+
+The first run is ``benches/ota.sp`` with the models of signoff and the scaled OTA, its ``.param ibias`` line set to the current of the bias law. The deck loads OUT with 1.5 pF and closes the loop from OUT to INN through a 0.3 V source, so that the inputs sit at 0.3 V while OUT sits at 0.6 V. A 1 GOhm resistor and a 1 F capacitor open this loop for ``.ac`` and ``.noise`` above a fraction of a hertz, and are shorted by ``alter`` for the step. Its phase margin is taken with INP driven and INN held, which is not where the filter's loops close, so it is printed as ol_pm_deg and no row reads it.
+
+The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which places the OTA in each of the filter's three loops (OA1, OA2 and the deglitcher) in the phase where it settles, with the capacitors of the capacitor plan, the transmission gates and the NMOS virtual-ground switches. The settling time is read from a transient in which the switches of the settling phase close 2 ns after those of the earlier phase open, and the crossing and the margins from Tian's probe at the inverting input where the loop closes. Magic numbers the extracted devices afresh, so one finger each of XM1, XM2 and XM5 is given its schematic name before the open-loop run of ``evaluate_point`` reads their operating point. The bench prints:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Run
      - Measured as
    * - dc_gain_db
+     - deck
      - open-loop gain at 10 Hz
    * - ugbw_mhz
+     - deck
      - frequency where the open-loop gain falls through 0 dB
-   * - pm_deg
+   * - ol_pm_deg
+     - deck
      - 180 degrees plus the open-loop phase there
+   * - slew_rise, slew_fall
+     - deck
+     - slopes between 20 and 80 percent of the rising and the falling edge of a 0.2 V unity-gain step (INP from 0.2 to 0.4 V and back)
    * - slew_v_per_us
-     - the lesser of the rising and falling slopes between 20 and 80 percent of a 0.2 V unity-gain step (INP from 0.2 to 0.4 V and back), which is the rising slope at every point. The falling edge slews only in part, so its slope is not a slew rate.
+     - deck
+     - the lesser of slew_rise and slew_fall, which is the rising slope at every point. The falling edge slews only in part, so its slope is not a slew rate.
    * - idd_ua
+     - deck
      - supply current at the operating point, IBIAS included
    * - noise_uvrms, flicker_uvrms
+     - deck
      - input-referred noise from 10 Hz to 22.05 kHz, in all and less the white floor
+   * - settle_ns, oa2_settle_ns, deglitcher_settle_ns
+     - loops
+     - time from the closing of the switches until the output stays within 0.05 percent of its step, for OA1, OA2 and the deglitcher
+   * - crossing_mhz, oa2_crossing_mhz, deglitcher_crossing_mhz
+     - loops
+     - frequency where the loop gain first falls through 1
+   * - pm_deg, oa2_pm_deg, deglitcher_pm_deg
+     - loops
+     - 180 degrees plus the phase of the loop gain there
+   * - gm_db, oa2_gm_db, deglitcher_gm_db
+     - loops
+     - gain margin where the phase of the loop gain first reaches -180 degrees above the crossing, 60 dB where it never does
+   * - ibias_ua
+     - bias law
+     - IBIAS of the run
+   * - resistor_factor
+     - kit
+     - body length of ``res_xhigh_po`` in the runs over the drawn one
 
-The bench runs alone with ``signoff sim signoff/postfilter.toml ota --corner CORNER``, on the schematic with ``--schematic``. The step spans the whole common-mode input range, and its rising edge slews because its linear slope (0.2 V times 2 pi times the crossing, 36.6 V/us) is about five times the slew rate of 7.49 V/us at ss_cold, -40 C in that run on the schematic.
+The project rows ota_settle, ota2_settle and deglitcher_settle hold each settling time to 77.7 ns, which is 45 percent of the 5.6448 MHz period less 2 ns of non-overlap, and ota_pm, ota2_pm and deglitcher_pm hold each loop to a phase margin of at least 70 degrees. The stretch rows ota_gain, ota_ugbw and ota_slew read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck.
+
+The bench runs alone with ``signoff sim signoff/postfilter.toml ota --corner CORNER``, on the schematic with ``--schematic``. One corner took 25 to 28 s with its two temperatures run side by side (``signoff sim signoff/postfilter.toml ota --corner ss_cold``, ``--corner ff_hot`` and ``--corner tt``). The step spans the whole common-mode input range, and its rising edge slews because its linear slope (0.2 V times 2 pi times the crossing, 36.6 V/us) is about five times the slew rate of 7.49 V/us at ss_cold, -40 C on the schematic with IBIAS = 2 uA (section Results).
 
 Results
 -------
