@@ -258,7 +258,18 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(ota_hand, "run", fail)
     assert ota_bench.main(signoff_variables(tmp_path)) == 1
     out, err = capsys.readouterr()
-    assert out == "" and "ngspice ended with code 1" in err
+    assert out == "" and "the open-loop deck" in err and "ngspice ended with code 1" in err
+
+
+def test_failed_loop_exits_non_zero(tmp_path, monkeypatch, capsys):
+    def fail(*arguments, **keywords):
+        raise ota_sizing.EvaluationError("settle.txt was not written")
+
+    monkeypatch.setattr(ota_hand, "run", lambda folder, name, text: CASE)
+    monkeypatch.setattr(ota_sizing, "evaluate_point", fail)
+    assert ota_bench.main(signoff_variables(tmp_path)) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "the loops in" in err and "settle.txt was not written" in err
 
 
 # the deck with ngspice, against the run of the hand bench

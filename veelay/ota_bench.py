@@ -156,11 +156,16 @@ def measure(variables):
 
     # open loop, step and noise
     (folder / "deck").mkdir(exist_ok=True)
-    log = ota_hand.run(folder / "deck", "ota", deck(BENCH.read_text(), header, scaled, current))
-    figures = deck_figures(log)
+    try:
+        figures = deck_figures(ota_hand.run(folder / "deck", "ota", deck(BENCH.read_text(), header, scaled, current)))
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"the open-loop deck in {folder / 'deck'}: {error}") from error
 
     # the three loops, one run at a time
-    found = ota_sizing.evaluate_point(design, (process, temperature, passives), folder / "loops", netlist=probed, model=header)
+    try:
+        found = ota_sizing.evaluate_point(design, (process, temperature, passives), folder / "loops", netlist=probed, model=header)
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"the loops in {folder / 'loops'}: {error}") from error
     figures.update(loop_figures(found))
     figures["ibias_ua"] = current * 1e6
     figures["resistor_factor"] = factor
