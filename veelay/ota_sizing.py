@@ -8,6 +8,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import tempfile
 import time
 import tomllib
@@ -15,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias_law, ota_hand, resistor_tc
+from . import bias_law, geometry as geo, ota_hand, resistor_tc
 from .blocks import ota
 from .filter import plan
 
@@ -34,10 +35,6 @@ DC_GAIN = {"oa1": 60.0, "oa2": 60.0, "deglitcher": 50.0}
 FLICKER = 9e-6
 COMMON_MODE_MARGIN = 0.05
 GAIN_MARGIN = 10.0
-# The schematic has the drawn diffusion areas but no wiring, which took 10 to 15 percent off the
-# bandwidth and up to 2.1 degrees off the margin of the first OTA. The search keeps that much in hand.
-SETTLE_TARGET = 0.9 * SHORT_PHASE
-MARGIN_TARGET = PHASE_MARGIN + 2.0
 GAIN_MARGIN_CAP = 60.0
 
 VDD = 1.2
@@ -111,6 +108,51 @@ def scale_resistors(netlist, factor):
     if not count:
         raise EvaluationError("the netlist has no res_xhigh_po with a length")
     return RESISTOR.sub(lambda found: f"{found[1]}{float(found[2]) * factor:.6g}", netlist)
+
+
+# extraction of a design's layout
+
+EXTRACTION_CONFIG = """kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[library]
+cells = ["ota"]
+layout = "build/gds/{cell}.gds"
+schematic = "ota.spice"
+"""
+
+
+def extract(design, folder):
+    """The OTA subcircuit that Magic extracts, through signoff, from the layout of a design.
+
+    The layout is drawn as the cell ota in a project of its own in folder, so that searches and
+    benches running side by side never share a build.
+    """
+    signoff = shutil.which("signoff")
+    if not signoff:
+        raise EvaluationError("signoff is not on the PATH")
+    folder = Path(folder)
+    (folder / "signoff").mkdir(parents=True, exist_ok=True)
+    (folder / "signoff" / "extract.toml").write_text(EXTRACTION_CONFIG)
+    (folder / "ota.spice").write_text(ota.schematic(design))
+    layout = geo.new_layout()
+    geo.save(layout, ota.draw(layout, "ota", ota.layout_sizes(design)), folder / "build" / "gds" / "ota.gds")
+    done = subprocess.run([signoff, "extract", "signoff/extract.toml", "ota"], cwd=folder, capture_output=True, text=True)
+    (folder / "extract.txt").write_text(done.stdout + done.stderr)
+    extracted = folder / "build" / "extracted" / "ota.spice"
+    if done.returncode != 0 or not extracted.exists():
+        raise EvaluationError(f"the extraction in {folder} failed with code {done.returncode}")
+    text = extracted.read_text()
+    found = re.search(r"(?ims)^\.subckt\s+ota\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise EvaluationError(f"{extracted} holds no subcircuit ota")
+    return found[0] + "\n"
 
 
 # the loops
@@ -212,7 +254,7 @@ def settle_deck(loop, netlist, model, caps, ibias):
              TGATE.read_text(), NSWITCH]
     lines += sources(loop) + clocks(True) + loop_circuit(loop, "", caps) + ["vclose inn vg 0"]
     stop = PREVIOUS + GAP + WINDOW
-    lines += [".options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-16 method=gear",
+    lines += [".options reltol=1e-5 abstol=1e-12 vntol=1e-8 chgtol=1e-16 method=gear",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {stop:.4g} 0 50p", "wrdata settle.txt v(out)", "print mean(v(out))", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -432,24 +474,29 @@ def evaluate_point(design, point, folder, netlist=None, loops=LOOPS, model=None)
 
 # the whole evaluation
 
-def evaluate(design, folder, points=tuple(POINTS), loops=LOOPS, workers=1):
+def evaluate(design, folder, points=tuple(POINTS), loops=LOOPS, workers=1, extracted=None):
     """{point: figures} of one design, every run of every point in one pool of workers.
 
-    A point whose runs fail has its first error as text in place of figures.
+    The loops run on extracted, the OTA extracted from the design's layout, where it is given, and
+    on the schematic otherwise. The open loop, whose figures are at DC and in the audio band, runs
+    on the schematic, whose devices keep the names that the headroom probes read. A point whose
+    runs fail has its first error as text in place of figures.
     """
     folder = Path(folder)
-    subcircuit = ota.schematic(design)
+    schematic = ota.schematic(design)
     caps = plan_capacitors()
     tasks = []
     for point in points:
         process, temperature, passives = POINTS[point]
         model = header(process, temperature, passives)
-        netlist = scale_resistors(subcircuit, resistor_factor(passives, temperature))
+        factor = resistor_factor(passives, temperature)
+        netlist = scale_resistors(extracted or schematic, factor)
         ibias = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
         for loop in loops:
             tasks.append((point, f"{loop}_settle_ns", run_settle, (folder / point / loop, loop, netlist, model, caps, ibias)))
             tasks.append((point, loop, run_loop_gain, (folder / point / f"{loop}_loop", loop, netlist, model, caps, ibias)))
-        tasks.append((point, None, run_open_loop, (folder / point / "open_loop", netlist, model, ibias, loops)))
+        tasks.append((point, None, run_open_loop, (folder / point / "open_loop", scale_resistors(schematic, factor),
+                                                   model, ibias, loops)))
 
     def one(task):
         point, name, function, arguments = task
@@ -500,16 +547,12 @@ def worst(results, figure, sense):
     return (max if sense == "max" else min)(values, key=lambda pair: pair[0])
 
 
-def limits(loops=LOOPS, targets=False):
-    """(figure, sense, limit, points) of every condition of the sizing; points None means all.
-
-    targets takes the search's own settling and margin targets, which keep a reserve for extraction.
-    """
-    settle, phase = (SETTLE_TARGET, MARGIN_TARGET) if targets else (SHORT_PHASE, PHASE_MARGIN)
+def limits(loops=LOOPS):
+    """(figure, sense, limit, points) of every condition of the sizing; points None means all."""
     rows = []
     for loop in loops:
-        rows += [(f"{loop}_settle_ns", "max", settle * 1e9, None),
-                 (f"{loop}_pm_deg", "min", phase, None),
+        rows += [(f"{loop}_settle_ns", "max", SHORT_PHASE * 1e9, None),
+                 (f"{loop}_pm_deg", "min", PHASE_MARGIN, None),
                  (f"{loop}_gm_db", "min", GAIN_MARGIN, None)]
     rows += [("dc_gain_db", "min", max(DC_GAIN[loop] for loop in loops), None),
              ("flicker_uvrms", "max", FLICKER * 1e6, ("ff_hot",)),
@@ -517,13 +560,13 @@ def limits(loops=LOOPS, targets=False):
     return rows
 
 
-def judge(results, loops=LOOPS, targets=False):
+def judge(results, loops=LOOPS):
     """[(figure, worst value, its point, limit, slack)], slack >= 0 where the condition holds, scaled by the limit.
 
     A condition held at some points only is judged on those of them that were run.
     """
     rows = []
-    for figure, sense, limit, points in limits(loops, targets):
+    for figure, sense, limit, points in limits(loops):
         if points and not set(points) & set(results):
             continue
         chosen = {point: results[point] for point in (points or results) if point in results}
@@ -548,6 +591,7 @@ DESIGNS = {"ota": ("oa1", "oa2"), "ota_deglitcher": ("deglitcher",)}
 # the points run first; the rest are run only for a sizing that holds every condition there
 FIRST = ("ss_cold", "ff_hot")
 GRID = 0.05
+STARTS = Path(__file__).with_name("ota_starts.toml")
 
 
 def space(trial, start):
@@ -583,23 +627,31 @@ def parameters(design):
 
 
 def assess(design, folder, loops, workers):
-    """(results, judged rows, supply current in uA at ff_hot), the remaining points run only after FIRST holds."""
-    results = evaluate(design, folder, FIRST, loops, workers)
+    """(results, judged rows, supply current in uA at ff_hot), the remaining points run only after FIRST holds.
+
+    The loops run on the OTA extracted from the design's layout.
+    """
     try:
-        rows = judge(results, loops, targets=True)
+        extracted = extract(design, Path(folder) / "layout")
+    except (EvaluationError, ValueError) as error:
+        return {point: str(error) for point in FIRST}, None, None
+    results = evaluate(design, folder, FIRST, loops, workers, extracted)
+    try:
+        rows = judge(results, loops)
     except EvaluationError:
         return results, None, None
     if all(row[4] >= 0 for row in rows):
-        results.update(evaluate(design, folder, tuple(point for point in POINTS if point not in FIRST), loops, workers))
+        results.update(evaluate(design, folder, tuple(point for point in POINTS if point not in FIRST), loops, workers,
+                                extracted))
         try:
-            rows = judge(results, loops, targets=True)
+            rows = judge(results, loops)
         except EvaluationError:
             return results, None, None
     return results, rows, results["ff_hot"]["idd_ua"]
 
 
-def optimise(name, start, trials, seed, workers, folder, log=print):
-    """Runs the search for one design; returns (best design, its results and rows, trial records)."""
+def optimise(name, start, trials, seed, workers, folder, log=print, starts=()):
+    """Runs the search for one design from start and then starts; returns (best record, trial records)."""
     import optuna
 
     loops = DESIGNS[name]
@@ -616,12 +668,12 @@ def optimise(name, start, trials, seed, workers, folder, log=print):
         after = os.times()
         cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
         judged = {} if rows is None else {row[0]: max(0.0, -row[4]) for row in rows}
-        violations = [judged.get(figure, 1.0 if rows is None else 0.0) for figure, *_ in limits(loops, True)]
-        for (figure, *_), violation in zip(limits(loops, True), violations):
+        violations = [judged.get(figure, 1.0 if rows is None else 0.0) for figure, *_ in limits(loops)]
+        for (figure, *_), violation in zip(limits(loops), violations):
             trial.set_constraint(figure, violation)
         records.append({"trial": trial.number, "design": design, "results": results, "rows": rows,
                         "current": current, "cpu": cpu})
-        missed = [figure for (figure, *_), violation in zip(limits(loops, True), violations) if violation > 0]
+        missed = [figure for (figure, *_), violation in zip(limits(loops), violations) if violation > 0]
         state = "failed" if rows is None else ("holds" if not missed else f"misses {len(missed)} ({' '.join(missed)})")
         log(f"{name} trial {trial.number}: {state}, {current if current is None else round(current, 2)} uA at ff_hot, "
             f"{len(results)} points, {cpu:.0f} s of CPU")
@@ -631,7 +683,8 @@ def optimise(name, start, trials, seed, workers, folder, log=print):
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True,
                                          n_startup_trials=max(1, min(20, trials // 4)))
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    study.enqueue_trial(parameters(start))
+    for design in (start, *starts):
+        study.enqueue_trial(parameters(dict(start, **design)))
     study.optimize(objective, n_trials=trials)
 
     feasible = [record for record in records if record["rows"] and all(row[4] >= 0 for row in record["rows"])
@@ -693,15 +746,20 @@ def main():
     if args.check:
         for name in names:
             design = tables.get(name) or tables["ota"]
-            results = evaluate(design, args.folder / f"{name}_check", tuple(POINTS), DESIGNS[name], args.workers)
+            folder = args.folder / f"{name}_check"
+            results = evaluate(design, folder, tuple(POINTS), DESIGNS[name], args.workers, extract(design, folder / "layout"))
             report(name, results, judge(results, DESIGNS[name]))
         return
 
     def size(name):
         began = time.time()
-        best, records = optimise(name, tables.get(name) or tables["ota"], args.trials, args.seed, args.workers, args.folder)
+        starts = tomllib.loads(STARTS.read_text()).get(name, [])
+        best, records = optimise(name, tables.get(name) or tables["ota"], args.trials, args.seed, args.workers,
+                                 args.folder, starts=starts)
         # the chosen sizing is run again at every point, so that its figures are complete
-        results = evaluate(best["design"], args.folder / f"{name}_best", tuple(POINTS), DESIGNS[name], args.workers)
+        folder = args.folder / f"{name}_best"
+        results = evaluate(best["design"], folder, tuple(POINTS), DESIGNS[name], args.workers,
+                           extract(best["design"], folder / "layout"))
         return best, records, results, time.time() - began
 
     # the designs are searched side by side, each with its own workers
