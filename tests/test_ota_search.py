@@ -8,7 +8,7 @@ from veelay.blocks import ota
 
 
 def test_sizes_file_reads_back():
-    designs = {"ota": ota.read_sizes()}
+    designs = {"ota": dict(ota.read_sizes(), written_by="a command")}
     assert tomllib.loads(ota_sizing.sizes_text(designs)) == designs
 
 
