@@ -610,7 +610,8 @@ def space(trial, start):
                           fingers=trial.suggest_int("pair_fingers", 8, 16, step=4))
     design["load"].update(width=length("load_width", 2.0, 10.0), length=length("load_length", 0.5, 3.0),
                           fingers=even("load_fingers", 2, 8))
-    design["second"].update(width=length("second_width", 2.0, 8.0), fingers=even("second_fingers", 8, 32))
+    design["second"].update(width=length("second_width", 2.0, 8.0), length=length("second_length", 0.35, 1.0),
+                            fingers=even("second_fingers", 8, 32))
     design["rz"]["length"] = length("rz_length", 1.0, 8.0)
     design["cc"]["side"] = length("cc_side", 8.0, 24.0)
     return design
@@ -622,7 +623,8 @@ def parameters(design):
             "out_fingers": design["bias"]["fingers"]["OUT"], "pair_width": design["pair"]["width"],
             "pair_length": design["pair"]["length"], "pair_fingers": design["pair"]["fingers"], "load_width": design["load"]["width"],
             "load_length": design["load"]["length"], "load_fingers": design["load"]["fingers"],
-            "second_width": design["second"]["width"], "second_fingers": design["second"]["fingers"],
+            "second_width": design["second"]["width"], "second_length": design["second"]["length"],
+            "second_fingers": design["second"]["fingers"],
             "rz_length": design["rz"]["length"], "cc_side": design["cc"]["side"]}
 
 
