@@ -119,25 +119,22 @@ def test_deck_is_title_header_netlist_then_body():
 
 # names for the probes of the open-loop run
 
-def test_one_finger_of_each_probed_device_takes_its_schematic_name():
-    named = ota_bench.named_for_probes(EXTRACTED)
-    assert re.search(r"(?m)^XM1 n1 INN tail VDD ", named) and re.search(r"(?m)^X5 n1 INN tail VDD ", named)
-    assert re.search(r"(?m)^XM2 n2 INP tail VDD ", named)
-    assert re.search(r"(?m)^XM5 tail IBIAS VDD VDD ", named) and re.search(r"(?m)^X0 VDD IBIAS tail ", named)
-    assert re.search(r"(?m)^X1 tail INN n1 ", named)
-    assert [line.split()[1:] for line in named.splitlines()] == [line.split()[1:] for line in EXTRACTED.splitlines()]
+def test_deglitcher_subcircuit_is_run_as_ota():
+    text = SCHEMATIC.replace(".subckt ota ", ".subckt ota_deglitcher ").replace(".ends ota", ".ends ota_deglitcher")
+    renamed = ota_bench.as_ota(text, "ota_deglitcher")
+    assert re.search(r"(?m)^\.subckt ota INP INN OUT IBIAS VDD VSS", renamed)
+    assert re.search(r"(?m)^\.ends ota$", renamed)
 
 
-def test_schematic_keeps_its_names():
-    assert ota_bench.named_for_probes(SCHEMATIC) == SCHEMATIC
+def test_netlist_without_the_design_fails():
+    with pytest.raises(ota_bench.BenchError, match="no subcircuit ota_deglitcher"):
+        ota_bench.as_ota(SCHEMATIC, "ota_deglitcher")
 
 
-def test_netlist_without_a_probed_device_fails():
-    with pytest.raises(ota_bench.BenchError, match="XM5"):
-        ota_bench.named_for_probes(re.sub(r"(?m)^X4 .*\n", "", EXTRACTED))
+def test_deglitcher_figures_go_out_under_plain_names():
+    found = {f"deglitcher_{name}": 1.0 for name in ota_bench.LOOP_FIGURES}
+    assert set(ota_bench.loop_figures(found, ("deglitcher",))) == set(ota_bench.LOOP_FIGURES)
 
-
-# figures
 
 def test_deck_figures_are_read_from_the_log():
     found = ota_bench.deck_figures(CASE)
@@ -166,14 +163,14 @@ def loops_found():
 def test_oa1_figures_go_out_under_plain_names():
     printed = ota_bench.loop_figures(loops_found())
     assert printed["settle_ns"] == 0 and printed["pm_deg"] == 2
-    assert printed["oa2_settle_ns"] == 4 and printed["deglitcher_pm_deg"] == 10
-    assert not any(name.startswith("oa1_") for name in printed)
+    assert printed["oa2_settle_ns"] == 4 and printed["oa2_pm_deg"] == 6
+    assert not any(name.startswith(("oa1_", "deglitcher_")) for name in printed)
 
 
 def test_missing_loop_figure_fails():
     found = loops_found()
-    del found["deglitcher_pm_deg"]
-    with pytest.raises(ota_bench.BenchError, match="deglitcher_pm_deg"):
+    del found["oa2_pm_deg"]
+    with pytest.raises(ota_bench.BenchError, match="oa2_pm_deg"):
         ota_bench.loop_figures(found)
 
 
@@ -211,8 +208,9 @@ def test_deck_takes_the_scaled_resistor_and_the_loops_the_drawn_one(tmp_path, mo
     assert f".param ibias={current:.6g}\n" in decks[0]
     point, netlist, model = calls[0]
     assert point == ("ss", -40.0, "high") and model == HEADER
-    assert "sky130_fd_pr__res_xhigh_po_0p35 l=2.1\n" in netlist and re.search(r"(?m)^XM1 ", netlist)
-    assert figures["slew_v_per_us"] == pytest.approx(7.517285) and figures["deglitcher_pm_deg"] == 10
+    assert "sky130_fd_pr__res_xhigh_po_0p35 l=2.1\n" in netlist
+    assert figures["slew_v_per_us"] == pytest.approx(7.517285) and figures["oa2_pm_deg"] == 6
+    assert not any(name.startswith("deglitcher_") for name in figures)
 
 
 @pytest.mark.parametrize("damage, message", [

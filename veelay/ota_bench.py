@@ -1,5 +1,6 @@
-"""The ota bench of signoff: the open-loop deck and the OTA in the filter's three loops, both with the bias law."""
+"""The ota benches of signoff: the open-loop deck and the OTA in its own loops of the filter, both with the bias law."""
 
+import argparse
 import math
 import os
 import re
@@ -16,15 +17,11 @@ BENCH = ROOT / "benches" / "ota.sp"
 DECK_FIGURES = ("idd_ua", "dc_gain_db", "ugbw_mhz", "ol_pm_deg", "noise_uvrms", "flicker_uvrms",
                 "slew_rise", "slew_fall", "slew_v_per_us")
 
-# OA1's figures go out without the prefix of the loop
+# the figures of the design's first loop go out without the prefix of the loop
 LOOP_FIGURES = ("settle_ns", "crossing_mhz", "pm_deg", "gm_db")
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = {"typ": "nom", "low": "low", "high": "high"}
-
-# One finger of each of these is given its schematic name, because the open-loop run of
-# evaluate_point reads the operating point of XM1, XM2 and XM5 by name and Magic renumbers them.
-PROBED = {"XM1": ("n1", "INN", "tail", "VDD"), "XM2": ("n2", "INP", "tail", "VDD"), "XM5": ("tail", "IBIAS", "VDD", "VDD")}
 
 IBIAS_LINE = re.compile(r"(?im)^\.param\s+ibias\s*=\s*\S+[ \t]*$")
 
@@ -98,32 +95,29 @@ def deck(bench, header, netlist, current):
     return "\n".join([title, header, netlist, with_bias(body, current)])
 
 
-def named_for_probes(netlist):
-    """The netlist with one finger of each of XM1, XM2 and XM5 named as in the schematic."""
-    for name, nodes in PROBED.items():
-        if re.search(rf"(?im)^{name}\s", netlist):
-            continue
-        terminals = r"\s+".join(nodes)
-        finger = re.compile(rf"(?im)^X\S*(?=\s+{terminals}\s+sky130_fd_pr__pfet_01v8_lvt\s)")
-        if not finger.search(netlist):
-            raise BenchError(f"the netlist has no pfet from {nodes[0]} to {nodes[2]} with its gate on {nodes[1]}, to name {name}")
-        netlist = finger.sub(name, netlist, count=1)
-    return netlist
+def as_ota(netlist, name):
+    """The extracted subcircuit of the design name, renamed ota, which the decks instantiate."""
+    if not re.search(rf"(?im)^\.subckt\s+{name}\s", netlist):
+        raise BenchError(f"SIGNOFF_NETLIST holds no subcircuit {name}")
+    if name == "ota":
+        return netlist
+    netlist = re.sub(rf"(?im)^(\.subckt\s+){name}(\s)", r"\1ota\2", netlist)
+    return re.sub(rf"(?im)^(\.ends\s+){name}\b", r"\1ota", netlist)
 
 
 def deck_figures(log):
     return {name: ota_hand.figure(log, name) for name in DECK_FIGURES}
 
 
-def loop_figures(found):
-    """The figures of evaluate_point that the bench prints, OA1's under plain names."""
+def loop_figures(found, loops=ota_sizing.DESIGNS["ota"]):
+    """The figures of evaluate_point that the bench prints, the first loop's under plain names."""
     printed = {}
-    for loop in ota_sizing.LOOPS:
+    for loop in loops:
         for name in LOOP_FIGURES:
             key = f"{loop}_{name}"
             if key not in found:
                 raise BenchError(f"evaluate_point gave no {key}")
-            printed[name if loop == "oa1" else key] = found[key]
+            printed[name if loop == loops[0] else key] = found[key]
     return printed
 
 
@@ -137,22 +131,22 @@ def lines(figures):
     return out
 
 
-def measure(variables):
-    """Every figure of the bench at signoff's corner, run in SIGNOFF_DIR."""
+def measure(variables, name="ota"):
+    """Every figure of the bench of the design name at signoff's corner, run in SIGNOFF_DIR."""
     process, temperature, passives = point(variables)
     folder = Path(variable(variables, "SIGNOFF_DIR"))
     if not folder.is_dir():
         raise BenchError(f"SIGNOFF_DIR names {folder}, which is not a folder")
     header = read(variables, "SIGNOFF_HEADER")
-    netlist = read(variables, "SIGNOFF_NETLIST")
-    if not re.search(r"(?im)^\.subckt\s+ota\s", netlist):
-        raise BenchError("SIGNOFF_NETLIST holds no subcircuit ota")
+    netlist = as_ota(read(variables, "SIGNOFF_NETLIST"), name)
+    if name not in ota_sizing.DESIGNS:
+        raise BenchError(f"there is no design {name}")
+    loops = ota_sizing.DESIGNS[name]
 
-    design = ota.read_sizes()
+    design = ota.read_sizes(design=name)
     factor = ota_sizing.resistor_factor(passives, temperature)
     current = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
     scaled = ota_sizing.scale_resistors(netlist, factor)
-    probed = named_for_probes(netlist)
 
     # open loop, step and noise
     (folder / "deck").mkdir(exist_ok=True)
@@ -161,21 +155,26 @@ def measure(variables):
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"the open-loop deck in {folder / 'deck'}: {error}") from error
 
-    # the three loops, one run at a time
+    # the design's loops, one run at a time
     try:
-        found = ota_sizing.evaluate_point(design, (process, temperature, passives), folder / "loops", netlist=probed, model=header)
+        found = ota_sizing.evaluate_point(design, (process, temperature, passives), folder / "loops", netlist=netlist,
+                                          loops=loops, model=header)
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"the loops in {folder / 'loops'}: {error}") from error
-    figures.update(loop_figures(found))
+    figures.update(loop_figures(found, loops))
     figures["ibias_ua"] = current * 1e6
     figures["resistor_factor"] = factor
     return figures
 
 
-def main(variables=None):
+def main(variables=None, argv=None):
+    parser = argparse.ArgumentParser(prog="python -m veelay.ota_bench")
+    parser.add_argument("--design", default="ota", choices=list(ota_sizing.DESIGNS), help="the cell under test")
+    # a caller that hands in the variables hands in the arguments too
+    args = parser.parse_args(argv if argv is not None or variables is None else [])
     variables = os.environ if variables is None else variables
     try:
-        printed = lines(measure(variables))
+        printed = lines(measure(variables, args.design))
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"ota_bench: {error}", file=sys.stderr)
         return 1
