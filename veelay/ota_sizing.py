@@ -369,7 +369,8 @@ def tian(vv, iv, vi, ii):
     low frequency in a negative-feedback loop.
     """
     voltage = -(vv + 1) / vv
-    current = ii / (1 + ii)
+    # ii flows out of the loop's side, and 1 + ii into the OTA's side
+    current = -ii / (1 + ii)
     return (voltage * current - 1) / (voltage + current + 2)
 
 
