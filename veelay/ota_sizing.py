@@ -379,7 +379,7 @@ def margin(frequencies, gain):
 
     The crossover is where |T| falls through 1 for the first time, and the gain margin is read where
     the phase of T first reaches -180 degrees above it. A phase that never gets there gives
-    GAIN_MARGIN_CAP.
+    GAIN_MARGIN_CAP. T must be positive at the low end of the sweep.
     """
     frequencies, gain = np.asarray(frequencies, float), np.asarray(gain, complex)
     magnitude = np.abs(gain)
@@ -393,6 +393,10 @@ def margin(frequencies, gain):
     phase = np.unwrap(np.angle(gain))
     # the phase of T starts near 0 at low frequency, or a whole turn away
     phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    # A T that starts near 180 degrees (a sign error, or positive feedback) would
+    # otherwise read a margin of about 270 degrees, so it fails here.
+    if abs(phase[0]) >= math.pi / 2:
+        raise EvaluationError(f"the loop gain starts at {math.degrees(phase[0]):.0f} degrees, not near 0")
     at = phase[k] + w * (phase[k + 1] - phase[k])
     late = np.nonzero(phase[k + 1:] <= -math.pi)[0]
     if not len(late):
