@@ -340,6 +340,13 @@ def settling_time(times, values, start, accuracy=ACCURACY, final=FINAL):
     otherwise the waveform has not settled in the run and the reading fails.
     """
     times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
+        raise EvaluationError("the times and values are not two columns of the same length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values)) and math.isfinite(start)):
+        raise EvaluationError("the waveform holds a value that is not finite")
+    # wrdata's nine digits can print two close time points alike, so only a step back fails
+    if np.any(np.diff(times) < 0):
+        raise EvaluationError("the times go backwards")
     if times[0] > start or times[-1] - final <= start:
         raise EvaluationError("the run does not cover the step and its final window")
     before = np.interp(start, times, values)
