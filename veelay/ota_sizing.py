@@ -322,6 +322,8 @@ def read_table(path, columns=None):
         raise EvaluationError(f"{path.name} was not written")
     rows = path.read_text().split("\n")
     names = rows[0].split()
+    if any(re.fullmatch(ota_hand.NUMBER, name) for name in names):
+        raise EvaluationError(f"{path.name} has no vector names, so its first row would be lost")
     if columns is not None and len(names) != columns:
         raise EvaluationError(f"{path.name} has {len(names)} columns, not {columns}")
     try:
