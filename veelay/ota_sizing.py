@@ -355,7 +355,9 @@ def settling_time(times, values, start, accuracy=ACCURACY, final=FINAL):
     tail = times >= times[-1] - final
     settled = values[tail].mean()
     step = settled - before
-    if not abs(step) > 0:
+    # The mean of a flat window can differ from its samples by a rounding error, which
+    # would put every sample outside a band made from it.
+    if not abs(step) > 1e-9 * np.max(np.abs(values)):
         raise EvaluationError("the output does not step")
     band = accuracy * abs(step)
     if np.ptp(values[tail]) > band:
