@@ -401,3 +401,79 @@ def test_supply_of_three_otas():
 def test_supply_without_current_fails(results):
     with pytest.raises(EvaluationError):
         ota_sizing.supply(results)
+
+
+# the Tian reading of a behavioural loop in ngspice, with the probe and runs of loop_gain_deck
+#
+# A transconductor into an RC gives A0 with a pole at 10 kHz, inverting from inn; a buffered
+# RC adds a pole at 40 MHz, and a second buffer drives out through its own resistance.
+
+BEHAVIOURAL = dict(gain=1000.0, first=10e3, third=40e6, source=10e3, rc=1e3,
+                   load=1e-12, feedback=1e-12, shunt=1e-12, inn=0.5e-12, dc=1e9)
+
+
+def behavioural_deck():
+    b = BEHAVIOURAL
+    probe = ota_sizing.loop_gain_deck("oa1", "", "", ota_sizing.plan_capacitors(), 1e-6)
+    probe = probe[probe.index("vprobe vg inn"):]
+    return "\n".join([
+        "behavioural loop for the Tian probe",
+        "gamp middle 0 inn 0 1m",
+        f"rmiddle middle 0 {b['gain'] / 1e-3:g}",
+        f"cmiddle middle 0 {1e-3 / (2 * math.pi * b['gain'] * b['first']):.9g}",
+        "ebuffer before 0 middle 0 1",
+        f"rthird before after {b['rc']:g}",
+        f"cthird after 0 {1 / (2 * math.pi * b['rc'] * b['third']):.9g}",
+        "eout source 0 after 0 1",
+        f"rsource source out {b['source']:g}",
+        f"cload out 0 {b['load']:g}",
+        f"cfeedback out vg {b['feedback']:g}",
+        f"rfeedback out vg {b['dc']:g}",
+        f"cshunt vg 0 {b['shunt']:g}",
+        f"cinn inn 0 {b['inn']:g}",
+        probe,
+    ])
+
+
+def behavioural_loop_gain(f):
+    b = BEHAVIOURAL
+    s = 2j * math.pi * np.asarray(f)
+    gain = b["gain"] / ((1 + s / (2 * math.pi * b["first"])) * (1 + s / (2 * math.pi * b["third"])))
+    feedback, rest = s * b["feedback"] + 1 / b["dc"], s * (b["shunt"] + b["inn"])
+    series = feedback * rest / (feedback + rest)
+    return gain / (1 + b["source"] * (s * b["load"] + series)) * feedback / (feedback + rest)
+
+
+@pytest.fixture(scope="module")
+def behavioural_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("behavioural")
+    ota_sizing.ota_hand.run(folder, "loop", behavioural_deck())
+    _, data = ota_sizing.read_table(folder / "loop.txt", 9)
+    return data[:, 0], [ota_sizing.complex_columns(data, 1 + 2 * k) for k in range(4)]
+
+
+def test_behavioural_loop_gain_follows_the_closed_form(behavioural_run):
+    frequencies, readings = behavioural_run
+    assert np.max(np.abs(ota_sizing.tian(*readings) / behavioural_loop_gain(frequencies) - 1)) < 1e-3
+
+
+def test_behavioural_margins_follow_the_closed_form(behavioural_run):
+    frequencies, readings = behavioural_run
+    crossing, phase_margin, gain_margin = ota_sizing.margin(frequencies, ota_sizing.tian(*readings))
+    fine = np.logspace(1, 9, 80001)
+    exact = ota_sizing.margin(fine, behavioural_loop_gain(fine))
+    assert 50 < exact[1] < 80 and 10 < exact[2] < 40
+    assert crossing == pytest.approx(exact[0], rel=0.01)
+    assert phase_margin == pytest.approx(exact[1], abs=1)
+    assert gain_margin == pytest.approx(exact[2], abs=0.5)
+
+
+def test_behavioural_runs_swapped_read_another_loop(behavioural_run):
+    frequencies, (vv, iv, vi, ii) = behavioural_run
+    exact = ota_sizing.margin(frequencies, behavioural_loop_gain(frequencies))
+    for wrong in ((vi, ii, vv, iv), (vv, -iv, vi, -ii)):
+        try:
+            crossing, phase_margin, _ = ota_sizing.margin(frequencies, ota_sizing.tian(*wrong))
+        except EvaluationError:
+            continue
+        assert abs(crossing / exact[0] - 1) > 0.01 or abs(phase_margin - exact[1]) > 1
