@@ -213,6 +213,14 @@ def test_step_deck_holds_the_signals_and_steps_the_quiet_input(loop):
     assert ota_check.step_deck(loop, netlist, model, caps, 2e-6, 1).count("0.301)") == 1
 
 
+def test_design_of_a_loop(tmp_path):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text("[ota]\nibias_ua = 2.0\n\n[ota_deglitcher]\nibias_ua = 3.0\n")
+    assert [ota_check.design_of(loop, sizes)["ibias_ua"] for loop in ota_sizing.LOOPS] == [2.0, 2.0, 3.0]
+    sizes.write_text("[ota]\nibias_ua = 2.0\n")
+    assert ota_check.design_of("deglitcher", sizes)["ibias_ua"] == 2.0
+
+
 def test_step_deck_of_a_bench_without_the_quiet_input_fails(monkeypatch):
     bench = ota_sizing.settle_deck
     monkeypatch.setattr(ota_sizing, "settle_deck", lambda *args: bench(*args).replace("vquiet quiet", "vother other"))
@@ -246,16 +254,10 @@ def measured(tmp_path_factory):
         return dict(zip(ota_sizing.LOOPS, found))
 
 
-def other_sign(vv, iv, vi, ii):
-    """Tian's reading with the probe current of the second run taken the other way."""
-    voltage, current = -(vv + 1) / vv, ii / (1 + ii)
-    return (voltage * current - 1) / (voltage + current + 2)
-
-
 def wrong_loop_gains(found):
     vv, iv, vi, ii = found["readings"]
-    return {"twice": 2 * found["loop_gain"], "half": found["loop_gain"] / 2,
-            "other sign": other_sign(vv, iv, vi, ii), "runs swapped": ota_sizing.tian(vi, ii, vv, iv)}
+    return {"twice": 2 * found["loop_gain"], "half": found["loop_gain"] / 2, "negative": -found["loop_gain"],
+            "runs swapped": ota_sizing.tian(vi, ii, vv, iv)}
 
 
 @pytest.mark.parametrize("loop", LOOPS)
@@ -300,7 +302,7 @@ def test_settle_band_comes_from_the_signal_step(tmp_path, monkeypatch):
         return measurement(times, values, start, *args, **keywords)
 
     monkeypatch.setattr(ota_sizing, "settling_time", recorded)
-    netlist, model, caps, ibias = ota_check.setup()
+    netlist, model, caps, ibias = ota_check.setup("oa1")
     ota_sizing.run_settle(tmp_path, "oa1", netlist, model, caps, ibias)
     (times, values, start), = calls
     step = values[times >= times[-1] - ota_sizing.FINAL].mean() - np.interp(start, times, values)

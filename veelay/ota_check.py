@@ -6,6 +6,7 @@ import concurrent.futures
 import math
 import re
 import tempfile
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -33,13 +34,11 @@ OVERSHOOT_FLOOR = 1e-3
 
 # At tt, 27 C the overshoot margins of OA2 and the deglitcher read 3.8 and 2.7 degrees above
 # Tian's. Twice or half the loop gain puts Tian's margin 8.8 degrees or more from the
-# overshoot's, and the probe current taken with the wrong sign 13.9 or more, so 6 degrees
-# fails them.
+# overshoot's, so 6 degrees fails them; -T and the runs swapped have no margin at all.
 PHASE_TOLERANCE = 6.0
 
 # The step response computed from Tian's T lies within 0.03 of the transient in every loop,
-# and twice or half T, the wrong sign of the probe current or the runs swapped put it 0.32
-# or more away.
+# and twice or half T, -T or the runs swapped put it 0.32 or more away.
 STEP_TOLERANCE = 0.1
 
 # A settling time off by a factor of 2 or more fails.
@@ -191,10 +190,16 @@ def settling_agrees(estimate, simulated):
 
 # the runs
 
-def setup(point=POINT, design=None):
-    """(netlist, model, caps, ibias) of a point, as the sizing's evaluate_point makes them."""
+def design_of(loop, path=ota.SIZES_FILE):
+    """The table of the sizes file for the OTA of one loop: its own (ota_deglitcher) where there is one."""
+    tables = tomllib.loads(Path(path).read_text())
+    return ota.read_sizes(path, f"ota_{loop}" if f"ota_{loop}" in tables else "ota")
+
+
+def setup(loop, point=POINT, design=None):
+    """(netlist, model, caps, ibias) of a loop at a point, as the sizing's evaluate_point makes them."""
     process, temperature, passives = point
-    design = design or ota.read_sizes()
+    design = design or design_of(loop)
     netlist = ota_sizing.scale_resistors(ota.schematic(design), ota_sizing.resistor_factor(passives, temperature))
     ibias = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
     return netlist, ota_sizing.header(process, temperature, passives), ota_sizing.plan_capacitors(), ibias
@@ -228,7 +233,7 @@ def run_step(folder, loop, netlist, model, caps, ibias):
 
 def measure(folder, loop, point=POINT, design=None):
     """Figures and waveforms of one loop at one point, from the sizing's own runs and the step runs."""
-    netlist, model, caps, ibias = setup(point, design)
+    netlist, model, caps, ibias = setup(loop, point, design)
     folder = Path(folder)
     found = {"loop": loop, "point": point}
 
