@@ -1,11 +1,13 @@
 import concurrent.futures
 import math
+import re
 
 import numpy as np
 import pytest
 from scipy import optimize
 
 from veelay import ota_check, ota_sizing
+from veelay.blocks import ota
 from veelay.ota_sizing import EvaluationError
 
 START = 150.1e-9
@@ -214,11 +216,16 @@ def test_step_deck_holds_the_signals_and_steps_the_quiet_input(loop):
 
 
 def test_design_of_a_loop(tmp_path):
+    text = ota.SIZES_FILE.read_text()
+    table = re.search(r"(?ms)^\[ota\]\n.*?(?=^\[|\Z)", text)[0]
+    own = table.replace("[ota]", "[ota_deglitcher]")
+    own = re.sub(r"(?m)^ibias_ua = .*$", "ibias_ua = 7.5", own)
     sizes = tmp_path / "sizes.toml"
-    sizes.write_text("[ota]\nibias_ua = 2.0\n\n[ota_deglitcher]\nibias_ua = 3.0\n")
-    assert [ota_check.design_of(loop, sizes)["ibias_ua"] for loop in ota_sizing.LOOPS] == [2.0, 2.0, 3.0]
-    sizes.write_text("[ota]\nibias_ua = 2.0\n")
-    assert ota_check.design_of("deglitcher", sizes)["ibias_ua"] == 2.0
+    sizes.write_text(table + "\n" + own)
+    found = [ota_check.design_of(loop, sizes)["ibias_ua"] for loop in ota_sizing.LOOPS]
+    assert found[0] == found[1] != 7.5 and found[2] == 7.5
+    sizes.write_text(table)
+    assert ota_check.design_of("deglitcher", sizes)["ibias_ua"] == found[0]
 
 
 def test_step_deck_of_a_bench_without_the_quiet_input_fails(monkeypatch):
