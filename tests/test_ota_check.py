@@ -298,8 +298,6 @@ def test_two_pole_settling_agrees_with_the_bench(measured, loop):
         assert not ota_check.settling_agrees(estimate * scale, found["settle_ns"])
 
 
-@pytest.mark.xfail(strict=True, reason="the bench reads its step from the middle of the clock edge: 3.2 mV against "
-                   "a signal step of -11.7 mV for OA1 at tt, 27 C, which makes its band 3.7 times too narrow")
 def test_settle_band_comes_from_the_signal_step(tmp_path, monkeypatch):
     calls = []
     measurement = ota_sizing.settling_time
@@ -311,7 +309,8 @@ def test_settle_band_comes_from_the_signal_step(tmp_path, monkeypatch):
     monkeypatch.setattr(ota_sizing, "settling_time", recorded)
     netlist, model, caps, ibias = ota_check.setup("oa1")
     ota_sizing.run_settle(tmp_path, "oa1", netlist, model, caps, ibias)
-    (times, values, start), = calls
-    step = values[times >= times[-1] - ota_sizing.FINAL].mean() - np.interp(start, times, values)
     designed = -(caps["C11"][0] + caps["C12"][0]) / caps["CA"][0] * ota_sizing.SIGNAL
-    assert step == pytest.approx(designed, rel=0.2)
+    assert len(calls) == 2
+    for (times, values, start), sign in zip(calls, (1, -1)):
+        step = values[times >= times[-1] - ota_sizing.FINAL].mean() - np.interp(start, times, values)
+        assert step == pytest.approx(sign * designed, rel=0.2)

@@ -220,13 +220,16 @@ def loop_circuit(loop, suffix, caps):
     return lines
 
 
-def sources(loop):
-    """Supplies, references and signals of one loop's bench, the signal steps adding in the output."""
+def sources(loop, sign=1):
+    """Supplies, references and signals of one loop's bench, the signal steps adding in the output.
+
+    sign -1 mirrors every signal about VREF, so that the output steps the other way.
+    """
     lines = [f"vdd vdd 0 {VDD}", "vss vss 0 0",
              f"vrefsrc vrefsrc 0 {VREF}", "rref vrefsrc vref 100",
              f"vcmisrc vcmisrc 0 {VCMI}", "rcmi vcmisrc vcmi 300",
              f"vquiet quiet 0 {VCMI}"]
-    high, low = VREF + SIGNAL, VREF - SIGNAL
+    high, low = VREF + sign * SIGNAL, VREF - sign * SIGNAL
     if loop == "oa1":
         lines += [f"vvin vin 0 {high}", f"vv2 v2 0 {high}"]
     elif loop == "oa2":
@@ -248,11 +251,11 @@ def clocks(transient):
             f"vsb sb 0 pwl(0 {VDD} {close:.4g} {VDD} {close + EDGE:.4g} 0)"]
 
 
-def settle_deck(loop, netlist, model, caps, ibias):
+def settle_deck(loop, netlist, model, caps, ibias, sign=1):
     """Transient of one loop: the output waveform is written to settle.txt."""
     lines = [f"{loop} loop, step in the settling phase", model, f".param ibias={ibias:.6g}", netlist,
              TGATE.read_text(), NSWITCH]
-    lines += sources(loop) + clocks(True) + loop_circuit(loop, "", caps) + ["vclose inn vg 0"]
+    lines += sources(loop, sign) + clocks(True) + loop_circuit(loop, "", caps) + ["vclose inn vg 0"]
     stop = PREVIOUS + GAP + WINDOW
     lines += [".options reltol=1e-5 abstol=1e-12 vntol=1e-8 chgtol=1e-16 method=gear",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -426,10 +429,18 @@ def complex_columns(data, start):
 # one evaluation
 
 def run_settle(folder, loop, netlist, model, caps, ibias):
-    folder.mkdir(parents=True, exist_ok=True)
-    ota_hand.run(folder, "settle", settle_deck(loop, netlist, model, caps, ibias))
-    _, data = read_table(folder / "settle.txt", 2)
-    return settling_time(data[:, 0], data[:, 1], PREVIOUS + GAP + EDGE / 2) * 1e9
+    """Settling time in ns of the slower of a step up and a step down.
+
+    The switches inject charge of one sign whichever way the signal goes, so it adds to one step's tail
+    and takes from the other's. Each step is counted from the output just before the switches close.
+    """
+    times = []
+    for sign, name in ((1, "up"), (-1, "down")):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        ota_hand.run(folder / name, "settle", settle_deck(loop, netlist, model, caps, ibias, sign))
+        _, data = read_table(folder / name / "settle.txt", 2)
+        times.append(settling_time(data[:, 0], data[:, 1], PREVIOUS + GAP) * 1e9)
+    return max(times)
 
 
 def run_loop_gain(folder, loop, netlist, model, caps, ibias):
@@ -579,13 +590,14 @@ def limits(loops=LOOPS):
 def judge(results, loops=LOOPS):
     """[(figure, worst value, its point, limit, slack)], slack >= 0 where the condition holds, scaled by the limit.
 
-    A condition held at some points only is judged on those of them that were run.
+    A condition held at some points only fails when one of them was not run.
     """
     rows = []
     for figure, sense, limit, points in limits(loops):
-        if points and not set(points) & set(results):
-            continue
-        chosen = {point: results[point] for point in (points or results) if point in results}
+        missing = [point for point in points or () if point not in results]
+        if missing:
+            raise EvaluationError(f"{figure} is held at {', '.join(missing)}, which was not run")
+        chosen = {point: results[point] for point in (points or results)}
         value, point = worst(chosen, figure, sense)
         slack = (limit - value) if sense == "max" else (value - limit)
         rows.append((figure, value, point, limit, slack / abs(limit)))
