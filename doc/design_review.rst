@@ -323,3 +323,43 @@ z-domain. The nominal cascade gives -63.1 dB at 200 kHz, which
        opens near the falling CLK edge, away from the change.
      - Open. The response bench at both ends of the VIN window, with the
        clocks and the biquad.
+
+The first OTA in the filter's loops
+-----------------------------------
+
+The first OTA met its sizing conditions in the ota bench but was then placed in the filter's own loops, which raised five more cases. The figures below come from ``python -m veelay.ota_sizing --check --sizes tests/cases/ota_sizes_first.toml``, which runs the first sizing, extracted by Magic through ``signoff extract``, in the loops of OA1, OA2 and the deglitcher at eight points, with IBIAS from the bias law and the resistor's coefficient applied. Each settling time is the slower of a step up and a step down, to 0.05 percent, and each margin is read by Tian's probe at the inverting input. The deglitcher's loop was run with the same OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The first OTA does not settle in the short phase. With CA, C11, C12 and C13 of the capacitor plan, the transmission gates and the NMOS virtual-ground switches, OA1 settles in 140.2 ns at ss_cold and OA2 in 164.0 ns at ff_hot, against 77.7 ns, which is 45 percent of the clock period less 2 ns of non-overlap.
+     - Breaks model_match, passband and thd.
+     - The OTAs are sized by ``python -m veelay.ota_sizing`` in those loops, and each design is run on its own extracted layout.
+     - The rows ota_settle, ota2_settle and deglitcher_settle of ``signoff run signoff/postfilter.toml``.
+   * - 2
+     - A zero of Cc and Rz just below the gain-bandwidth leaves a slow tail that an AC bench does not show. At ss_cold OA1's loop gain crosses at 21.9 MHz with 78.9 degrees of margin, for which a two-pole loop settles in 41.8 ns (``veelay.ota_check.two_pole_settling``), while the transient takes 140.2 ns.
+     - Hides a failing settling time behind a good margin.
+     - Settling is measured by a transient in each loop, and the margin is compared with the overshoot of a small step and the settling time with the two-pole loop.
+     - The settle rows, and ``tests/test_ota_check.py``.
+   * - 3
+     - The ota deck takes its margin with INP driven and INN held, unloaded but for 1.5 pF, while the filter's loops close at INN through their capacitors. At ff_hot, 125 C the deck reads 50.0 degrees (ol_pm_deg), while Tian's probe reads 48.0 degrees in OA1's loop, 42.2 in OA2's and 36.3 in the deglitcher's.
+     - Overstates the margin of OA2 and the deglitcher.
+     - The margin rows read the loop gain at the inverting input of each loop, and the deck's figure is printed as ol_pm_deg with no row.
+     - The rows ota_pm, ota2_pm and deglitcher_pm.
+   * - 4
+     - The deglitcher's OTA drives 2 pF and 100 kOhm besides C22 and C21. The first OTA gives it 36.3 degrees and 189.7 ns at ff_hot, and 55.0 dB of DC gain there.
+     - Breaks the deglitcher's settling.
+     - The deglitcher has an OTA of its own, ``ota_deglitcher``, sized in its loop with its load, and held to 50 dB of DC gain, at which its flat error is 0.03 dB.
+     - The deglitcher rows on the cell ``ota_deglitcher``.
+   * - 5
+     - Rz is a res_xhigh_po, whose coefficient ngspice drops. With the kit's coefficient Rz is 0.795 times its simulated value at ff_hot, 125 C and 1.182 times at ss_cold, -40 C, a spread of 1.49 on top of the resistor corners.
+     - Hides a lower margin at ff_hot.
+     - The optimiser and the ota benches scale the body length of every res_xhigh_po by the kit's factor at the run's temperature (``veelay.ota_sizing.scale_resistors``), and print the factor.
+     - resistor_factor of the ota benches, and the tests of ``scale_resistors``.

@@ -758,6 +758,18 @@ def report(name, results, rows, log=print):
     log(f"  supply current at ff_hot {results['ff_hot']['idd_ua']:.2f} uA per OTA, IBIAS included")
 
 
+def table(results, loops, log=print):
+    """The loop figures of every point, one line each."""
+    names = [f"{loop}_{figure}" for loop in loops for figure in ("settle_ns", "crossing_mhz", "pm_deg", "gm_db")]
+    names += ["dc_gain_db", "flicker_uvrms", "headroom_v", "idd_ua", "ibias_ua"]
+    log("point    " + " ".join(f"{name:>22}" for name in names))
+    for point, found in results.items():
+        if isinstance(found, str):
+            log(f"{point:9}{found}")
+        else:
+            log(f"{point:9}" + " ".join(f"{found.get(name, float('nan')):22.2f}" for name in names))
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python -m veelay.ota_sizing",
                                      description="sizes the OTAs in the filter's loops at every point")
@@ -768,9 +780,12 @@ def main():
     parser.add_argument("--folder", type=Path, default=Path("build/ota_sizing"))
     parser.add_argument("--write", action="store_true", help=f"write the best sizes to {ota.SIZES_FILE.name}")
     parser.add_argument("--check", action="store_true", help="run the sizes of the file at every point, without a search")
+    parser.add_argument("--sizes", type=Path, default=ota.SIZES_FILE, help="the sizes file that --check runs")
     args = parser.parse_args()
     names = args.design or list(DESIGNS)
-    tables = tomllib.loads(ota.SIZES_FILE.read_text())
+    if args.sizes != ota.SIZES_FILE and not args.check:
+        parser.error("--sizes goes with --check; the search always starts from and writes the committed sizes file")
+    tables = tomllib.loads(args.sizes.read_text())
 
     chosen = dict(tables)
     if args.check:
@@ -779,6 +794,7 @@ def main():
             folder = args.folder / f"{name}_check"
             results = evaluate(design, folder, tuple(POINTS), DESIGNS[name], args.workers, extract(design, folder / "layout"))
             report(name, results, judge(results, DESIGNS[name]))
+            table(results, DESIGNS[name])
         return
 
     def size(name):
@@ -800,6 +816,7 @@ def main():
         print(f"{name}: {len(records)} trials in {seconds:.0f} s, {sum(cpu) / len(cpu):.0f} s of ngspice CPU per trial, "
               f"best trial {best['trial']}")
         report(name, results, judge(results, DESIGNS[name]))
+        table(results, DESIGNS[name])
         chosen[name] = best["design"]
 
     if args.write:
