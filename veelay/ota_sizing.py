@@ -4,6 +4,7 @@ import argparse
 import cmath
 import concurrent.futures
 import copy
+import json
 import math
 import os
 import re
@@ -640,7 +641,9 @@ def space(trial, start):
                           fingers=even("load_fingers", 2, 8))
     design["second"].update(width=length("second_width", 2.0, 8.0), length=length("second_length", 0.35, 1.0),
                             fingers=even("second_fingers", 8, 32))
-    design["rz"]["length"] = length("rz_length", 1.0, 8.0)
+    # Rz reaches down to the kit's shortest body, since the zero must stay above the crossing at
+    # ss_cold, where the resistor is 1.36 times its nominal value
+    design["rz"]["length"] = length("rz_length", 0.55, 6.0)
     design["cc"]["side"] = length("cc_side", 8.0, 24.0)
     return design
 
@@ -704,6 +707,10 @@ def optimise(name, start, trials, seed, workers, folder, log=print, starts=()):
         records.append({"trial": trial.number, "design": design, "results": results, "rows": rows,
                         "current": current, "cpu": cpu})
         missed = [figure for (figure, *_), violation in zip(limits(loops), violations) if violation > 0]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        with open(Path(folder) / f"{name}_trials.jsonl", "a") as journal:
+            journal.write(json.dumps({"trial": trial.number, "design": design, "current": current, "missed": missed,
+                                      "rows": rows}) + "\n")
         state = "failed" if rows is None else ("holds" if not missed else f"misses {len(missed)} ({' '.join(missed)})")
         log(f"{name} trial {trial.number}: {state}, {current if current is None else round(current, 2)} uA at ff_hot, "
             f"{len(results)} points, {cpu:.0f} s of CPU")
