@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := guard_ring pair mirror ota ota_deglitcher tgate cap_array
+CELLS := guard_ring pair mirror ota ota2 ota_deglitcher tgate cap_array
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml veelay/ota_sizes.toml
 
@@ -19,6 +19,7 @@ filter:
 # rewrites the committed schematics of the OTAs from their sizes file, which a test holds to what the generator gives
 ota-schematic:
 	$(PYTHON) -m veelay.blocks.ota --schematic cells/ota.spice
+	$(PYTHON) -m veelay.blocks.ota --design ota2 --schematic cells/ota2.spice
 	$(PYTHON) -m veelay.blocks.ota --design ota_deglitcher --schematic cells/ota_deglitcher.spice
 
 cap-report: build/gds/cap_array.gds

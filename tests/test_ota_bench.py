@@ -161,7 +161,7 @@ def loops_found():
 
 
 def test_oa1_figures_go_out_under_plain_names():
-    printed = ota_bench.loop_figures(loops_found())
+    printed = ota_bench.loop_figures(loops_found(), ("oa1", "oa2"))
     assert printed["settle_ns"] == 0 and printed["pm_deg"] == 2
     assert printed["oa2_settle_ns"] == 4 and printed["oa2_pm_deg"] == 6
     assert not any(name.startswith(("oa1_", "deglitcher_")) for name in printed)
@@ -171,7 +171,7 @@ def test_missing_loop_figure_fails():
     found = loops_found()
     del found["oa2_pm_deg"]
     with pytest.raises(ota_bench.BenchError, match="oa2_pm_deg"):
-        ota_bench.loop_figures(found)
+        ota_bench.loop_figures(found, ("oa1", "oa2"))
 
 
 def test_lines_print_name_equals_number():
@@ -209,8 +209,8 @@ def test_deck_takes_the_scaled_resistor_and_the_loops_the_drawn_one(tmp_path, mo
     point, netlist, model = calls[0]
     assert point == ("ss", -40.0, "high") and model == HEADER
     assert "sky130_fd_pr__res_xhigh_po_0p35 l=2.1\n" in netlist
-    assert figures["slew_v_per_us"] == pytest.approx(7.517285) and figures["oa2_pm_deg"] == 6
-    assert not any(name.startswith("deglitcher_") for name in figures)
+    assert figures["slew_v_per_us"] == pytest.approx(7.517285) and figures["pm_deg"] == 2
+    assert not any(name.startswith(("oa2_", "deglitcher_")) for name in figures)
 
 
 @pytest.mark.parametrize("damage, message", [

@@ -42,6 +42,10 @@ def ota_cell(layout):
     return ota.draw(layout, "ota")
 
 
+def ota2_cell(layout):
+    return ota.draw(layout, "ota2", ota.layout_sizes(ota.read_sizes(design="ota2")))
+
+
 def ota_deglitcher_cell(layout):
     return ota.draw(layout, "ota_deglitcher", ota.layout_sizes(ota.read_sizes(design="ota_deglitcher")))
 
@@ -50,7 +54,7 @@ def tgate_cell(layout):
     return tgate.draw(layout, "tgate")
 
 
-CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "ota_deglitcher": ota_deglitcher_cell, "tgate": tgate_cell, "cap_array": cap_array_cell}
+CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "ota2": ota2_cell, "ota_deglitcher": ota_deglitcher_cell, "tgate": tgate_cell, "cap_array": cap_array_cell}
 
 
 def main():

@@ -29,10 +29,11 @@ FC = 5.6448e6
 SHORT_PHASE = 0.45 / FC - 2e-9
 ACCURACY = 5e-4
 PHASE_MARGIN = 70.0
-# OA1 and OA2 keep the thesis's 60 dB, which also holds the notch. The deglitcher's finite gain gives a
-# flat error of about (1 + (C21 + Cin) / C22) / A, 0.4 percent or 0.03 dB at 50 dB against the 0.2 dB
-# of model_match, so it keeps 50 dB with its 100 kOhm load.
-DC_GAIN = {"oa1": 60.0, "oa2": 60.0, "deglitcher": 50.0}
+# Finite gain takes (1 + sum of the input capacitors / feedback capacitor) / A off each OTA's charge
+# transfer, about 1.2 / A in every loop. A quarter of model_match's 0.2 dB (0.58 percent) then needs
+# 46 dB; the search keeps 50 dB over the whole swing in each loop's own load. The thesis's 60 dB
+# stays a stretch row, and the notch depth and THD are judged by their own benches.
+DC_GAIN = 50.0
 FLICKER = 9e-6
 COMMON_MODE_MARGIN = 0.05
 GAIN_MARGIN = 10.0
@@ -582,9 +583,10 @@ def limits(loops=LOOPS):
         rows += [(f"{loop}_settle_ns", "max", SHORT_PHASE * 1e9, None),
                  (f"{loop}_pm_deg", "min", PHASE_MARGIN, None),
                  (f"{loop}_gm_db", "min", GAIN_MARGIN, None)]
-    rows += [("dc_gain_db", "min", max(DC_GAIN[loop] for loop in loops), None),
-             ("flicker_uvrms", "max", FLICKER * 1e6, ("ff_hot",)),
-             ("headroom_v", "min", COMMON_MODE_MARGIN, None)]
+    rows.append(("dc_gain_db", "min", DC_GAIN, None))
+    if set(loops) & set(QUIET):
+        rows.append(("flicker_uvrms", "max", FLICKER * 1e6, ("ff_hot",)))
+    rows.append(("headroom_v", "min", COMMON_MODE_MARGIN, None))
     return rows
 
 
@@ -616,7 +618,9 @@ def supply(results, point="ff_hot", otas=3):
 # the optimiser
 
 # the loops that each design of the sizes file serves
-DESIGNS = {"ota": ("oa1", "oa2"), "ota_deglitcher": ("deglitcher",)}
+# OA2 has a design of its own, since its flicker noise reaches the output with a gain near zero and
+# its mirror can be small and fast
+DESIGNS = {"ota": ("oa1",), "ota2": ("oa2",), "ota_deglitcher": ("deglitcher",)}
 # the points run first; the rest are run only for a sizing that holds every condition there
 FIRST = ("ss_cold", "ff_hot")
 GRID = 0.05
