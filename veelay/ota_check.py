@@ -191,9 +191,10 @@ def settling_agrees(estimate, simulated):
 # the runs
 
 def design_of(loop, path=ota.SIZES_FILE):
-    """The table of the sizes file for the OTA of one loop: its own (ota_deglitcher) where there is one."""
+    """The table of the sizes file for the OTA of one loop: the design that serves it, where the file has it."""
     tables = tomllib.loads(Path(path).read_text())
-    return ota.read_sizes(path, f"ota_{loop}" if f"ota_{loop}" in tables else "ota")
+    served = [name for name, loops in ota_sizing.DESIGNS.items() if loop in loops and name in tables]
+    return ota.read_sizes(path, served[0] if served else "ota")
 
 
 def setup(loop, point=POINT, design=None):
