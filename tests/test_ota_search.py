@@ -46,3 +46,16 @@ def test_search_runs_with_a_fixed_seed(tmp_path):
     assert records[0]["design"] == ota.read_sizes()
     assert best in records
     assert set(records[0]["results"]) >= set(ota_sizing.FIRST)
+
+
+def test_refinement_stays_near_its_start():
+    start = ota.read_sizes()
+    given = ota_sizing.parameters(start)
+    study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=9))
+    for _ in range(30):
+        drawn = ota_sizing.parameters(ota_sizing.space(study.ask(), start, near=0.1))
+        for name, value in drawn.items():
+            if isinstance(value, int):
+                assert abs(value - given[name]) <= (8 if name == "pair_fingers" else 4), name
+            else:
+                assert abs(value - given[name]) <= max(ota_sizing.GRID, 0.1 * given[name]) + 1e-9, name

@@ -627,20 +627,36 @@ GRID = 0.05
 STARTS = Path(__file__).with_name("ota_starts.toml")
 
 
-def space(trial, start):
-    """A design drawn by the trial, on the layout grid, with the fixed parts of start."""
+def space(trial, start, near=None):
+    """A design drawn by the trial, on the layout grid, with the fixed parts of start.
+
+    near, a fraction, keeps every size within that fraction of start's (and every count within two
+    steps of it), inside the whole range, for a search that refines a sizing already found.
+    """
     design = copy.deepcopy(start)
+    given = parameters(start)
+
+    def bounds(name, low, high, step):
+        if near is None:
+            return low, high
+        centre = given[name]
+        spread = max(step, near * centre) if step < 1 else 2 * step
+        low_near = max(low, math.ceil((centre - spread - low) / step - 1e-9) * step + low)
+        high_near = min(high, math.floor((centre + spread - low) / step + 1e-9) * step + low)
+        return round(low_near, 2), round(high_near, 2)
 
     def length(name, low, high):
+        low, high = bounds(name, low, high, GRID)
         return round(trial.suggest_float(name, low, high, step=GRID), 2)
 
     def even(name, low, high):
+        low, high = bounds(name, low, high, 2)
         return trial.suggest_int(name, low, high, step=2)
 
     design["ibias_ua"] = length("ibias_ua", 1.0, 4.0)
     design["bias"]["fingers"] = {"IBIAS": 2, "tail": even("tail_fingers", 4, 16), "OUT": even("out_fingers", 8, 48)}
     design["pair"].update(width=length("pair_width", 4.0, 20.0), length=length("pair_length", 0.5, 2.0),
-                          fingers=trial.suggest_int("pair_fingers", 8, 16, step=4))
+                          fingers=trial.suggest_int("pair_fingers", *bounds("pair_fingers", 8, 16, 4), step=4))
     design["load"].update(width=length("load_width", 2.0, 10.0), length=length("load_length", 0.5, 3.0),
                           fingers=even("load_fingers", 2, 8))
     design["second"].update(width=length("second_width", 2.0, 8.0), length=length("second_length", 0.35, 1.0),
@@ -687,7 +703,7 @@ def assess(design, folder, loops, workers):
     return results, rows, results["ff_hot"]["idd_ua"]
 
 
-def optimise(name, start, trials, seed, workers, folder, log=print, starts=()):
+def optimise(name, start, trials, seed, workers, folder, log=print, starts=(), near=None):
     """Runs the search for one design from start and then starts; returns (best record, trial records)."""
     import optuna
 
@@ -696,7 +712,7 @@ def optimise(name, start, trials, seed, workers, folder, log=print, starts=()):
     records = []
 
     def objective(trial):
-        design = space(trial, start)
+        design = space(trial, start, near)
         before = os.times()
         # a trial's runs are kept only while it is judged
         run_folder = Path(folder) / f"{name}_{trial.number:04d}"
@@ -791,6 +807,7 @@ def main():
     parser.add_argument("--folder", type=Path, default=Path("build/ota_sizing"))
     parser.add_argument("--write", action="store_true", help=f"write the best sizes to {ota.SIZES_FILE.name}")
     parser.add_argument("--check", action="store_true", help="run the sizes of the file at every point, without a search")
+    parser.add_argument("--near", type=float, help="refine: keep every size within this fraction of the file's")
     parser.add_argument("--sizes", type=Path, default=ota.SIZES_FILE, help="the sizes file that --check runs")
     args = parser.parse_args()
     names = args.design or list(DESIGNS)
@@ -810,9 +827,9 @@ def main():
 
     def size(name):
         began = time.time()
-        starts = tomllib.loads(STARTS.read_text()).get(name, [])
+        starts = [] if args.near else tomllib.loads(STARTS.read_text()).get(name, [])
         best, records = optimise(name, tables.get(name) or tables["ota"], args.trials, args.seed, args.workers,
-                                 args.folder, starts=starts)
+                                 args.folder, starts=starts, near=args.near)
         # the chosen sizing is run again at every point, so that its figures are complete
         folder = args.folder / f"{name}_best"
         results = evaluate(best["design"], folder, tuple(POINTS), DESIGNS[name], args.workers,
@@ -834,8 +851,11 @@ def main():
         # read again, since another search may have written its design meanwhile
         tables = tomllib.loads(ota.SIZES_FILE.read_text())
         for name in names:
-            tables[name] = dict(chosen[name], written_by=(
-                f"python -m veelay.ota_sizing --design {name} --trials {args.trials} --seed {args.seed} --write"))
+            command = f"python -m veelay.ota_sizing --design {name} --trials {args.trials} --seed {args.seed}"
+            if args.near:
+                # a refinement starts from the file as the search before it left it
+                command = f"{tables[name].get('written_by', '')}, then {command} --near {args.near:g}"
+            tables[name] = dict(chosen[name], written_by=command + " --write")
         ota.SIZES_FILE.write_text(sizes_text(tables))
         print(f"wrote {ota.SIZES_FILE}")
 
