@@ -827,9 +827,15 @@ def main():
 
     def size(name):
         began = time.time()
-        starts = [] if args.near else tomllib.loads(STARTS.read_text()).get(name, [])
-        best, records = optimise(name, tables.get(name) or tables["ota"], args.trials, args.seed, args.workers,
-                                 args.folder, starts=starts, near=args.near)
+        # A search starts from the first sizing of the starts file, so that it repeats from a clean
+        # clone, and a refinement from the sizes file as the search left it.
+        if args.near:
+            start, starts = tables[name], []
+        else:
+            start, *starts = tomllib.loads(STARTS.read_text())[name]
+            start = dict(start, written_by="")
+        best, records = optimise(name, start, args.trials, args.seed, args.workers, args.folder, starts=starts,
+                                 near=args.near)
         # the chosen sizing is run again at every point, so that its figures are complete
         folder = args.folder / f"{name}_best"
         results = evaluate(best["design"], folder, tuple(POINTS), DESIGNS[name], args.workers,
