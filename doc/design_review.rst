@@ -342,7 +342,7 @@ The first OTA met its sizing conditions in the ota bench but was then placed in 
      - The first OTA does not settle in the short phase. With CA, C11, C12 and C13 of the capacitor plan, the transmission gates and the NMOS virtual-ground switches, OA1 settles in 140.2 ns at ss_cold and OA2 in 164.0 ns at ff_hot, against 77.7 ns, which is 45 percent of the clock period less 2 ns of non-overlap.
      - Breaks model_match, passband and thd.
      - The OTAs are sized by ``python -m veelay.ota_sizing`` in those loops, and each design is run on its own extracted layout.
-     - The rows ota_settle, ota2_settle and deglitcher_settle of ``signoff run signoff/postfilter.toml``.
+     - The rows ota_settle, ota2_settle and deglitcher_settle of ``signoff run signoff/postfilter.toml``, on ``ota``, ``ota2`` and ``ota_deglitcher``.
    * - 2
      - A zero of Cc and Rz just below the gain-bandwidth leaves a slow tail that an AC bench does not show. At ss_cold OA1's loop gain crosses at 21.9 MHz with 78.9 degrees of margin, for which a two-pole loop settles in 41.8 ns (``veelay.ota_check.two_pole_settling``), while the transient takes 140.2 ns.
      - Hides a failing settling time behind a good margin.
@@ -356,8 +356,8 @@ The first OTA met its sizing conditions in the ota bench but was then placed in 
    * - 4
      - The deglitcher's OTA drives 2 pF and 100 kOhm besides C22 and C21. The first OTA gives it 36.3 degrees and 189.7 ns at ff_hot, and 55.0 dB of DC gain there.
      - Breaks the deglitcher's settling.
-     - The deglitcher has an OTA of its own, ``ota_deglitcher``, sized in its loop with its load, and held to 50 dB of DC gain, at which its flat error is 0.03 dB.
-     - The deglitcher rows on the cell ``ota_deglitcher``.
+     - The deglitcher has an OTA of its own, ``ota_deglitcher``, sized in its loop with its load. OA2 has one too (``ota2``), since its flicker noise does not reach the output, and ``ota`` serves OA1.
+     - The rows deglitcher_settle and deglitcher_pm on the cell ``ota_deglitcher``.
    * - 5
      - Rz is a res_xhigh_po, whose coefficient ngspice drops. With the kit's coefficient Rz is 0.795 times its simulated value at ff_hot, 125 C and 1.182 times at ss_cold, -40 C, a spread of 1.49 on top of the resistor corners.
      - Hides a lower margin at ff_hot.
