@@ -235,21 +235,24 @@ def test_step_deck_of_a_bench_without_the_quiet_input_fails(monkeypatch):
         ota_check.step_deck("oa1", "", "", ota_sizing.plan_capacitors(), 2e-6, 1)
 
 
-# the real OTA at tt, 27 C with the sizes file, through the sizing's own runs
+# the real OTA at ff_hot with the sizes file, through the sizing's own runs
 #
-# At this point OA1's loop has no overshoot, where a two-pole loop with Tian's 71.7 degrees
-# would overshoot by 0.7 percent: a doublet near the crossing turns the response into a slow
-# tail. The step computed from Tian's whole T follows the transient, so T is right and the
-# two-pole relation is what fails. The same tail holds the small step on the quiet input to
-# 59.7 ns against the two-pole loop's 38.6 ns. The bench reads 62.8 ns with a band that it
-# takes from the middle of the clock edge, and 43.7 ns with the step taken before the edge.
+# OA2's loop overshoots by 9.4e-4 of the step, below the floor at which the second-order relation
+# can be read, where Tian's margin is 72.8 degrees. In OA1's loop the margin moves so little with
+# the loop gain that twice T lands within the tolerance of the overshoot's margin. The step from
+# the whole loop gain is the comparison that tells a factor of 2 in every loop. OA1's loop settles in 39.4 ns against 23.2 ns
+# for the two-pole loop of its 32.5 MHz and 74.0 degrees, because its zero and mirror pole leave
+# a tail that two poles do not have; the step computed from Tian's whole T follows the transient
+# within 0.017 there, so T is right and the two-pole form is what misses.
 
-OA1_MISS = pytest.mark.xfail(strict=True, reason="OA1 at tt, 27 C has no overshoot to read (2.5e-6 of the step): "
-                             "a doublet near the 21.5 MHz crossing overdamps the loop")
-OA1_SETTLE_MISS = pytest.mark.xfail(strict=True, reason="OA1 at tt, 27 C: the bench settles in 62.8 ns against 38.6 ns "
-                                    "for the two-pole loop of 21.5 MHz and 71.7 degrees; the doublet's tail alone "
-                                    "holds a small linear step to 59.7 ns")
-LOOPS = [pytest.param("oa1", marks=OA1_MISS), "oa2", "deglitcher"]
+OA1_MISS = pytest.mark.xfail(strict=True, reason="OA1 at ff_hot: the overshoot gives 70.2 degrees against Tian's 74.0, "
+                             "but twice the loop gain reads 66.6, only 3.6 degrees away, so the comparison cannot tell a "
+                             "factor of 2 there")
+OA2_MISS = pytest.mark.xfail(strict=True, reason="OA2 at ff_hot overshoots by 9.4e-4 of the step, too little to read "
+                             "a margin from, against 72.8 degrees from Tian's probe")
+OA1_SETTLE_MISS = pytest.mark.xfail(strict=True, reason="OA1 at ff_hot: the bench settles in 39.4 ns against 23.2 ns "
+                                    "for the two-pole loop of 32.5 MHz and 74.0 degrees, 1.70 times")
+LOOPS = [pytest.param("oa1", marks=OA1_MISS), pytest.param("oa2", marks=OA2_MISS), "deglitcher"]
 SETTLING_LOOPS = [pytest.param("oa1", marks=OA1_SETTLE_MISS), "oa2", "deglitcher"]
 
 

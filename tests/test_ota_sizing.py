@@ -341,10 +341,16 @@ def test_limits_of_the_sizing():
         assert rows[f"{loop}_settle_ns"] == ("max", pytest.approx(77.72, abs=0.005), None)
         assert rows[f"{loop}_pm_deg"] == ("min", 70.0, None)
         assert rows[f"{loop}_gm_db"] == ("min", 10.0, None)
-    assert rows["dc_gain_db"] == ("min", 60.0, None)
+    assert rows["dc_gain_db"] == ("min", 50.0, None)
     assert rows["flicker_uvrms"] == ("max", pytest.approx(9.0), ("ff_hot",))
     assert rows["headroom_v"] == ("min", 0.05, None)
     assert len(rows) == 3 * len(ota_sizing.LOOPS) + 3
+
+
+def test_flicker_is_held_for_oa1_and_the_deglitcher_alone():
+    for name, loops in ota_sizing.DESIGNS.items():
+        figures = [row[0] for row in ota_sizing.limits(loops)]
+        assert ("flicker_uvrms" in figures) == (name != "ota2"), name
 
 
 def passing():

@@ -16,7 +16,7 @@ from . import bias_law, ota_sizing
 from .blocks import ota
 from .ota_sizing import EvaluationError
 
-POINT = ("tt", 27, "nom")
+POINT = ("ff", 125, "low")
 
 # A step on the OTA's non-inverting input reaches the output through T / (1 + T) alone. The
 # signal step of the settle bench arrives as charge at the virtual ground and is carried to
@@ -32,9 +32,11 @@ STEP_AT = 150e-9
 # of the transient.
 OVERSHOOT_FLOOR = 1e-3
 
-# At tt, 27 C the overshoot margins of OA2 and the deglitcher read 3.8 and 2.7 degrees above
-# Tian's. Twice or half the loop gain puts Tian's margin 8.8 degrees or more from the
-# overshoot's, so 6 degrees fails them; -T and the runs swapped have no margin at all.
+# The point is ff_hot, where the margins are least and the loops overshoot enough to read; at
+# tt, 27 C every loop of the sizing is overdamped. There the overshoot margins of OA1 and the
+# deglitcher read 3.8 degrees below and 1.9 above Tian's. Twice or half the loop gain puts
+# Tian's margin 8.8 degrees or more from the overshoot's on the first sizing, so 6 degrees
+# fails them; -T and the runs swapped have no margin at all.
 PHASE_TOLERANCE = 6.0
 
 # The step response computed from Tian's T lies within 0.03 of the transient in every loop,
@@ -260,7 +262,7 @@ def measure(folder, loop, point=POINT, design=None):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="second methods for the loop figures of the OTA sizing at tt, 27 C")
+    parser = argparse.ArgumentParser(description="second methods for the loop figures of the OTA sizing at ff_hot")
     parser.add_argument("loops", nargs="*", help=f"of {', '.join(ota_sizing.LOOPS)}; all by default")
     parser.add_argument("--workers", type=int, default=1)
     args = parser.parse_args()
