@@ -1,9 +1,9 @@
-Two-stage Miller OTA
-====================
+Two-stage Miller OTAs
+=====================
 
-The OTA of the biquad and the deglitcher is a two-stage Miller amplifier. A PMOS LVT input pair with a PMOS tail drives an NMOS mirror load, and an NMOS common-source second stage with a PMOS current-source load drives the output. A ``cap_mim_m3_1`` Miller capacitor in series with a ``res_xhigh_po`` nulling resistor closes the inner loop. A DC current pulled out of IBIAS sets every current through the diode-connected PMOS XM8, which the tail and the second-stage load mirror. The schematic is ``cells/ota.spice``.
+The OTAs of the biquad and the deglitcher are two-stage Miller amplifiers. A PMOS LVT input pair with a PMOS tail drives an NMOS mirror load, and an NMOS common-source second stage with a PMOS current-source load drives the output. A ``cap_mim_m3_1`` Miller capacitor in series with a ``res_xhigh_po`` nulling resistor closes the inner loop. A DC current pulled out of IBIAS sets every current through the diode-connected PMOS XM8, which the tail and the second-stage load mirror.
 
-It is sized from gm/Id at ss_cold (ss, -40 C, passives high) for a 1.5 pF load in unity gain. The sizing conditions are design targets, not rows of the specification. Settling in the short phase at ss_cold needs at least 23 MHz of loop bandwidth with at least 70 degrees of phase margin (Design review, finding 10). The input-referred flicker noise from 10 Hz to 22.05 kHz must stay below 9 uVrms at ff_hot (ff, 125 C, passives low), which keeps the output noise of OA1 and the deglitcher in budget (Design review, finding 11). The OTA should draw 25 to 30 uA at ss_cold, which is the share taken for each of the three OTAs from the 115 uA that the supply budget gives the OTAs, the VCMI buffer and the bias at ss_cold (veelay architecture, section Budgets). The results against these targets are those of ``signoff run signoff/postfilter.toml`` in section After extraction.
+There are three designs of this circuit, one for each OTA of the filter: ``ota`` for OA1, ``ota2`` for OA2 and ``ota_deglitcher`` for the deglitcher, whose OTA also drives VOUT's 2 pF and 100 kOhm. OA2 has its own design because its flicker noise reaches the output with a low-frequency gain near zero, so its mirror can be small and fast. Each is sized by ``python -m veelay.ota_sizing`` in its own loop of the filter and written to ``veelay/ota_sizes.toml``, from which ``veelay.blocks.ota`` draws each layout and writes each schematic (``cells/ota.spice``, ``cells/ota2.spice`` and ``cells/ota_deglitcher.spice``, by ``make ota-schematic``).
 
 Ports
 -----
@@ -16,16 +16,16 @@ Ports
      - Function
    * - INP
      - input
-     - non-inverting input, common mode near 0.3 V
+     - non-inverting input, on the quiet copy of VCMI (0.3 V)
    * - INN
      - input
-     - inverting input
+     - inverting input, the loop's virtual ground
    * - OUT
      - output
      - output, 0.35 to 0.85 V in the filter
    * - IBIAS
      - bias
-     - 2 uA drawn out of the pin to VSS
+     - current drawn out of the pin to VSS, from the bias law below
    * - VDD
      - supply
      - 1.2 V
@@ -33,136 +33,259 @@ Ports
      - supply
      - ground
 
-IBIAS sits at 0.43 V at ss_cold and 0.85 V at ff_hot, which is 1.2 V less the drain voltage of XM8 in the operating points of ``python3 -m veelay.ota_hand ss_cold`` and ``python3 -m veelay.ota_hand ff_hot``.
+Bias
+----
+
+Each OTA takes its IBIAS from the switched-capacitor reference of the plan, a beta multiplier whose resistor is a MIM capacitor switched at fc. It gives a current of n UT ln K fc C, so the gm of a device in weak inversion follows fc x C alone, and the gm/C that sets every loop's bandwidth holds over the corners. ``veelay.bias_law`` writes this law once, as the current at tt, 27 C (ibias_ua of the sizes file) times the MIM area capacitance of the corner over its nominal value and times the absolute temperature over 300.15 K. The search, the ota benches and ``python -m veelay.bias_law`` use it alike.
+
+The constant-gm bias on ``res_xhigh_po`` of the plan gives n UT ln K / R instead. Its current is printed beside that of the reference by ``python -m veelay.bias_law``, with and without the kit's declared coefficient of the resistor body, which ngspice leaves out. Per microampere at tt, 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - C / C_nom
+     - Reference (uA)
+     - Resistor bias (uA)
+     - Resistor bias with its coefficient (uA)
+   * - ss_cold (ss, -40 C, passives high)
+     - 1.115
+     - 0.866
+     - 0.675
+     - 0.569
+   * - tt, 27 C
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - ff_hot (ff, 125 C, passives low)
+     - 0.890
+     - 1.181
+     - 1.561
+     - 1.953
+
+Scaled to give the same current at ss_cold, where the loops are slowest, the reference draws 1.36 times that current at ff_hot, and the resistor bias 3.43 times with its coefficient (2.74 times without). The OTAs are therefore sized with the reference, and the bias cell is to be chosen from these figures.
+
+Loops
+-----
+
+``veelay.ota_sizing`` places the OTA in each of the filter's loops in the phase in which it settles, with the capacitors of the capacitor plan (``veelay/filter/cap_plan.toml``) as MIM units, the transmission gate of ``cells/tgate.spice`` on every signal plate and an NMOS switch of 5/0.35 um with half-size dummies on every virtual-ground plate. VREF is 0.6 V behind 100 Ohm, the switched VCMI is 0.3 V behind 300 Ohm, and INP sits on a quiet 0.3 V. A 10 GOhm path through a 0.3 V source from OUT to the virtual ground sets the operating point and does not act within a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Feedback
+     - Switched in
+     - Load
+   * - OA1 (phase 2)
+     - CA
+     - C11 from VIN and C12 from V2, each reset to VREF and VCMI in the phase before
+     - C13 sampling V1 against VCMI
+   * - OA2 (phase 1)
+     - CB, with C14 from V2
+     - C13, which has sampled V1, from VREF; C1'' from VIN unswitched, VIN changing 8 ns into the phase
+     - C12 and C21 through their switches, taken in the settling phase, which is harder than the phase in which they load V2
+   * - Deglitcher (phase 1)
+     - C22
+     - C21, which has sampled V2 against VCMI
+     - 2 pF to VSS and 100 kOhm to VREF
+
+The signals are 0.25 V from VREF and step so that their charges add in the output. The settling time is counted from the closing of the switches (2 ns after those of the earlier phase open) until the output stays within 0.05 percent of its step to the end of a 260 ns phase, and it is the slower of a step up and a step down, because the switches inject charge of one sign whichever way the signal goes. A run whose output still moves by more than the band in its last 10 ns fails. The loop gain is read by Tian's probe at the inverting input, where each loop closes: a 0 V source between the virtual ground and INN with 1 V of AC in a first run, and 1 A of AC into INN in a second. The crossover and the phase margin are taken where the loop gain first falls through 1, and the gain margin where its phase first reaches -180 degrees above that.
+
+The open loop of the OTA runs at output levels of 0.35, 0.6 and 0.85 V, with the deglitcher's 100 kOhm to VREF for ``ota_deglitcher`` and without it for the others. It gives the DC gain (the least of the levels), the supply current and the input-referred flicker noise from 10 Hz to 22.05 kHz at 0.6 V, and the margin of the tail and of the pair above saturation at VCMI (headroom). The open loop runs on the schematic, whose devices keep their names for that probe, and the loops on the extracted OTA.
+
+The body length of every ``res_xhigh_po`` is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature, from 1.182 at ss_cold, -40 C to 0.795 at ff_hot, 125 C, because ngspice holds the body at one value over temperature. Rz therefore stays a ``res_xhigh_po``.
+
+Sizing
+------
+
+``python -m veelay.ota_sizing`` searches each design with Optuna's TPE sampler (multivariate, fixed seed) over the trial count given, the three side by side, with the conditions below at the points tt, ss and ff at -40 and 125 C with nominal passives, and ss_cold and ff_hot with theirs. Every trial's layout is drawn and extracted by Magic through ``signoff extract`` in a project folder of its own, and the loops run on that extraction. The trial is run first at ss_cold and ff_hot, and at the other six points only when it holds every condition there. A trial that fails a condition is ranked by how far it misses it, and the best sizing is that of least supply current at ff_hot among those that hold every condition at all eight points. It is run again at every point before it is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Limit
+     - Points
+     - Reason
+   * - settling in each loop
+     - at most 77.72 ns
+     - all
+     - 45 percent of the 5.6448 MHz period less 2 ns of non-overlap
+   * - phase margin in each loop
+     - at least 70 degrees
+     - all
+     - settling without a ringing tail (Design review, finding 10)
+   * - gain margin in each loop
+     - at least 10 dB
+     - all
+     - a loop gain that climbs back towards 1 above the crossover
+   * - DC gain over the swing
+     - at least 50 dB
+     - all
+     - finite gain takes about 1.2 / A off the charge transfer of every loop, and a quarter of model_match's 0.2 dB needs 46 dB
+   * - input flicker noise
+     - at most 9 uVrms
+     - ff_hot
+     - ``ota`` and ``ota_deglitcher`` (Design review, finding 11); OA2 reaches the output with a low-frequency gain near zero
+   * - headroom of the tail and the pair at VCMI
+     - at least 50 mV
+     - all
+     - the input common mode at VCMI with margin
+
+The search draws the bias current at tt, 27 C (1 to 4 uA), the finger counts of the tail (4 to 16) and of the second-stage load (8 to 48) against the 2 fingers of XM8, the pair's finger width (4 to 20 um), length (0.5 to 2 um) and count (8, 12 or 16 a side), the mirror's width (2 to 10 um), length (0.5 to 3 um) and count (2 to 8 a side), the second stage's width (2 to 8 um), length (0.35 to 1 um) and count (8 to 32), the length of Rz (0.55 to 6 um at 0.35 um width) and the side of Cc (8 to 24 um), every size on a 0.05 um grid. The layout generator was run through DRC and LVS over this range with Rz from 1 um (Layout primitives), and the committed sizes, with Rz of 0.55 and 0.9 um, pass both in signoff. A search starts from the first sizing of ``veelay/ota_starts.toml`` and tries the others of that file next. A refinement (``--near F``) starts from the sizes file and keeps every size within the fraction F of it and every count within two steps.
+
+The searches that wrote the committed sizes ran on this machine with ``--workers 3`` (``--workers 2`` for the deglitcher's refinement), the three designs side by side. The CPU time is that of ngspice, the extraction included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Design
+     - Trials
+     - CPU per trial (s)
+     - Chosen trial
+     - Supply current at ff_hot (uA)
+     - Conditions missed
+   * - ``python -m veelay.ota_sizing --trials 90 --seed 1 --write``
+     - ota
+     - 90
+     - 67
+     - 4
+     - 108.4
+     - DC gain, 49.94 dB at ff, 125 C
+   * -
+     - ota2
+     - 90
+     - 72
+     - 82
+     - 104.6
+     - none
+   * -
+     - ota_deglitcher
+     - 90
+     - 56
+     - 4
+     - 118.7
+     - phase margin, 63.1 degrees at ff_hot; DC gain, 48.9 dB at ff, 125 C
+   * - ``--design ota --design ota2 --near 0.1 --trials 30 --seed 1 --write``
+     - ota
+     - 30
+     - 63
+     - 29
+     - 116.3
+     - none
+   * -
+     - ota2
+     - 30
+     - 84
+     - 25
+     - 98.9
+     - none
+   * - ``--design ota_deglitcher --near 0.25 --trials 40 --seed 1 --write``
+     - ota_deglitcher
+     - 40
+     - 21
+     - 35
+     - 123.7
+     - phase margin, 63.5 degrees at ff_hot; DC gain, 49.1 dB at ff, 125 C
+
+Where no trial holds every condition, the search keeps the sizing of least total shortfall. The worst figure of each condition over the eight points, as the refinements printed it for the committed sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - ota (OA1)
+     - ota2 (OA2)
+     - ota_deglitcher
+   * - settling (ns)
+     - 74.20 at ss_cold
+     - 73.28 at ss_cold
+     - 75.89 at ss_cold
+   * - phase margin (degrees)
+     - 70.73 at ff_hot
+     - 70.58 at ff_hot
+     - 63.50 at ff_hot (missed)
+   * - gain margin (dB)
+     - 10.89 at ss_cold
+     - 13.55 at ss_cold
+     - 10.17 at ss_cold
+   * - DC gain over the swing (dB)
+     - 50.16 at ff, 125 C
+     - 52.62 at ff, 125 C
+     - 49.13 at ff, 125 C (missed)
+   * - input flicker noise at ff_hot (uVrms)
+     - 6.57
+     - not held
+     - 7.28
+   * - headroom (mV)
+     - 60 at ss_cold
+     - 70 at ff, 125 C
+     - 60 at ss_cold
+   * - supply current at ff_hot (uA)
+     - 116.3
+     - 98.9
+     - 123.7
+
+Earlier searches on the way (one design for OA1 and OA2, the schematic without wiring, the first probe reading and the first settling band) are recorded only by the sizings that they left in ``veelay/ota_starts.toml``. Their figures are not comparable with these and are not quoted.
 
 Devices
 -------
 
-Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share the gate IBIAS, the finger width and L, so the ratio 2 : 8 : 20 is set by the finger count. The bulk of every PMOS, the input pair included, is VDD in one n-well. The currents and gm/Id are those of the operating point printed by ``python3 -m veelay.ota_hand ss_cold``.
+Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share the gate IBIAS, the finger width and L, so the ratios are set by the finger counts, with 2 fingers for XM8. The bulk of every PMOS, the input pair included, is VDD in one n-well. Sizes are per finger, in um, from ``veelay/ota_sizes.toml``.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Role
-     - Fingers x Wf / L (um)
-     - Current (uA)
-     - gm/Id (1/V)
-   * - XM1, XM2
-     - input pair
-     - 8 x 12.50 / 2.00 each
-     - 3.6 each
-     - 20.4
-   * - XM3, XM4
-     - mirror load, XM3 diode-connected
-     - 4 x 5.00 / 2.00 each
-     - 3.6 each
-     - 24.3
-   * - XM5
-     - tail
-     - 8 x 4.00 / 2.00
-     - 7.2
-     - 13.1
-   * - XM6
-     - second stage
-     - 12 x 4.00 / 0.35
-     - 19.9
-     - 26.4
-   * - XM7
-     - second-stage load
-     - 20 x 4.00 / 2.00
-     - 19.9
-     - 13.4
-   * - XM8
-     - bias diode
-     - 2 x 4.00 / 2.00
-     - 2.0
-     - 13.3
-   * - XC1
-     - Miller capacitor, top plate on nz, bottom plate on OUT
-     - W 15.00, L 15.00
-     -
-     -
-   * - XR1
-     - nulling resistor from n2 to nz
-     - W 0.35, L 2.10
-     -
-     -
+     - ota
+     - ota2
+     - ota_deglitcher
+   * - IBIAS at tt, 27 C (uA)
+     - 3.9
+     - 3.6
+     - 3.7
+   * - XM5 tail, fingers of 4.0 / 2.0
+     - 10
+     - 10
+     - 10
+   * - XM7 second-stage load, fingers of 4.0 / 2.0
+     - 38
+     - 34
+     - 44
+   * - XM1, XM2 pair, each
+     - 8 x 15.50 / 0.95
+     - 8 x 19.65 / 1.05
+     - 8 x 12.65 / 0.85
+   * - XM3, XM4 mirror, each
+     - 4 x 6.20 / 2.75
+     - 6 x 2.20 / 0.80
+     - 8 x 3.50 / 2.05
+   * - XM6 second stage
+     - 12 x 6.75 / 0.40
+     - 18 x 6.25 / 0.40
+     - 26 x 4.80 / 0.35
+   * - XR1 (Rz), W 0.35
+     - L 0.90
+     - L 0.55
+     - L 0.90
+   * - XC1 (Cc), square
+     - 18.30
+     - 20.70
+     - 18.35
 
-The input pair runs in weak inversion (0.036 uA per um at ss_cold), where gm/Id is highest, and its 200 um2 per side keeps its own flicker noise small. Each side is drawn as 8 fingers of 12.5 um so that the pair's row stays compact. The pair adds about 0.41 pF per side at its gates (the Cgg of XM1 and XM2 printed by the same command). The mirror is also in weak inversion, because its gate voltage must stay below the pair's drain at ff_hot. The second stage is a short NMOS in weak inversion for the most gm per current on the smallest gate. The current sources use L = 2 um for their output resistance and for the ratio at the tail's low drain voltage.
-
-The supply current of the bench is 29.0 uA at ss_cold, -40 C and 30.7 uA at ff_hot, 125 C, IBIAS included (idd_ua of ``signoff sim signoff/postfilter.toml ota --corner ss_cold --schematic`` and ``--corner ff_hot``).
-
-Headroom
---------
-
-The voltages of this section are read from the operating points of ``python3 -m veelay.ota_hand ss_cold`` and ``python3 -m veelay.ota_hand ff_hot``. With its inputs at 0.3 V the pair's source sits at 1.025 V at ss_cold, which leaves the tail 0.18 V against a saturation voltage of 0.11 V. At ff_hot the source falls to 0.64 V and the pair keeps 0.23 V across it above the mirror's 0.40 V. The common-mode input range is therefore about 0.16 to 0.36 V over the corners, and the inputs must stay near 0.3 V.
-
-The pair's bulk on VDD costs some headroom through the body effect (0.18 V of source-to-bulk voltage at ss_cold). Tying it to the source would need an n-well of its own, whose capacitance to the substrate then loads the tail, and the tail is in saturation without it.
-
-Compensation
-------------
-
-The figures of this section come from ``python3 -m veelay.ota_hand ss_cold``, which runs the bench with probes on every device and on copies of XC1 and XR1, and computes the following from the operating point:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Expression
-     - ss_cold
-   * - Cc
-     - XC1 at the corner
-     - 518 fF
-   * - Rz
-     - XR1 at the corner
-     - 17.6 kOhm
-   * - gain-bandwidth
-     - gm1 / (2 pi Cc)
-     - 22.4 MHz
-   * - zero
-     - 1 / (2 pi Cc (Rz - 1/gm6))
-     - 19.6 MHz
-   * - output pole
-     - gm6 Cc / (2 pi (C1 CL + Cc (C1 + CL)))
-     - 46.9 MHz
-   * - mirror pole
-     - gm3 / (2 pi (Cgg3 + Cgg4)), with its zero at twice the pole
-     - 35.1 MHz
-   * - pole of Rz
-     - 1 / (2 pi Rz C1)
-     - 125 MHz
-   * - crossing
-     - where the product of the above has a magnitude of 1
-     - 27.5 MHz
-   * - phase margin
-     - 180 degrees plus the phase at the crossing
-     - 85.0 degrees
-
-C1 is the gate of XM6 alone (72 fF) and CL is the 1.5 pF load. The zero lies just below the gain-bandwidth, so its lead lifts the crossing above gm1 / (2 pi Cc) and covers most of the lag of the output pole and of the mirror pole. The mirror pole is low because the mirror's gate area is set by its flicker noise. Above the zero the loop gain stays near gbw / zero = 1.14 until the poles bring it down, so the crossing moves with every error in the poles. The bench measures a crossing of 29.1 MHz and a phase margin of 78.4 degrees, so the closed-form figures put the crossing 6 percent low and the margin 7 degrees high.
-
-Rz is 15.3 kOhm at tt, 17.6 kOhm at ss_cold and 13.0 kOhm at ff_hot, and Cc is 459, 518 and 403 fF (``python3 -m veelay.ota_hand tt`` and ``ff_hot``). The zero therefore moves from 19.6 MHz at ss_cold to 38.6 MHz at ff_hot, while the lower gm/Id at 125 C brings the output pole down to 31.9 MHz, so the phase margin is lowest at ff_hot.
-
-Noise
------
-
-The input-referred flicker noise is the pair's own noise plus that of the mirror scaled by (gm3/gm1) squared. At ff_hot gm3/gm1 is 1.14 (gm3 and gm_pair printed by ``python3 -m veelay.ota_hand ff_hot``), so the mirror's gate noise reaches the input almost unscaled, and its gate area of 40 um2 against the pair's 200 um2 makes it the larger part. A larger mirror lowers its noise but also its pole, which at ss_cold already lies near the crossing.
-
-The bench integrates the input-referred noise from 10 Hz to 22.05 kHz and subtracts the white floor taken at 500 kHz to leave the 1/f part. At ff_hot, 125 C it gives 9.53 uVrms in all and 7.14 uVrms of flicker noise on the schematic (noise_uvrms and flicker_uvrms of ``signoff sim signoff/postfilter.toml ota --corner ff_hot --schematic``).
-
-Slew rate
----------
-
-The rising output is limited by the current left to XM7 once the tail current flows in Cc, (I7 - I5) / CL = 8.5 V/us at ss_cold, against I5 / Cc = 13.8 V/us for the first stage (from the currents and Cc printed by ``python3 -m veelay.ota_hand ss_cold``, which prints the lesser of the two as slew). The falling output is pulled down by XM6, which can sink far more than XM7 sources, and in the bench at ss_cold it drops faster than I5 / Cc at first and then settles slowly. The rising edge still speeds up across its 20 to 80 percent window, and its slope reads 12 percent below (I7 - I5) / CL on the schematic at ss_cold, -40 C (7.49 V/us from ``signoff sim signoff/postfilter.toml ota --corner ss_cold --schematic``) and 18 percent below on the extracted OTA (6.92 V/us from ``signoff run signoff/postfilter.toml``). Eq. 3.41 of "The Design of a Postfilter for a Delta-Sigma Digital-to-Analog Converter", section 3.2.3, asks for 1.385 V/us with fB = 22.05 kHz.
+The search moved every design the same way from the first sizing. The pair is shorter (0.85 to 1.05 um against 2 um) with a larger gate area per side, the second stage carries three to four times the current of the first sizing at the same point, and Rz is near the shortest body of the kit, so that its zero stays above the crossing at ss_cold, where Rz is 1.36 times its nominal value. OA1's mirror stays long and large for its flicker noise, while OA2's is small and fast. In ``python3 -m veelay.ota_hand ss_cold``, which runs ``ota`` with IBIAS fixed at 2 uA, the pair sits at gm/Id of 20.3 and the second stage at 26.0.
 
 Testbench
 ---------
 
-The ota bench of signoff is the command ``python -m veelay.ota_bench``, which signoff runs on the extracted OTA once for each corner at -40 and 125 C. IBIAS follows the switched-capacitor reference of ``veelay.bias_law``: the nominal 2 uA of ``veelay/ota_sizes.toml`` at tt, 27 C is scaled by the MIM capacitance of the corner's passives and by absolute temperature. ngspice holds the body of ``res_xhigh_po`` at one value over temperature, so the body length of every ``res_xhigh_po`` in the netlist (Rz) is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature. The command then makes two sets of runs in its own folder under SIGNOFF_DIR, one ngspice run at a time. It exits non-zero when a variable of signoff is missing or garbled, when the resistor and capacitor corners differ, when the netlist holds no subcircuit ota or no ``res_xhigh_po``, and when an ngspice run fails or leaves out a figure.
+The ota bench of signoff is the command ``python -m veelay.ota_bench``, which signoff runs on the extracted OTA once for each corner at -40 and 125 C, and the ota_deglitcher bench is ``python -m veelay.ota_bench --design ota_deglitcher`` on the extracted ``ota_deglitcher``. IBIAS follows the bias law (section Bias), from the design's ibias_ua in ``veelay/ota_sizes.toml``. ngspice holds the body of ``res_xhigh_po`` at one value over temperature, so the body length of every ``res_xhigh_po`` in the netlist (Rz) is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature. The command then makes two sets of runs in its own folder under SIGNOFF_DIR, one ngspice run at a time. It exits non-zero when a variable of signoff is missing or garbled, when the resistor and capacitor corners differ, when the netlist holds no subcircuit of the design or no ``res_xhigh_po``, and when an ngspice run fails or leaves out a figure.
 
 The first run is ``benches/ota.sp`` with the models of signoff and the scaled OTA, its ``.param ibias`` line set to the current of the bias law. The deck loads OUT with 1.5 pF and closes the loop from OUT to INN through a 0.3 V source, so that the inputs sit at 0.3 V while OUT sits at 0.6 V. A 1 GOhm resistor and a 1 F capacitor open this loop for ``.ac`` and ``.noise`` above a fraction of a hertz, and are shorted by ``alter`` for the step. Its phase margin is taken with INP driven and INN held, which is not where the filter's loops close, so it is printed as ol_pm_deg and no row reads it.
 
-The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which places the OTA in each of the filter's three loops (OA1, OA2 and the deglitcher) in the phase where it settles, with the capacitors of the capacitor plan, the transmission gates and the NMOS virtual-ground switches. The settling time is read from a transient in which the switches of the settling phase close 2 ns after those of the earlier phase open, and the crossing and the margins from Tian's probe at the inverting input where the loop closes. Magic numbers the extracted devices afresh, so one finger each of XM1, XM2 and XM5 is given its schematic name before the open-loop run of ``evaluate_point`` reads their operating point. The bench prints:
+The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which runs the extracted OTA in the design's loops of section Loops (OA1 and OA2 for ``ota``, the deglitcher's for ``ota_deglitcher``). The extracted devices are numbered afresh by Magic, so this open loop reads no headroom. The bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -191,16 +314,16 @@ The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which p
    * - noise_uvrms, flicker_uvrms
      - deck
      - input-referred noise from 10 Hz to 22.05 kHz, in all and less the white floor
-   * - settle_ns, oa2_settle_ns, deglitcher_settle_ns
+   * - settle_ns, oa2_settle_ns
      - loops
-     - time from the closing of the switches until the output stays within 0.05 percent of its step, for OA1, OA2 and the deglitcher
-   * - crossing_mhz, oa2_crossing_mhz, deglitcher_crossing_mhz
+     - time from the closing of the switches until the output stays within 0.05 percent of its step, the slower of a step up and down, for the design's first loop (OA1, or the deglitcher's) and for OA2
+   * - crossing_mhz, oa2_crossing_mhz
      - loops
      - frequency where the loop gain first falls through 1
-   * - pm_deg, oa2_pm_deg, deglitcher_pm_deg
+   * - pm_deg, oa2_pm_deg
      - loops
      - 180 degrees plus the phase of the loop gain there
-   * - gm_db, oa2_gm_db, deglitcher_gm_db
+   * - gm_db, oa2_gm_db
      - loops
      - gain margin where the phase of the loop gain first reaches -180 degrees above the crossing, 60 dB where it never does
    * - ibias_ua
@@ -210,184 +333,353 @@ The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which p
      - kit
      - body length of ``res_xhigh_po`` in the runs over the drawn one
 
-The project rows ota_settle, ota2_settle and deglitcher_settle hold each settling time to 77.7 ns, which is 45 percent of the 5.6448 MHz period less 2 ns of non-overlap, and ota_pm, ota2_pm and deglitcher_pm hold each loop to a phase margin of at least 70 degrees. The stretch rows ota_gain, ota_ugbw and ota_slew read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck.
+The project rows ota_settle, ota2_settle and deglitcher_settle (on ``ota_deglitcher``) hold each settling time to 77.7 ns, which is 45 percent of the 5.6448 MHz period less 2 ns of non-overlap, and ota_pm, ota2_pm and deglitcher_pm hold each loop to a phase margin of at least 70 degrees. The stretch rows ota_gain, ota_ugbw and ota_slew read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck.
 
-The bench runs alone with ``signoff sim signoff/postfilter.toml ota --corner CORNER``, on the schematic with ``--schematic``. One corner took 25 to 28 s with its two temperatures run side by side (``signoff sim signoff/postfilter.toml ota --corner ss_cold``, ``--corner ff_hot`` and ``--corner tt``). The step spans the whole common-mode input range, and its rising edge slews because its linear slope (0.2 V times 2 pi times the crossing, 36.6 V/us) is about five times the slew rate of 7.49 V/us at ss_cold, -40 C on the schematic with IBIAS = 2 uA (section Results).
-
-Results
--------
-
-The results below are from ``signoff sim signoff/postfilter.toml ota --corner CORNER --schematic`` for CORNER tt, ss_cold and ff_hot, each of which runs its corner at -40 and 125 C, on the schematic with IBIAS = 2 uA.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Temperature (C)
-     - dc_gain_db
-     - ugbw_mhz
-     - pm_deg
-     - slew_v_per_us
-     - idd_ua
-     - flicker_uvrms
-   * - tt
-     - -40
-     - 67.4
-     - 28.2
-     - 72.2
-     - 7.55
-     - 29.3
-     - 6.21
-   * - tt
-     - 125
-     - 65.2
-     - 18.9
-     - 61.4
-     - 7.42
-     - 30.4
-     - 7.15
-   * - ss_cold
-     - -40
-     - 67.5
-     - 29.1
-     - 78.4
-     - 7.49
-     - 29.0
-     - 6.25
-   * - ss_cold
-     - 125
-     - 66.4
-     - 19.0
-     - 69.1
-     - 7.25
-     - 30.3
-     - 7.16
-   * - ff_hot
-     - -40
-     - 67.2
-     - 27.6
-     - 64.1
-     - 7.63
-     - 29.5
-     - 6.19
-   * - ff_hot
-     - 125
-     - 63.0
-     - 19.4
-     - 52.9
-     - 7.65
-     - 30.7
-     - 7.14
-
-On the schematic the sizing conditions hold at ss_cold (29.1 MHz and 78.4 degrees at -40 C) and ff_hot (7.14 uVrms at 125 C). The stretch gain of 60 dB and slew of 1.385 V/us hold at all six points. The stretch bandwidth of 28.224 MHz holds only at ss_cold, -40 C, and is missed at the other five points.
+The bench runs alone with ``signoff sim signoff/postfilter.toml ota --corner CORNER`` (or ``ota_deglitcher``), on the schematic with ``--schematic``.
 
 After extraction
 ----------------
 
-The results below are from ``signoff run signoff/postfilter.toml``, whose ota bench runs the same deck on the OTA extracted by Magic (device areas and wiring capacitance, no wiring resistance) at the same six points with IBIAS = 2 uA.
+The results below are from ``signoff run signoff/postfilter.toml`` in ``.ci/run`` on a clean clone of main with the committed sizes, whose ota benches run each extracted OTA (device areas and wiring capacitance, no wiring resistance) in its own loop at the corners tt, ss_cold and ff_hot at -40 and 125 C, with IBIAS from the bias law and Rz scaled by its coefficient. The rows hold settle_ns to 77.7 ns and pm_deg to 70 degrees. Bold marks a figure that misses its row.
 
-.. list-table::
+.. list-table:: OA1, ``ota``
    :header-rows: 1
 
    * - Corner
      - Temperature (C)
+     - settle_ns
+     - pm_deg
+     - crossing_mhz
+     - gm_db
      - dc_gain_db
      - ugbw_mhz
-     - pm_deg
      - slew_v_per_us
      - idd_ua
      - flicker_uvrms
    * - tt
      - -40
-     - 67.4
-     - 24.6
-     - 71.0
-     - 7.15
-     - 29.3
-     - 6.21
+     - 58.0
+     - 88.2
+     - 32.1
+     - 15.3
+     - 64.1
+     - 31.6
+     - 12.83
+     - 74.3
+     - 5.74
    * - tt
      - 125
-     - 65.2
-     - 16.9
-     - 59.7
-     - 6.88
-     - 30.4
-     - 7.16
+     - 36.8
+     - 77.6
+     - 34.2
+     - 17.2
+     - 59.4
+     - 34.3
+     - 17.65
+     - 129.6
+     - 6.63
    * - ss_cold
      - -40
-     - 67.5
-     - 24.7
-     - 77.8
-     - 6.92
-     - 28.8
-     - 6.25
+     - 74.2
+     - 98.5
+     - 37.6
+     - 10.9
+     - 64.6
+     - 38.6
+     - 13.47
+     - 81.7
+     - 5.81
    * - ss_cold
      - 125
-     - 66.4
-     - 16.7
-     - 67.0
-     - 6.64
-     - 30.1
-     - 7.17
+     - 44.3
+     - 84.5
+     - 38.6
+     - 16.0
+     - 61.9
+     - 38.7
+     - 16.70
+     - 143.2
+     - 6.69
    * - ff_hot
      - -40
-     - 67.2
-     - 24.5
+     - 49.0
+     - 78.5
+     - 28.2
+     - 16.6
+     - 63.5
+     - 27.7
+     - 12.63
+     - 66.8
+     - 5.68
+   * - ff_hot
+     - 125
+     - 40.6
+     - 70.7
+     - 31.0
+     - 18.9
+     - 55.6
+     - 31.4
+     - 17.40
+     - 116.8
+     - 6.57
+
+.. list-table:: OA2, ``ota2``
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - settle_ns
+     - pm_deg
+     - crossing_mhz
+     - gm_db
+     - dc_gain_db
+     - ugbw_mhz
+     - slew_v_per_us
+     - idd_ua
+     - flicker_uvrms
+   * - tt
+     - -40
+     - 61.4
+     - 87.8
+     - 20.1
+     - 18.9
+     - 62.7
+     - 23.6
+     - 8.69
      - 63.1
+     - 9.75
+   * - tt
+     - 125
+     - 45.4
+     - 76.1
+     - 23.9
+     - 19.2
+     - 60.2
+     - 28.4
+     - 14.93
+     - 110.2
+     - 12.25
+   * - ss_cold
+     - -40
+     - 73.3
+     - 98.4
+     - 20.1
+     - 13.6
+     - 63.1
+     - 25.0
+     - 8.01
+     - 69.4
+     - 9.86
+   * - ss_cold
+     - 125
+     - 46.4
+     - 82.8
+     - 25.1
+     - 17.9
+     - 62.0
+     - 29.8
+     - 14.43
+     - 121.7
+     - 12.39
+   * - ff_hot
+     - -40
+     - 55.5
+     - 78.6
+     - 19.4
+     - 20.3
+     - 62.3
+     - 22.6
+     - 8.98
+     - 56.8
+     - 9.65
+   * - ff_hot
+     - 125
+     - 40.1
+     - 70.6
+     - 22.4
+     - 19.8
+     - 57.5
+     - 27.2
+     - 15.29
+     - 99.3
+     - 12.13
+
+.. list-table:: Deglitcher, ``ota_deglitcher``
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - settle_ns
+     - pm_deg
+     - crossing_mhz
+     - gm_db
+     - dc_gain_db
+     - ugbw_mhz
+     - slew_v_per_us
+     - idd_ua
+     - flicker_uvrms
+   * - tt
+     - -40
+     - 57.1
+     - 77.7
+     - 31.7
+     - 12.5
+     - 61.8
+     - 31.5
+     - 12.35
+     - 79.1
+     - 6.45
+   * - tt
+     - 125
+     - 34.5
+     - 70.7
+     - 33.8
+     - 14.3
+     - 58.4
+     - 34.7
+     - 17.10
+     - 137.9
      - 7.36
-     - 29.7
-     - 6.19
+   * - ss_cold
+     - -40
+     - 75.9
+     - 79.1
+     - 40.8
+     - 10.2
+     - 62.3
+     - 39.5
+     - 10.69
+     - 87.0
+     - 6.52
+   * - ss_cold
+     - 125
+     - 46.7
+     - 76.8
+     - 39.8
+     - 12.1
+     - 60.5
+     - 39.9
+     - 16.46
+     - 152.3
+     - 7.45
+   * - ff_hot
+     - -40
+     - 32.1
+     - **69.6**
+     - 26.8
+     - 15.2
+     - 61.2
+     - 27.4
+     - 12.20
+     - 71.1
+     - 6.37
    * - ff_hot
      - 125
-     - 63.1
-     - 17.4
-     - 51.9
-     - 7.18
-     - 30.9
-     - 7.15
+     - 39.0
+     - **63.5**
+     - 30.1
+     - 16.6
+     - 55.3
+     - 31.5
+     - 16.91
+     - 124.2
+     - 7.28
 
-On the extracted OTA the sizing conditions hold. At ss_cold, -40 C the loop bandwidth in unity gain is 24.7 MHz against at least 23 MHz, the phase margin is 77.8 degrees against at least 70, and the supply current is 28.8 uA. The flicker noise at ff_hot is 7.15 uVrms at 125 C and 6.19 uVrms at -40 C, against at most 9 uVrms. The stretch gain of 60 dB (63.1 dB at worst) and slew of 1.385 V/us (6.64 V/us at worst) hold at all six points. The stretch bandwidth of 28.224 MHz is missed at all six points (24.5 to 24.7 MHz at -40 C, 16.7 to 17.4 MHz at 125 C).
+Every row of ``ota`` and ``ota2`` holds at the six points. OA1 settles in at most 74.2 ns (ss_cold, -40 C) with a margin of at least 70.7 degrees (ff_hot, 125 C), and OA2 in at most 73.3 ns with at least 70.6 degrees at the same points. The deglitcher settles in at most 75.9 ns, but its margin is 69.6 degrees at ff_hot, -40 C and 63.5 degrees at ff_hot, 125 C, so deglitcher_pm is missed and stands as a stretch row. These figures equal those of the search at the same points, because the search runs the same extraction through the same code. The stretch rows read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck with 1.5 pF: the slew rate of 1.385 V/us holds everywhere (8.0 V/us at worst), while the 60 dB gain is missed at 125 C on ff_hot and the 28.224 MHz bandwidth at ff_hot, -40 C.
 
-XR1 was first drawn with L = 1.85 um (15.4 kOhm at ss_cold) and the same 15 x 15 um Cc. The same command then gave only 22.1 MHz with 77 degrees at ss_cold, -40 C on the extracted OTA, so L was raised to 2.1 um after extraction. The larger Rz moves the zero to 19.6 MHz, just below the gain-bandwidth of 22.4 MHz, which takes the extracted bandwidth there to 24.7 MHz with 77.8 degrees. With L = 2.4 um (20.1 kOhm) the zero sits at 16.9 MHz and the extracted OTA gives 28.6 MHz with 75.3 degrees at the same point (``python3 -m veelay.ota_hand ss_cold`` and ``signoff sim signoff/postfilter.toml ota --corner ss_cold``, with XR1 drawn and simulated at L = 2.4 um). L = 2.1 um was chosen over 2.4 um because the zero then sits nearer the gain-bandwidth.
+Second methods
+--------------
+
+``python -m veelay.ota_check`` checks the loop figures of each design's loop at ff_hot, where the margins are least, on the schematic. It reads the loop gain by Tian's probe, runs a 1 mV step on the quiet input in the same loop (the difference of a step up and a step down), and compares three ways:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Crossing (MHz)
+     - Tian's margin (degrees)
+     - Overshoot
+     - Margin from the overshoot (degrees)
+     - Step from the loop gain, largest error
+     - Two-pole settling (ns)
+     - Bench settling (ns)
+   * - OA1
+     - 32.49
+     - 74.0
+     - 1.32e-2
+     - 70.2
+     - 0.017
+     - 23.2
+     - 39.4
+   * - OA2
+     - 23.73
+     - 72.8
+     - 9.42e-4
+     - none (below 1e-3)
+     - 0.009
+     - 34.5
+     - 37.3
+   * - deglitcher
+     - 31.78
+     - 66.2
+     - 2.52e-2
+     - 68.1
+     - 0.023
+     - 34.6
+     - 35.3
+
+The step computed from Tian's whole loop gain, T / (1 + T), follows the transient within 0.023 of the step in every loop, while twice or half T, -T or the two runs swapped put it 0.32 or more away on the first sizing, so this comparison tells a factor of 2 or a swapped sign in the probe. The margin from the overshoot agrees with Tian's within 6 degrees in OA1's and the deglitcher's loops. In OA1's loop, however, twice T reads 66.6 degrees, within the same 6 degrees, and OA2's loop overshoots too little to read. Those two comparisons are listed misses of ``tests/test_ota_check.py``. The two-pole loop of the same crossing and margin settles within 1.5 times the bench in OA2's and the deglitcher's loops, but 1.70 times faster than the bench in OA1's, whose zero and mirror pole leave a tail that two poles do not have. That is the slow tail of the first OTA (Design review, section The first OTA in the filter's loops, case 2), much reduced, and it is a listed miss too.
 
 Closed-form check
 -----------------
 
-``tests/test_ota_hand.py`` runs the bench with ngspice at tt (27 C), ss_cold (-40 C) and ff_hot (125 C), and compares its ugbw_mhz with the crossing of the closed-form loop of section Compensation. That loop takes gm1 as the mean gm of XM1 and XM2, Cc and Rz from the copies of XC1 and XR1 at the corner, and its poles from the .op. The two must agree within 12 percent at every one of the three corners. The figures below are printed by ``python3 -m veelay.ota_hand CORNER``.
+``tests/test_ota_hand.py`` runs the open-loop deck on ``cells/ota.spice`` with IBIAS fixed at 2 uA at tt (27 C), ss_cold (-40 C) and ff_hot (125 C), and compares its ugbw_mhz with the crossing of the closed-form loop of gm1 / (2 pi Cc), the zero of Cc and Rz, the output pole, the pole of Rz and the mirror pole with its zero, all from the operating point. The two must agree within 12 percent, and half or twice the Cc must fail. The figures below are printed by ``python3 -m veelay.ota_hand CORNER``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - gm1 / (2 pi Cc) (MHz)
+     - Zero (MHz)
+     - Output pole (MHz)
+     - Mirror pole (MHz)
      - Crossing (MHz)
      - ugbw_mhz
      - ugbw_mhz / crossing
-     - ugbw_mhz / (gm1 / (2 pi Cc))
    * - tt
-     - 23.42
-     - 23.17
-     - 23.05
-     - 0.995
-     - 0.984
+     - 20.42
+     - 44.58
+     - 69.50
+     - 23.29
+     - 18.00
+     - 16.98
+     - 0.943
    * - ss_cold
-     - 22.42
-     - 27.49
-     - 29.13
-     - 1.060
-     - 1.300
+     - 19.53
+     - 32.64
+     - 81.39
+     - 24.69
+     - 18.57
+     - 17.68
+     - 0.952
    * - ff_hot
-     - 24.21
-     - 20.12
-     - 19.42
-     - 0.965
-     - 0.802
+     - 21.39
+     - 66.60
+     - 55.88
+     - 21.03
+     - 17.51
+     - 16.16
+     - 0.923
 
-The bench's crossing is 30 percent above gm1 / (2 pi Cc) at ss_cold, where the zero lies below gm1 / (2 pi Cc) and lifts the crossing, and 20 percent below it at ff_hot, where the output and mirror poles pull the crossing down. The test therefore uses the crossing of the whole loop. It also checks that half or twice the Cc in the closed form fails the comparison at each corner. Half the Cc moves the crossing least, to 35.11 MHz at ss_cold (0.830 of the bench's figure), because above the zero the loop gain is near gm1 (Rz - 1/gm6) and does not depend on Cc. The tolerance is held below that 17 percent for this reason.
+With Rz near its shortest body, the zero lies above gm1 / (2 pi Cc) at every corner, and the crossing follows gm1 / (2 pi Cc) less the lag of the mirror pole. OA1's mirror pole, held low by the gate area that its flicker noise needs, is the nearest pole to the crossing at every corner.
 
 Limits of this sizing
 ---------------------
 
-With the fixed IBIAS of the bench the extracted phase margin of ``signoff run signoff/postfilter.toml`` falls to 59.7 degrees at tt and 51.9 degrees at ff_hot, both at 125 C. Three effects add up at ff_hot, as ``python3 -m veelay.ota_hand ff_hot`` and ``ss_cold`` show. Cc is 22 percent lower than at ss_cold (403 against 518 fF), gm/Id of XM6 is lower at 125 C (17.8 against 26.4), and Rz is 26 percent lower (13.0 against 17.6 kOhm), which moves the zero up. A bias whose gm follows 1/R, as the bias cell's will, keeps Rz gm6 nearly constant and recovers part of this, and the optimiser over the corners is expected to settle it with the real bias and load.
+The deglitcher's OTA misses its margin. Its best sizing gives 63.5 degrees at ff_hot, 125 C, and 49.1 dB of DC gain with its 100 kOhm at ff, 125 C, and the row deglitcher_pm is a stretch row until a sizing holds it (signoff/pending). At ss_cold the resistor corner and the coefficient make Rz 1.36 times its nominal value and at ff_hot 0.68 times, a spread of two. Where Rz is short enough that its zero stays above the crossing at ss_cold, the zero is far above the output pole at ff_hot, and the 2 pF and 100 kOhm of VOUT put that pole near the crossing. An Rz that follows 1 / gm6 over temperature, such as a MOSFET in triode, would let the zero cancel the output pole at every corner, and is the next step for this loop.
 
-The schematic has no drain and source areas, so its junction capacitances are absent. Extraction adds them and the wiring, which takes 10 to 15 percent off the bandwidth at every point while it lowers the phase margin by no more than 2.1 degrees (the tables of sections Results and After extraction). The schematic results therefore overstate the bandwidth, and the extracted 24.7 MHz at ss_cold, -40 C is only 7 percent over the 23 MHz it must give.
+The three OTAs draw 340 uA together at ff_hot, 125 C (116.8, 99.3 and 124.2 uA, IBIAS included) and 238 uA at ss_cold, -40 C (81.7, 69.4 and 87.0 uA) in ``signoff run signoff/postfilter.toml``, against about 115 uA for the OTAs, the VCMI buffer and the bias at ss_cold in the plan's supply budget. What idd_active (400 uA at ff_hot) leaves for the VCMI buffer, the bias and the clocks is therefore small, and the supply bench will decide it.
+
+The search holds 50 dB of DC gain over the swing, which model_match needs, and not the thesis's 60 dB, which stays a stretch row (ota_gain, 55.6 dB at ff_hot, 125 C, see signoff/pending). The stretch bandwidth of 28.224 MHz, taken by the deck in unity gain with 1.5 pF, is missed only at ff_hot, -40 C (27.7 MHz). The gain falls towards the ends of the swing at 125 C, so the notch depth and the THD of the filter must be judged by their own benches with these OTAs.
+
+The settling benches take C12 and C21 as loads of OA2 in the phase in which OA2 settles, which is harder than the filter, and use the schematic of the transmission gate and of the NMOS switch, not their extraction. Their final value is the mean of the last 10 ns of a 260 ns phase, and leakage moves OUT by about 0.46 uV/us, which shifts the band by up to a fifth of its width on a small step. Rz is scaled by its coefficient only where its length is written on the instance's own line, which holds for the schematic and for Magic's extraction.

@@ -20,7 +20,7 @@ The project needs the command `signoff` on the PATH. `make test` ends with `sign
 
 ## OTA sizing
 
-`python -m veelay.ota_sizing --trials N --seed S --write` sizes the OTAs of OA1 (design `ota`), OA2 (`ota2`) and the deglitcher (`ota_deglitcher`) with Optuna's TPE sampler over batch ngspice, each in its own loop of the filter at tt, ss and ff at -40 and 125 C and at ss_cold and ff_hot, with every trial's layout extracted through `signoff extract`, and writes the best sizes to `veelay/ota_sizes.toml`, which the layout and the schematic read. `--workers` sets how many ngspice runs go at a time, and `--check` runs the committed sizes at every point without a search. Each design of the sizes file names the command that wrote it (written_by). It drives ngspice as a batch program. InSpice was tried first and installs, but its releases 1.6.2 and 1.6.3.3 do not import under Python 3.11 (an f-string syntax of Python 3.12 in `InSpice.Spice.NgSpice.Shared`).
+`python -m veelay.ota_sizing --trials N --seed S --write` sizes the OTAs of OA1 (design `ota`), OA2 (`ota2`) and the deglitcher (`ota_deglitcher`) with Optuna's TPE sampler over batch ngspice, each in its own loop of the filter at tt, ss and ff at -40 and 125 C and at ss_cold and ff_hot, with every trial's layout extracted through `signoff extract`, and writes the best sizes to `veelay/ota_sizes.toml`, which the layout and the schematic read. `--workers` sets how many ngspice runs go at a time, `--near F` refines the committed sizes within the fraction F of each, and `--check` runs the committed sizes at every point without a search. `python -m veelay.ota_check` compares the loop figures with a second method at ff_hot. Each design of the sizes file names the command that wrote it (written_by). It drives ngspice as a batch program. InSpice was tried first and installs, but its releases 1.6.2 and 1.6.3.3 do not import under Python 3.11 (an f-string syntax of Python 3.12 in `InSpice.Spice.NgSpice.Shared`).
 
 ## Layout
 
