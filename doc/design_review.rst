@@ -147,15 +147,16 @@ Findings
        margin of at least 70 degrees and a CLK duty of 45 to 55 percent. The
        signal switches are sized at ss_cold, with gate-boosted NMOS switches
        as the fallback.
-     - Partly. The ota bench of ``signoff run signoff/postfilter.toml``
-       measures DC gain, unity-gain bandwidth, phase margin and slew rate on
-       the extracted OTA at tt, ss_cold and ff_hot at -40 and 125 C. At
-       ss_cold, -40 C it gives 24.7 MHz of loop bandwidth in unity gain with
-       77.8 degrees of phase margin, and the margin is lowest at ff_hot,
-       125 C with 51.9 degrees (Two-stage Miller OTA, section After
-       extraction). No row judges the phase margin, and the bandwidth row is
-       a stretch row at 28.224 MHz. The switch bench of ``signoff sim
-       signoff/postfilter.toml switch --corner ss_cold`` on the extracted
+     - Partly. The ota, ota2 and ota_deglitcher benches of ``signoff run
+       signoff/postfilter.toml`` run each extracted OTA in its own loop of
+       the filter at tt, ss_cold and ff_hot at -40 and 125 C, and the rows
+       ota_settle, ota2_settle, deglitcher_settle, ota_pm and ota2_pm hold
+       at all six points: the settling times are at most 74.2, 73.3 and
+       75.9 ns against 77.7 ns, and the margins at least 70.7 and 70.6
+       degrees. deglitcher_pm reads 63.5 degrees at ff_hot, 125 C and is a
+       stretch row until met (Two-stage Miller OTAs, sections After
+       extraction and Limits of this sizing). The switch bench of ``signoff
+       sim signoff/postfilter.toml switch --corner ss_cold`` on the extracted
        gate gives 14.10 kOhm at 0.6 V and 35.7 ns to settle C12 to 0.05
        percent through the gate and an NMOS switch, against the 37.5 ns left
        to the switches (Transmission gate, section Sizing). model_match,
@@ -168,11 +169,12 @@ Findings
      - OA1 and the deglitcher OTA are held to 9 uVrms of input flicker noise
        at ff_hot, and the feedback factor and mirror pole are sized with that
        large pair.
-     - Partly. The ota bench of ``signoff run signoff/postfilter.toml``
-       gives 7.15 uVrms of input flicker noise on the extracted OTA at
-       ff_hot, 125 C, and at most 7.17 uVrms at any of its six points
-       (Two-stage Miller OTA, section After extraction). No row judges this
-       figure. The noise row and the report of the optimiser are open.
+     - Partly. ``python -m veelay.ota_sizing`` holds ``ota`` (OA1) and
+       ``ota_deglitcher`` to 9 uVrms at ff_hot and prints the worst figure:
+       6.57 and 7.28 uVrms on the committed sizes, which the ota benches of
+       ``signoff run signoff/postfilter.toml`` also print after extraction
+       (Two-stage Miller OTAs, section After extraction). No row judges this
+       figure, and the noise row is open.
    * - 12
      - The first bench plan asked for about 120 CPU minutes of simulation plus
        extraction, which is over 60 minutes on 2 cores. A 2 ms noise run takes
@@ -349,7 +351,7 @@ The first OTA met its sizing conditions in the ota bench but was then placed in 
      - Settling is measured by a transient in each loop, and the margin is compared with the overshoot of a small step and the settling time with the two-pole loop.
      - The settle rows, and ``tests/test_ota_check.py``.
    * - 3
-     - The ota deck takes its margin with INP driven and INN held, unloaded but for 1.5 pF, while the filter's loops close at INN through their capacitors. At ff_hot, 125 C the deck reads 50.0 degrees (ol_pm_deg), while Tian's probe reads 48.0 degrees in OA1's loop, 42.2 in OA2's and 36.3 in the deglitcher's.
+     - The ota deck takes its margin with INP driven and INN held, unloaded but for 1.5 pF, while the filter's loops close at INN through their capacitors. At ff_hot, 125 C the deck reads 50.0 degrees (ol_pm_deg of ``signoff sim signoff/postfilter.toml ota --corner ff_hot`` on the first OTA), while Tian's probe reads 48.0 degrees in OA1's loop, 42.2 in OA2's and 36.3 in the deglitcher's.
      - Overstates the margin of OA2 and the deglitcher.
      - The margin rows read the loop gain at the inverting input of each loop, and the deck's figure is printed as ol_pm_deg with no row.
      - The rows ota_pm, ota2_pm and deglitcher_pm.

@@ -281,11 +281,11 @@ The search moved every design the same way from the first sizing. The pair is sh
 Testbench
 ---------
 
-The ota bench of signoff is the command ``python -m veelay.ota_bench``, which signoff runs on the extracted OTA once for each corner at -40 and 125 C, and the ota_deglitcher bench is ``python -m veelay.ota_bench --design ota_deglitcher`` on the extracted ``ota_deglitcher``. IBIAS follows the bias law (section Bias), from the design's ibias_ua in ``veelay/ota_sizes.toml``. ngspice holds the body of ``res_xhigh_po`` at one value over temperature, so the body length of every ``res_xhigh_po`` in the netlist (Rz) is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature. The command then makes two sets of runs in its own folder under SIGNOFF_DIR, one ngspice run at a time. It exits non-zero when a variable of signoff is missing or garbled, when the resistor and capacitor corners differ, when the netlist holds no subcircuit of the design or no ``res_xhigh_po``, and when an ngspice run fails or leaves out a figure.
+The ota bench of signoff is the command ``python -m veelay.ota_bench``, which signoff runs on the extracted ``ota`` once for each corner at -40 and 125 C. The benches ota2 and ota_deglitcher are the same command with ``--design ota2`` and ``--design ota_deglitcher`` on their own extracted cells. IBIAS follows the bias law (section Bias), from the design's ibias_ua in ``veelay/ota_sizes.toml``. ngspice holds the body of ``res_xhigh_po`` at one value over temperature, so the body length of every ``res_xhigh_po`` in the netlist (Rz) is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature. The command then makes two sets of runs in its own folder under SIGNOFF_DIR, one ngspice run at a time. It exits non-zero when a variable of signoff is missing or garbled, when the resistor and capacitor corners differ, when the netlist holds no subcircuit of the design or no ``res_xhigh_po``, and when an ngspice run fails or leaves out a figure.
 
 The first run is ``benches/ota.sp`` with the models of signoff and the scaled OTA, its ``.param ibias`` line set to the current of the bias law. The deck loads OUT with 1.5 pF and closes the loop from OUT to INN through a 0.3 V source, so that the inputs sit at 0.3 V while OUT sits at 0.6 V. A 1 GOhm resistor and a 1 F capacitor open this loop for ``.ac`` and ``.noise`` above a fraction of a hertz, and are shorted by ``alter`` for the step. Its phase margin is taken with INP driven and INN held, which is not where the filter's loops close, so it is printed as ol_pm_deg and no row reads it.
 
-The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which runs the extracted OTA in the design's loops of section Loops (OA1 and OA2 for ``ota``, the deglitcher's for ``ota_deglitcher``). The extracted devices are numbered afresh by Magic, so this open loop reads no headroom. The bench prints:
+The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which runs the extracted OTA in its design's loop of section Loops. The extracted devices are numbered afresh by Magic, so this open loop reads no headroom. The bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -314,16 +314,16 @@ The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which r
    * - noise_uvrms, flicker_uvrms
      - deck
      - input-referred noise from 10 Hz to 22.05 kHz, in all and less the white floor
-   * - settle_ns, oa2_settle_ns
+   * - settle_ns
      - loops
-     - time from the closing of the switches until the output stays within 0.05 percent of its step, the slower of a step up and down, for the design's first loop (OA1, or the deglitcher's) and for OA2
-   * - crossing_mhz, oa2_crossing_mhz
+     - time from the closing of the switches until the output stays within 0.05 percent of its step, the slower of a step up and down, in the design's loop
+   * - crossing_mhz
      - loops
      - frequency where the loop gain first falls through 1
-   * - pm_deg, oa2_pm_deg
+   * - pm_deg
      - loops
      - 180 degrees plus the phase of the loop gain there
-   * - gm_db, oa2_gm_db
+   * - gm_db
      - loops
      - gain margin where the phase of the loop gain first reaches -180 degrees above the crossing, 60 dB where it never does
    * - ibias_ua
@@ -333,7 +333,7 @@ The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which r
      - kit
      - body length of ``res_xhigh_po`` in the runs over the drawn one
 
-The project rows ota_settle, ota2_settle and deglitcher_settle (on ``ota_deglitcher``) hold each settling time to 77.7 ns, which is 45 percent of the 5.6448 MHz period less 2 ns of non-overlap, and ota_pm, ota2_pm and deglitcher_pm hold each loop to a phase margin of at least 70 degrees. The stretch rows ota_gain, ota_ugbw and ota_slew read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck.
+The project rows ota_settle, ota2_settle and deglitcher_settle hold each settling time to 77.7 ns, which is 45 percent of the 5.6448 MHz period less 2 ns of non-overlap, and ota_pm, ota2_pm and deglitcher_pm hold each loop to a phase margin of at least 70 degrees (deglitcher_pm as a stretch row, section Limits of this sizing). The stretch rows ota_gain, ota_ugbw and ota_slew read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck.
 
 The bench runs alone with ``signoff sim signoff/postfilter.toml ota --corner CORNER`` (or ``ota_deglitcher``), on the schematic with ``--schematic``.
 
