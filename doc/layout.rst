@@ -50,7 +50,7 @@ A block stacks its rows with their right edges aligned and runs one vertical met
 
 The capacitor is held 2 um back from the buses, because Magic keeps unrelated met3 1.34 um away from capm. Its bottom plate is on the OTA's output, which is driven hard and can carry the plate's capacitance to the substrate, and its top plate is on the node between Cc and Rz.
 
-The OTA's sizes are read from the table ``[ota]`` of ``veelay/ota_sizes.toml`` by its layout generator (``veelay.blocks.ota.draw``) and by its schematic generator. ``make ota-schematic`` runs ``python -m veelay.blocks.ota --schematic cells/ota.spice``, which rewrites the committed schematic, and a test holds that file to what the generator writes. A sizes file is refused, with the key named, when it is missing or is not TOML, when a table or key is missing or unknown, when a size is off the 5 nm grid or below the rules of the rows, the resistor or the capacitor, and when a finger count is odd or the pair's is not a multiple of 4 per side. ``--sizes FILE --design TABLE --gds PATH`` draws another design as the cell ``ota``.
+The OTAs' sizes are read from the tables ``[ota]``, ``[ota2]`` and ``[ota_deglitcher]`` of ``veelay/ota_sizes.toml`` by the layout generator (``veelay.blocks.ota.draw``), which draws each as a cell of the table's name, and by the schematic generator. ``make ota-schematic`` runs ``python -m veelay.blocks.ota --schematic cells/ota.spice`` and the same with ``--design ota2`` and ``--design ota_deglitcher``, which rewrite the committed schematics, and tests hold those files to what the generator writes. A sizes file is refused, with the key named, when it is missing or is not TOML, when a table or key is missing or unknown, when a size is off the 5 nm grid or below the rules of the rows, the resistor or the capacitor, and when a finger count is odd or the pair's is not a multiple of 4 per side. ``--sizes FILE --design TABLE --gds PATH`` draws another design as the cell ``ota``.
 
 The OTA generator was run through ``signoff run signoff/postfilter.toml --only drc,lvs,pex`` and ``python -m veelay.layout_check build/gds/ota.gds`` over the range below, with every size a multiple of 0.05 um. The seven designs of ``tests/cases/ota_edges.toml`` (every part at its smallest, every part at its largest, and mixtures of large and small parts) were each written by ``python -m veelay.blocks.ota --sizes tests/cases/ota_edges.toml --design NAME --gds build/gds/ota.gds --schematic cells/ota.spice`` in place of the committed layout and schematic, and each passed DRC, LVS, parasitic extraction and the layout check.
 
