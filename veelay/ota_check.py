@@ -58,24 +58,9 @@ def response(times, values, start, final=ota_sizing.FINAL):
     The step runs from the value at start to the mean of the last `final` seconds, which must be
     settled to ACCURACY of the step.
     """
-    times, values = np.asarray(times, float), np.asarray(values, float)
-    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
-        raise EvaluationError("the times and values are not two columns of the same length")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values)) and math.isfinite(start)):
-        raise EvaluationError("the waveform holds a value that is not finite")
-    if np.any(np.diff(times) < 0):
-        raise EvaluationError("the times go backwards")
-    if times[0] > start or times[-1] - final <= start:
-        raise EvaluationError("the run does not cover the step and its final window")
-    before = np.interp(start, times, values)
-    tail = times >= times[-1] - final
-    step = values[tail].mean() - before
-    if not abs(step) > 1e-9 * np.max(np.abs(values)):
-        raise EvaluationError("the output does not step")
-    if np.ptp(values[tail]) > ota_sizing.ACCURACY * abs(step):
-        raise EvaluationError("the output still moves in its final window")
+    times, values, before, settled = ota_sizing.step_of(times, values, start, final=final)
     after = times >= start
-    return times[after] - start, (values[after] - before) / step
+    return times[after] - start, (values[after] - before) / (settled - before)
 
 
 def overshoot(times, values, start, final=ota_sizing.FINAL):

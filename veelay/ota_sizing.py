@@ -340,11 +340,11 @@ def read_table(path, columns=None):
     return names, data
 
 
-def settling_time(times, values, start, accuracy=ACCURACY, final=FINAL):
-    """Time after start at which the waveform enters and stays within accuracy of the step to its final value.
+def step_of(times, values, start, accuracy=ACCURACY, final=FINAL):
+    """(times, values, value at start, final value) of a waveform with a step at start.
 
-    The final value is the mean of the last `final` seconds, which must itself lie within the band;
-    otherwise the waveform has not settled in the run and the reading fails.
+    The final value is the mean of the last `final` seconds, which must itself lie within accuracy of
+    the step; otherwise the waveform has not settled in the run and the reading fails.
     """
     times, values = np.asarray(times, float), np.asarray(values, float)
     if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
@@ -367,6 +367,13 @@ def settling_time(times, values, start, accuracy=ACCURACY, final=FINAL):
     band = accuracy * abs(step)
     if np.ptp(values[tail]) > band:
         raise NotSettled(f"the output still moves by {np.ptp(values[tail]):.3g} V in its final window, against a band of {band:.3g} V")
+    return times, values, before, settled
+
+
+def settling_time(times, values, start, accuracy=ACCURACY, final=FINAL):
+    """Time after start at which the waveform enters and stays within accuracy of the step to its final value."""
+    times, values, before, settled = step_of(times, values, start, accuracy, final)
+    band = accuracy * abs(settled - before)
     outside = np.nonzero((np.abs(values - settled) > band) & (times >= start))[0]
     if not len(outside):
         return 0.0
