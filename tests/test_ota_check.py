@@ -211,7 +211,7 @@ def test_step_deck_holds_the_signals_and_steps_the_quiet_input(loop):
     text = ota_check.step_deck(loop, netlist, model, caps, 2e-6, -1)
     signals = [line for line in text.split("\n") if line.split()[:1] in (["vvin"], ["vv1"], ["vv2"])]
     assert signals and all(line.split()[3:] == [f"{ota_sizing.VREF:g}"] for line in signals)
-    assert f"vquiet quiet 0 pwl(0 0.3 1.5e-07 0.3 1.502e-07 0.299)" in text
+    assert "vquiet quiet 0 pwl(0 0.3 1.5e-07 0.3 1.502e-07 0.299)" in text
     assert ota_check.step_deck(loop, netlist, model, caps, 2e-6, 1).count("0.301)") == 1
 
 

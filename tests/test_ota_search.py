@@ -1,7 +1,6 @@
 import tomllib
 
 import optuna
-import pytest
 
 from veelay import ota_sizing
 from veelay.blocks import ota

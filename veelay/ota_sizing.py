@@ -1,7 +1,6 @@
 """Sizing of the OTA in the filter's own loops: one evaluation at every point, and the optimiser over it."""
 
 import argparse
-import cmath
 import concurrent.futures
 import copy
 import json
@@ -10,7 +9,6 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 import time
 import tomllib
 from pathlib import Path
@@ -290,7 +288,7 @@ def open_loop_deck(netlist, model, ibias, probes=True):
     The headroom reads devices by their schematic names, so an extracted OTA is run without probes.
     """
     lines = ["OTA open loop over the output swing", model, f".param ibias={ibias:.6g}", netlist,
-             f"vss vss 0 0", f"vrefsrc vref 0 {VREF}"]
+             "vss vss 0 0", f"vrefsrc vref 0 {VREF}"]
     levels = []
     for n, level in enumerate(SWING + (VREF,)):
         for load in ("", "r"):
