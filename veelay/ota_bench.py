@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import bias_law, ota_hand, ota_sizing
+from . import ota_hand, ota_sizing
 from .blocks import ota
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,9 +144,7 @@ def measure(variables, name="ota"):
     loops = ota_sizing.DESIGNS[name]
 
     design = ota.read_sizes(design=name)
-    factor = ota_sizing.resistor_factor(passives, temperature)
-    current = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
-    scaled = ota_sizing.scale_resistors(netlist, factor)
+    scaled, current, factor = ota_sizing.prepare(design, (process, temperature, passives), netlist)
 
     # open loop, step and noise
     (folder / "deck").mkdir(exist_ok=True)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
-from . import bias_law, ota_sizing
+from . import ota_sizing
 from .blocks import ota
 from .ota_sizing import EvaluationError
 
@@ -187,9 +187,7 @@ def design_of(loop, path=ota.SIZES_FILE):
 def setup(loop, point=POINT, design=None):
     """(netlist, model, caps, ibias) of a loop at a point, as the sizing's evaluate_point makes them."""
     process, temperature, passives = point
-    design = design or design_of(loop)
-    netlist = ota_sizing.scale_resistors(ota.schematic(design), ota_sizing.resistor_factor(passives, temperature))
-    ibias = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
+    netlist, ibias, _ = ota_sizing.prepare(design or design_of(loop), point)
     return netlist, ota_sizing.header(process, temperature, passives), ota_sizing.plan_capacitors(), ibias
 
 

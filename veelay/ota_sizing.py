@@ -485,6 +485,17 @@ def run_open_loop(folder, netlist, model, ibias, loops=LOOPS, probes=True):
     return found
 
 
+def prepare(design, point, netlist=None):
+    """(OTA netlist with Rz at its coefficient, IBIAS in A, resistor factor) of a design at a point.
+
+    point is (process, temperature, passives), and netlist replaces the design's schematic.
+    """
+    _, temperature, passives = point
+    factor = resistor_factor(passives, temperature)
+    subcircuit = scale_resistors(netlist or ota.schematic(design), factor)
+    return subcircuit, bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature), factor
+
+
 def evaluate_point(design, point, folder, netlist=None, loops=LOOPS, model=None):
     """Figures of one design at one point, a name of POINTS or (process, temperature, passives).
 
@@ -493,8 +504,7 @@ def evaluate_point(design, point, folder, netlist=None, loops=LOOPS, model=None)
     """
     process, temperature, passives = POINTS[point] if isinstance(point, str) else point
     model = model or header(process, temperature, passives)
-    subcircuit = scale_resistors(netlist or ota.schematic(design), resistor_factor(passives, temperature))
-    ibias = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
+    subcircuit, ibias, _ = prepare(design, (process, temperature, passives), netlist)
     caps = plan_capacitors()
     folder = Path(folder)
     found = {"ibias_ua": ibias * 1e6}
@@ -523,9 +533,7 @@ def evaluate(design, folder, points=tuple(POINTS), loops=LOOPS, workers=1, extra
     for point in points:
         process, temperature, passives = POINTS[point]
         model = header(process, temperature, passives)
-        factor = resistor_factor(passives, temperature)
-        netlist = scale_resistors(extracted or schematic, factor)
-        ibias = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
+        netlist, ibias, factor = prepare(design, POINTS[point], extracted or schematic)
         for loop in loops:
             tasks.append((point, f"{loop}_settle_ns", run_settle, (folder / point / loop, loop, netlist, model, caps, ibias)))
             tasks.append((point, loop, run_loop_gain, (folder / point / f"{loop}_loop", loop, netlist, model, caps, ibias)))
