@@ -46,7 +46,7 @@ Dummies are tied to the net of the diffusion beside them, which is the common so
 Blocks
 ------
 
-A block stacks its rows with their right edges aligned and runs one vertical met3 bus for each net to the right of them. Every track of every row is extended on met2 to its net's bus and dropped onto it with via2. The ports are labelled on met3 at the tops of their buses. Subcells are placed without their own labels, so that Magic names no net of the block after a subcell's port.
+A block stacks its rows with their right edges aligned and runs one vertical met3 bus for each net to the right of them. Every track of every row is extended on met2 to its net's bus and dropped onto it with via2. The ports are labelled on met3 at the tops of their buses. Subcells are placed without their own labels, so that Magic names no net of the block after a subcell's port. The buses are drawn by ``veelay.route``, which sits beside ``veelay.geometry`` below the primitives, because the transmission gate and the MIM array are wired the same way.
 
 The capacitor is held 2 um back from the buses, because Magic keeps unrelated met3 1.34 um away from capm. Its bottom plate is on the OTA's output, which is driven hard and can carry the plate's capacitance to the substrate, and its top plate is on the node between Cc and Rz.
 

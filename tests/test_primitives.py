@@ -5,8 +5,9 @@ import klayout.db as db
 import pytest
 
 from veelay import geometry as geo
+from veelay import route
 from veelay import tech
-from veelay.blocks import ota, route
+from veelay.blocks import ota
 from veelay.primitives import guard_ring, mirror, mosfet, pair
 
 

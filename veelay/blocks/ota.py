@@ -6,9 +6,9 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import geometry as geo
+from .. import route
 from .. import tech
 from ..primitives import mim_cap, mirror, mosfet, pair, resistor
-from . import route
 
 PORTS = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
 INTERNAL = ["tail", "n1", "n2", "nz"]

@@ -4,8 +4,8 @@ import dataclasses
 import math
 
 from .. import geometry as geo
+from .. import route
 from .. import tech
-from ..blocks import route
 from . import mim_cap
 
 # Every unit keeps its own met3 plate. A via2 must stay 0.14 um off capm, so the plate reaches 0.45 um past

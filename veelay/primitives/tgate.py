@@ -3,8 +3,8 @@
 import klayout.db as db
 
 from .. import geometry as geo
+from .. import route
 from .. import tech
-from ..blocks import route
 from . import mosfet
 
 PORTS = {"tg": ["A", "B", "CK", "CKB", "VDD", "VSS"], "n": ["A", "B", "CK", "CKB", "VSS"]}

@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
-from .. import geometry as geo
-from .. import tech
+from . import geometry as geo
+from . import tech
 
 BUS_WIDTH = 0.6
 BUS_PITCH = 1.2
