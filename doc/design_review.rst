@@ -363,5 +363,5 @@ The first OTA met its sizing conditions in the ota bench but was then placed in 
    * - 5
      - Rz is a res_xhigh_po, whose coefficient ngspice drops. With the kit's coefficient Rz is 0.795 times its simulated value at ff_hot, 125 C and 1.182 times at ss_cold, -40 C, a spread of 1.49 on top of the resistor corners.
      - Hides a lower margin at ff_hot.
-     - The optimiser and the ota benches scale the body length of every res_xhigh_po by the kit's factor at the run's temperature (``veelay.ota_sizing.scale_resistors``), and print the factor.
+     - The optimiser and the ota benches scale the body length of every res_xhigh_po by the kit's factor at the run's temperature (``veelay.ota_loops.scale_resistors``), and print the factor.
      - resistor_factor of the ota benches, and the tests of ``scale_resistors``.

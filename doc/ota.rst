@@ -69,7 +69,7 @@ Scaled to give the same current at ss_cold, where the loops are slowest, the ref
 Loops
 -----
 
-``veelay.ota_sizing`` places the OTA in each of the filter's loops in the phase in which it settles, with the capacitors of the capacitor plan (``veelay/filter/cap_plan.toml``) as MIM units, the transmission gate of ``cells/tgate.spice`` on every signal plate and an NMOS switch of 5/0.35 um with half-size dummies on every virtual-ground plate. VREF is 0.6 V behind 100 Ohm, the switched VCMI is 0.3 V behind 300 Ohm, and INP sits on a quiet 0.3 V. A 10 GOhm path through a 0.3 V source from OUT to the virtual ground sets the operating point and does not act within a run.
+``veelay.ota_loops`` places the OTA in each of the filter's loops in the phase in which it settles, with the capacitors of the capacitor plan (``veelay/filter/cap_plan.toml``) as MIM units, the transmission gate of ``cells/tgate.spice`` on every signal plate and an NMOS switch of 5/0.35 um with half-size dummies on every virtual-ground plate. VREF is 0.6 V behind 100 Ohm, the switched VCMI is 0.3 V behind 300 Ohm, and INP sits on a quiet 0.3 V. A 10 GOhm path through a 0.3 V source from OUT to the virtual ground sets the operating point and does not act within a run.
 
 .. list-table::
    :header-rows: 1
@@ -96,6 +96,8 @@ The signals are 0.25 V from VREF and step so that their charges add in the outpu
 The open loop of the OTA runs at output levels of 0.35, 0.6 and 0.85 V, with the deglitcher's 100 kOhm to VREF for ``ota_deglitcher`` and without it for the others. It gives the DC gain (the least of the levels), the supply current and the input-referred flicker noise from 10 Hz to 22.05 kHz at 0.6 V, and the margin of the tail and of the pair above saturation at VCMI (headroom). The open loop runs on the schematic, whose devices keep their names for that probe, and the loops on the extracted OTA.
 
 The body length of every ``res_xhigh_po`` is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature, from 1.182 at ss_cold, -40 C to 0.795 at ff_hot, 125 C, because ngspice holds the body at one value over temperature. Rz therefore stays a ``res_xhigh_po``.
+
+The decks of a design's loop at one point can be written out and run by hand. ``python -m veelay.ota_loops --design ota_deglitcher --point ff_hot`` extracts the design's layout through ``signoff extract`` and writes the decks that the sizing runs there to ``build/decks/ota_deglitcher_ff_hot``: the step up and the step down (``deglitcher/up/settle.sp``, ``deglitcher/down/settle.sp``), the loop gain (``deglitcher_loop/loop.sp``) and the open loop (``open_loop/open_loop.sp``). Each folder holds the ``.spiceinit`` of the run, and ``ngspice -b`` in that folder repeats it and writes its waveform (``settle.txt``, ``loop.txt``) beside the deck. The command prints one such line for each deck. ``--schematic`` puts the schematic in the loops in place of the extraction, ``--sizes FILE`` takes the design from another sizes file, and ``--folder`` names another folder. ``--point`` takes any of the sizing's eight points by its name in ``veelay.bias_law.POINTS`` (``ss_m40``, ``ff_125``, ``ss_cold``, ``ff_hot`` and the others), or any other point as process, temperature and passives (``ss,125,low`` for ss at 125 C with passives low).
 
 Sizing
 ------
@@ -285,7 +287,7 @@ The ota bench of signoff is the command ``python -m veelay.ota_bench``, which si
 
 The first run is ``benches/ota.sp`` with the models of signoff and the scaled OTA, its ``.param ibias`` line set to the current of the bias law. The deck loads OUT with 1.5 pF and closes the loop from OUT to INN through a 0.3 V source, so that the inputs sit at 0.3 V while OUT sits at 0.6 V. A 1 GOhm resistor and a 1 F capacitor open this loop for ``.ac`` and ``.noise`` above a fraction of a hertz, and are shorted by ``alter`` for the step. Its phase margin is taken with INP driven and INN held, which is not where the filter's loops close, so it is printed as ol_pm_deg and no row reads it.
 
-The other runs are those of ``evaluate_point`` in ``veelay.ota_sizing``, which runs the extracted OTA in its design's loop of section Loops. The extracted devices are numbered afresh by Magic, so this open loop reads no headroom. The bench prints:
+The other runs are those of ``evaluate_point`` in ``veelay.ota_loops``, which runs the extracted OTA in its design's loop of section Loops. The extracted devices are numbered afresh by Magic, so this open loop reads no headroom. The bench prints:
 
 .. list-table::
    :header-rows: 1

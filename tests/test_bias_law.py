@@ -1,6 +1,6 @@
 import pytest
 
-from veelay import bias_law, resistor_tc
+from veelay import bias_law, resistor_tc, spice
 
 
 def test_reference_gives_its_nominal_current_at_tt():
@@ -23,7 +23,7 @@ def test_resistor_bias_follows_one_over_r_and_absolute_temperature():
     assert bias_law.resistor_current(1e-6, "low", 27, coefficient=False) == pytest.approx(1e-6 * 2000 / 1700, rel=1e-3)
     hot = bias_law.resistor_current(1e-6, "nom", 125, coefficient=False)
     assert bias_law.resistor_current(1e-6, "nom", 125) == pytest.approx(
-        hot / resistor_tc.factor(*resistor_tc.combined(bias_law.kit_folder().parent.parent.parent, "nom")[1:], 125, 27))
+        hot / resistor_tc.factor(*resistor_tc.combined(spice.kit_folder().parent.parent.parent, "nom")[1:], 125, 27))
 
 
 def test_missing_kit_fails(monkeypatch):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from veelay import bias_law, ota_bench, ota_hand, ota_sizing
+from veelay import bias_law, measurements, ota_bench, ota_hand, ota_loops, spice
 from veelay.blocks import ota
 
 CASE = (Path(__file__).parent / "cases" / "ota_hand_tt.txt").read_text()
@@ -157,7 +157,7 @@ def test_garbled_deck_figure_fails():
 
 def loops_found():
     return {f"{loop}_{name}": float(n) for n, (loop, name) in enumerate(
-        (loop, name) for loop in ota_sizing.LOOPS for name in ota_bench.LOOP_FIGURES)}
+        (loop, name) for loop in ota_loops.LOOPS for name in ota_bench.LOOP_FIGURES)}
 
 
 def test_oa1_figures_go_out_under_plain_names():
@@ -193,15 +193,15 @@ def test_deck_takes_the_scaled_resistor_and_the_loops_the_drawn_one(tmp_path, mo
         decks.append(text)
         return CASE
 
-    def evaluate_point(design, point, folder, netlist=None, loops=ota_sizing.LOOPS, model=None):
+    def evaluate_point(design, point, folder, netlist=None, loops=ota_loops.LOOPS, model=None):
         calls.append((point, netlist, model))
         return dict(loops_found(), ibias_ua=0.0)
 
-    monkeypatch.setattr(ota_hand, "run", run)
-    monkeypatch.setattr(ota_sizing, "evaluate_point", evaluate_point)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(ota_loops, "evaluate_point", evaluate_point)
     figures = ota_bench.measure(signoff_variables(tmp_path, "ss_cold", "-40"))
 
-    factor = ota_sizing.resistor_factor("high", -40)
+    factor = ota_loops.resistor_factor("high", -40)
     current = bias_law.current(ota.read_sizes()["ibias_ua"] * 1e-6, "high", -40)
     assert figures["resistor_factor"] == factor and figures["ibias_ua"] == pytest.approx(current * 1e6)
     assert f"sky130_fd_pr__res_xhigh_po_0p35 l={2.1 * factor:.6g}\n" in decks[0]
@@ -242,8 +242,8 @@ def test_damaged_input_fails_before_any_run(tmp_path, monkeypatch, capsys, damag
     def refuse(*arguments, **keywords):
         raise AssertionError("a simulation was started")
 
-    monkeypatch.setattr(ota_hand, "run", refuse)
-    monkeypatch.setattr(ota_sizing, "evaluate_point", refuse)
+    monkeypatch.setattr(spice, "run", refuse)
+    monkeypatch.setattr(ota_loops, "evaluate_point", refuse)
     assert ota_bench.main(variables) == 1
     out, err = capsys.readouterr()
     assert out == "" and message in err
@@ -251,9 +251,9 @@ def test_damaged_input_fails_before_any_run(tmp_path, monkeypatch, capsys, damag
 
 def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
     def fail(folder, name, text):
-        raise ota_hand.SimulationError("ngspice ended with code 1")
+        raise spice.SimulationError("ngspice ended with code 1")
 
-    monkeypatch.setattr(ota_hand, "run", fail)
+    monkeypatch.setattr(spice, "run", fail)
     assert ota_bench.main(signoff_variables(tmp_path)) == 1
     out, err = capsys.readouterr()
     assert out == "" and "the open-loop deck" in err and "ngspice ended with code 1" in err
@@ -261,10 +261,10 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
 
 def test_failed_loop_exits_non_zero(tmp_path, monkeypatch, capsys):
     def fail(*arguments, **keywords):
-        raise ota_sizing.EvaluationError("settle.txt was not written")
+        raise measurements.EvaluationError("settle.txt was not written")
 
-    monkeypatch.setattr(ota_hand, "run", lambda folder, name, text: CASE)
-    monkeypatch.setattr(ota_sizing, "evaluate_point", fail)
+    monkeypatch.setattr(spice, "run", lambda folder, name, text: CASE)
+    monkeypatch.setattr(ota_loops, "evaluate_point", fail)
     assert ota_bench.main(signoff_variables(tmp_path)) == 1
     out, err = capsys.readouterr()
     assert out == "" and "the loops in" in err and "settle.txt was not written" in err
@@ -273,20 +273,20 @@ def test_failed_loop_exits_non_zero(tmp_path, monkeypatch, capsys):
 # the deck with ngspice, against the run of the hand bench
 
 def test_deck_gives_the_figures_of_the_hand_bench(tmp_path):
-    header = ota_sizing.header("tt", 27, "nom") + ".param vdd=1.2\n"
+    header = spice.header("tt", 27, "nom") + ".param vdd=1.2\n"
     (tmp_path / "bench").mkdir()
-    log = ota_hand.run(tmp_path / "bench", "ota", ota_bench.deck(ota_bench.BENCH.read_text(), header, SCHEMATIC, 2e-6))
+    log = spice.run(tmp_path / "bench", "ota", ota_bench.deck(ota_bench.BENCH.read_text(), header, SCHEMATIC, 2e-6))
     reference = ota_hand.simulate(tmp_path, "tt")
     for name in ota_bench.DECK_FIGURES:
-        assert ota_hand.figure(log, name) == pytest.approx(ota_hand.figure(reference, name), rel=1e-5), name
+        assert spice.figure(log, name) == pytest.approx(spice.figure(reference, name), rel=1e-5), name
 
 
 def test_half_the_bias_halves_the_supply_current(tmp_path):
-    header = ota_sizing.header("tt", 27, "nom") + ".param vdd=1.2\n"
+    header = spice.header("tt", 27, "nom") + ".param vdd=1.2\n"
     current = {}
     for bias in (1e-6, 2e-6):
         folder = tmp_path / f"bias_{bias:g}"
         folder.mkdir()
-        log = ota_hand.run(folder, "ota", ota_bench.deck(ota_bench.BENCH.read_text(), header, SCHEMATIC, bias))
-        current[bias] = ota_hand.figure(log, "idd_ua")
+        log = spice.run(folder, "ota", ota_bench.deck(ota_bench.BENCH.read_text(), header, SCHEMATIC, bias))
+        current[bias] = spice.figure(log, "idd_ua")
     assert current[1e-6] / current[2e-6] == pytest.approx(0.5, rel=0.05)

@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from veelay import ota_check, ota_sizing
+from veelay import measurements, ota_check, ota_loops
 from veelay.blocks import ota
-from veelay.ota_sizing import EvaluationError
+from veelay.measurements import EvaluationError
 
 START = 150.1e-9
 
@@ -111,9 +111,9 @@ def test_two_pole_loop_without_a_margin_fails(crossing, margin):
 
 def last_exit(error, end):
     grid = np.linspace(0, end, 400001)
-    values = np.abs([error(t) for t in grid]) - ota_sizing.ACCURACY
+    values = np.abs([error(t) for t in grid]) - measurements.ACCURACY
     last = np.nonzero(values > 0)[0][-1]
-    return optimize.brentq(lambda t: abs(error(t)) - ota_sizing.ACCURACY, grid[last], grid[last + 1], xtol=1e-16)
+    return optimize.brentq(lambda t: abs(error(t)) - measurements.ACCURACY, grid[last], grid[last + 1], xtol=1e-16)
 
 
 def test_two_pole_settling_of_a_ringing_loop():
@@ -205,12 +205,12 @@ def test_settling_tolerance(ratio, agreed):
 
 # the step deck
 
-@pytest.mark.parametrize("loop", ota_sizing.LOOPS)
+@pytest.mark.parametrize("loop", ota_loops.LOOPS)
 def test_step_deck_holds_the_signals_and_steps_the_quiet_input(loop):
-    netlist, model, caps = "* no OTA", "* no models", ota_sizing.plan_capacitors()
+    netlist, model, caps = "* no OTA", "* no models", ota_loops.plan_capacitors()
     text = ota_check.step_deck(loop, netlist, model, caps, 2e-6, -1)
     signals = [line for line in text.split("\n") if line.split()[:1] in (["vvin"], ["vv1"], ["vv2"])]
-    assert signals and all(line.split()[3:] == [f"{ota_sizing.VREF:g}"] for line in signals)
+    assert signals and all(line.split()[3:] == [f"{ota_loops.VREF:g}"] for line in signals)
     assert "vquiet quiet 0 pwl(0 0.3 1.5e-07 0.3 1.502e-07 0.299)" in text
     assert ota_check.step_deck(loop, netlist, model, caps, 2e-6, 1).count("0.301)") == 1
 
@@ -222,17 +222,17 @@ def test_design_of_a_loop(tmp_path):
     own = re.sub(r"(?m)^ibias_ua = .*$", "ibias_ua = 7.5", own)
     sizes = tmp_path / "sizes.toml"
     sizes.write_text(table + "\n" + own)
-    found = [ota_check.design_of(loop, sizes)["ibias_ua"] for loop in ota_sizing.LOOPS]
+    found = [ota_check.design_of(loop, sizes)["ibias_ua"] for loop in ota_loops.LOOPS]
     assert found[0] == found[1] != 7.5 and found[2] == 7.5
     sizes.write_text(table)
     assert ota_check.design_of("deglitcher", sizes)["ibias_ua"] == found[0]
 
 
 def test_step_deck_of_a_bench_without_the_quiet_input_fails(monkeypatch):
-    bench = ota_sizing.settle_deck
-    monkeypatch.setattr(ota_sizing, "settle_deck", lambda *args: bench(*args).replace("vquiet quiet", "vother other"))
+    bench = ota_loops.settle_deck
+    monkeypatch.setattr(ota_loops, "settle_deck", lambda *args: bench(*args).replace("vquiet quiet", "vother other"))
     with pytest.raises(EvaluationError):
-        ota_check.step_deck("oa1", "", "", ota_sizing.plan_capacitors(), 2e-6, 1)
+        ota_check.step_deck("oa1", "", "", ota_loops.plan_capacitors(), 2e-6, 1)
 
 
 # the real OTA at ff_hot with the sizes file, through the sizing's own runs
@@ -260,14 +260,14 @@ SETTLING_LOOPS = [pytest.param("oa1", marks=OA1_SETTLE_MISS), "oa2", "deglitcher
 def measured(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ota_check")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        found = pool.map(lambda loop: ota_check.measure(folder / loop, loop), ota_sizing.LOOPS)
-        return dict(zip(ota_sizing.LOOPS, found))
+        found = pool.map(lambda loop: ota_check.measure(folder / loop, loop), ota_loops.LOOPS)
+        return dict(zip(ota_loops.LOOPS, found))
 
 
 def wrong_loop_gains(found):
     vv, iv, vi, ii = found["readings"]
     return {"twice": 2 * found["loop_gain"], "half": found["loop_gain"] / 2, "negative": -found["loop_gain"],
-            "runs swapped": ota_sizing.tian(vi, ii, vv, iv)}
+            "runs swapped": measurements.tian(vi, ii, vv, iv)}
 
 
 @pytest.mark.parametrize("loop", LOOPS)
@@ -277,13 +277,13 @@ def test_overshoot_margin_agrees_with_tian(measured, loop):
     assert ota_check.phase_agrees(from_overshoot, found["pm_deg"]), f"{from_overshoot:.1f} against {found['pm_deg']:.1f} degrees"
     for name, gain in wrong_loop_gains(found).items():
         try:
-            wrong = ota_sizing.margin(found["frequencies"], gain)[1]
+            wrong = measurements.margin(found["frequencies"], gain)[1]
         except EvaluationError:
             continue
         assert not ota_check.phase_agrees(from_overshoot, wrong), f"{name}: {wrong:.1f} degrees"
 
 
-@pytest.mark.parametrize("loop", ota_sizing.LOOPS)
+@pytest.mark.parametrize("loop", ota_loops.LOOPS)
 def test_step_from_the_loop_gain_follows_the_transient(measured, loop):
     found = measured[loop]
     assert ota_check.step_agrees(found["step_computed"], found["step_simulated"])
@@ -303,17 +303,17 @@ def test_two_pole_settling_agrees_with_the_bench(measured, loop):
 
 def test_settle_band_comes_from_the_signal_step(tmp_path, monkeypatch):
     calls = []
-    measurement = ota_sizing.settling_time
+    measurement = measurements.settling_time
 
     def recorded(times, values, start, *args, **keywords):
         calls.append((times, values, start))
         return measurement(times, values, start, *args, **keywords)
 
-    monkeypatch.setattr(ota_sizing, "settling_time", recorded)
+    monkeypatch.setattr(measurements, "settling_time", recorded)
     netlist, model, caps, ibias = ota_check.setup("oa1")
-    ota_sizing.run_settle(tmp_path, "oa1", netlist, model, caps, ibias)
-    designed = -(caps["C11"][0] + caps["C12"][0]) / caps["CA"][0] * ota_sizing.SIGNAL
+    ota_loops.run_settle(tmp_path, "oa1", netlist, model, caps, ibias)
+    designed = -(caps["C11"][0] + caps["C12"][0]) / caps["CA"][0] * ota_loops.SIGNAL
     assert len(calls) == 2
     for (times, values, start), sign in zip(calls, (1, -1)):
-        step = values[times >= times[-1] - ota_sizing.FINAL].mean() - np.interp(start, times, values)
+        step = values[times >= times[-1] - measurements.FINAL].mean() - np.interp(start, times, values)
         assert step == pytest.approx(sign * designed, rel=0.2)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from veelay import ota_hand
+from veelay import ota_hand, spice
 
 CASE = (Path(__file__).parent / "cases" / "ota_hand_tt.txt").read_text()
 
@@ -15,7 +15,7 @@ def replaced(text, **values):
 
 # the bench against the closed form, at each corner
 
-@pytest.fixture(scope="module", params=list(ota_hand.CORNERS))
+@pytest.fixture(scope="module", params=list(spice.CORNERS))
 def log(request, tmp_path_factory):
     return ota_hand.simulate(tmp_path_factory.mktemp(request.param), request.param)
 
@@ -75,63 +75,6 @@ def test_garbled_quantity_raises(line):
 def test_no_crossing_near_the_gain_bandwidth_raises():
     with pytest.raises(ValueError):
         ota_hand.hand(replaced(CASE, cgg6=1e-6))
-
-
-# parsing
-
-LOG = """dc_gain_db          =  6.657e+01
-ugbw_mhz = 2.130e+01
-gm_pair = 6.649e-05
-"""
-
-
-def test_figure_reads_the_printed_value():
-    assert ota_hand.figure(LOG, "ugbw_mhz") == pytest.approx(21.30)
-    assert ota_hand.figure(LOG, "dc_gain_db") == pytest.approx(66.57)
-
-
-@pytest.mark.parametrize("text", [
-    "ugbw_mhz = 2.130e+0x1\n",
-    "ugbw_mhz = nan\n",
-    "ugbw_mhz = \n",
-    "ugbw_mhz = 2.1,3\n",
-])
-def test_garbled_value_raises(text):
-    with pytest.raises(ValueError):
-        ota_hand.figure(text, "ugbw_mhz")
-
-
-def test_missing_value_raises():
-    with pytest.raises(ValueError):
-        ota_hand.figure(LOG.replace("ugbw_mhz", "ugbw"), "ugbw_mhz")
-
-
-def test_failed_measure_raises():
-    with pytest.raises(ota_hand.SimulationError):
-        ota_hand.check(" meas ac ugbw when gain_db=0 fall=1 failed!\n")
-
-
-def test_ngspice_error_raises():
-    with pytest.raises(ota_hand.SimulationError):
-        ota_hand.check("Error: no such vector gain_db\n")
-
-
-def test_missing_ngspice_raises(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(ota_hand.SimulationError):
-        ota_hand.simulate(tmp_path)
-
-
-def test_missing_pdk_root_raises(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(ota_hand.SimulationError):
-        ota_hand.models("tt")
-
-
-def test_pdk_root_without_the_kit_raises(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(ota_hand.SimulationError):
-        ota_hand.models("tt")
 
 
 def test_instance_needs_both_sides():

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from veelay import ota_hand, resistor_tc
+from veelay import resistor_tc, spice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
 
@@ -95,5 +95,5 @@ def test_ngspice_leaves_the_body_at_one_value(tmp_path):
 
 def test_missing_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(ota_hand.SimulationError):
+    with pytest.raises(spice.SimulationError):
         resistor_tc.simulate(tmp_path)

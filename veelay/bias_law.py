@@ -1,11 +1,9 @@
 """Bias current of the OTAs over corner and temperature, and the resistor bias that it is weighed against."""
 
 import argparse
-import os
 import re
-from pathlib import Path
 
-from . import resistor_tc
+from . import resistor_tc, spice
 
 ROOM = 27.0
 KELVIN = 273.15
@@ -19,21 +17,11 @@ POINTS = {
 }
 
 
-def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    folder = Path(root, "sky130A/libs.tech/combined")
-    if not folder.is_dir():
-        raise RuntimeError(f"{folder} does not exist")
-    return folder
-
-
 def mim_density(passives):
     """Area capacitance of cap_mim_m3_1 in F/um2 at a passive corner (low, nom or high)."""
-    text = (kit_folder() / "continuous" / f"parameters_cap_{passives}.spice").read_text()
+    text = (spice.kit_folder() / "continuous" / f"parameters_cap_{passives}.spice").read_text()
     expression, _ = resistor_tc.parameter(text, "sw_cap_mim_ca")
-    factors = set(re.findall(r"(?im)^\.param\s+corner_factor\s*=\s*(\S+)", (kit_folder() / "sky130.lib.spice").read_text()))
+    factors = set(re.findall(r"(?im)^\.param\s+corner_factor\s*=\s*(\S+)", (spice.kit_folder() / "sky130.lib.spice").read_text()))
     if len(factors) != 1:
         raise ValueError(f"sky130.lib.spice sets corner_factor to {sorted(factors) or 'nothing'}")
     return resistor_tc.evaluate(expression, {"corner_factor": resistor_tc.evaluate(factors.pop(), {})})
@@ -51,7 +39,7 @@ def current(nominal, passives, temperature):
 
 def resistor_current(nominal, passives, temperature, coefficient=True):
     """The constant-gm bias on res_xhigh_po, n UT ln K / R, with or without the kit's declared coefficient."""
-    root = kit_folder().parent.parent.parent
+    root = spice.kit_folder().parent.parent.parent
     sheet, tc1, tc2, tnom = resistor_tc.combined(root, passives)
     nominal_sheet, *nominal_tc = resistor_tc.combined(root, "nom")
     resistance = sheet / nominal_sheet

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import layout_check, ota_hand
+from . import layout_check, spice
 from . import tech
 from .filter import plan as cap_plan
 from .primitives import cap_array
@@ -143,8 +143,8 @@ def capacitances(netlist, counts, pdk_root=None):
         raise ReportError(f"{library}: no such file")
     with tempfile.TemporaryDirectory(prefix="cap_report_") as folder:
         try:
-            output = ota_hand.run(folder, "capacitance", deck(text, name, ports, counts, library))
-        except ota_hand.SimulationError as error:
+            output = spice.run(folder, "capacitance", deck(text, name, ports, counts, library))
+        except spice.SimulationError as error:
             raise ReportError(f"ngspice did not measure the capacitors of {netlist}: {error}") from None
     values = {key: float(value) for key, value in re.findall(r"^(c_\w+)\s*=\s*(\S+)", output, re.MULTILINE)}
     result = {}

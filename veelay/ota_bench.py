@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import ota_hand, ota_sizing
+from . import ota_loops, spice
 from .blocks import ota
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,8 +57,8 @@ def point(variables):
 
     # the loops are drawn for one supply
     vdd = number(variables, "SIGNOFF_VDD")
-    if abs(vdd - ota_sizing.VDD) > 1e-9:
-        raise BenchError(f"SIGNOFF_VDD = {vdd:g} V, but the loops are built for {ota_sizing.VDD:g} V")
+    if abs(vdd - ota_loops.VDD) > 1e-9:
+        raise BenchError(f"SIGNOFF_VDD = {vdd:g} V, but the loops are built for {ota_loops.VDD:g} V")
 
     # The bias law follows the capacitors and the resistor factor the resistors, and
     # evaluate_point takes one corner for both.
@@ -106,10 +106,10 @@ def as_ota(netlist, name):
 
 
 def deck_figures(log):
-    return {name: ota_hand.figure(log, name) for name in DECK_FIGURES}
+    return {name: spice.figure(log, name) for name in DECK_FIGURES}
 
 
-def loop_figures(found, loops=ota_sizing.DESIGNS["ota"]):
+def loop_figures(found, loops=ota_loops.DESIGNS["ota"]):
     """The figures of evaluate_point that the bench prints, the first loop's under plain names."""
     printed = {}
     for loop in loops:
@@ -139,23 +139,23 @@ def measure(variables, name="ota"):
         raise BenchError(f"SIGNOFF_DIR names {folder}, which is not a folder")
     header = read(variables, "SIGNOFF_HEADER")
     netlist = as_ota(read(variables, "SIGNOFF_NETLIST"), name)
-    if name not in ota_sizing.DESIGNS:
+    if name not in ota_loops.DESIGNS:
         raise BenchError(f"there is no design {name}")
-    loops = ota_sizing.DESIGNS[name]
+    loops = ota_loops.DESIGNS[name]
 
     design = ota.read_sizes(design=name)
-    scaled, current, factor = ota_sizing.prepare(design, (process, temperature, passives), netlist)
+    scaled, current, factor = ota_loops.prepare(design, (process, temperature, passives), netlist)
 
     # open loop, step and noise
     (folder / "deck").mkdir(exist_ok=True)
     try:
-        figures = deck_figures(ota_hand.run(folder / "deck", "ota", deck(BENCH.read_text(), header, scaled, current)))
+        figures = deck_figures(spice.run(folder / "deck", "ota", deck(BENCH.read_text(), header, scaled, current)))
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"the open-loop deck in {folder / 'deck'}: {error}") from error
 
     # the design's loops, one run at a time
     try:
-        found = ota_sizing.evaluate_point(design, (process, temperature, passives), folder / "loops", netlist=netlist,
+        found = ota_loops.evaluate_point(design, (process, temperature, passives), folder / "loops", netlist=netlist,
                                           loops=loops, model=header)
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"the loops in {folder / 'loops'}: {error}") from error
@@ -167,7 +167,7 @@ def measure(variables, name="ota"):
 
 def main(variables=None, argv=None):
     parser = argparse.ArgumentParser(prog="python -m veelay.ota_bench")
-    parser.add_argument("--design", default="ota", choices=list(ota_sizing.DESIGNS), help="the cell under test")
+    parser.add_argument("--design", default="ota", choices=list(ota_loops.DESIGNS), help="the cell under test")
     # a caller that hands in the variables hands in the arguments too
     args = parser.parse_args(argv if argv is not None or variables is None else [])
     variables = os.environ if variables is None else variables

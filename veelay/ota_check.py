@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
-from . import ota_sizing
+from . import measurements, ota_loops, spice
 from .blocks import ota
-from .ota_sizing import EvaluationError
+from .measurements import EvaluationError
 
 POINT = ("ff", 125, "low")
 
@@ -52,18 +52,18 @@ COMPARED = np.arange(1e-9, 120e-9, 0.5e-9)
 
 # the step of a transient
 
-def response(times, values, start, final=ota_sizing.FINAL):
+def response(times, values, start, final=measurements.FINAL):
     """(times after start, values as a fraction of the step) of a waveform with a step at start.
 
     The step runs from the value at start to the mean of the last `final` seconds, which must be
     settled to ACCURACY of the step.
     """
-    times, values, before, settled = ota_sizing.step_of(times, values, start, final=final)
+    times, values, before, settled = measurements.step_of(times, values, start, final=final)
     after = times >= start
     return times[after] - start, (values[after] - before) / (settled - before)
 
 
-def overshoot(times, values, start, final=ota_sizing.FINAL):
+def overshoot(times, values, start, final=measurements.FINAL):
     """Greatest excursion past the final value in the direction of the step, as a fraction of the step.
 
     An excursion the other way, as the feedthrough of a feedback capacitor gives, does not count.
@@ -116,7 +116,7 @@ def two_pole_step(crossing, margin, times):
     return 1 - (fast * np.exp(slow * t) - slow * np.exp(fast * t)) / (fast - slow)
 
 
-def two_pole_settling(crossing, margin, accuracy=ota_sizing.ACCURACY):
+def two_pole_settling(crossing, margin, accuracy=measurements.ACCURACY):
     """Time in s at which the two-pole step enters and stays within accuracy of 1."""
     natural, zeta = two_pole(crossing, margin)
     slowest = zeta * natural if zeta <= 1 else natural * (zeta - math.sqrt(zeta ** 2 - 1))
@@ -180,25 +180,25 @@ def settling_agrees(estimate, simulated):
 def design_of(loop, path=ota.SIZES_FILE):
     """The table of the sizes file for the OTA of one loop: the design that serves it, where the file has it."""
     tables = tomllib.loads(Path(path).read_text())
-    served = [name for name, loops in ota_sizing.DESIGNS.items() if loop in loops and name in tables]
+    served = [name for name, loops in ota_loops.DESIGNS.items() if loop in loops and name in tables]
     return ota.read_sizes(path, served[0] if served else "ota")
 
 
 def setup(loop, point=POINT, design=None):
     """(netlist, model, caps, ibias) of a loop at a point, as the sizing's evaluate_point makes them."""
     process, temperature, passives = point
-    netlist, ibias, _ = ota_sizing.prepare(design or design_of(loop), point)
-    return netlist, ota_sizing.header(process, temperature, passives), ota_sizing.plan_capacitors(), ibias
+    netlist, ibias, _ = ota_loops.prepare(design or design_of(loop), point)
+    return netlist, spice.header(process, temperature, passives), ota_loops.plan_capacitors(), ibias
 
 
 def step_deck(loop, netlist, model, caps, ibias, sign):
     """The settle bench of one loop with its signals held at VREF and STEP on the quiet input at STEP_AT."""
-    text = ota_sizing.settle_deck(loop, netlist, model, caps, ibias)
-    text, held = re.subn(r"(?m)^(vvin vin|vv1 v1|vv2 v2) 0 .*$", lambda found: f"{found[1]} 0 {ota_sizing.VREF:g}", text)
-    level = ota_sizing.VCMI + sign * STEP
+    text = ota_loops.settle_deck(loop, netlist, model, caps, ibias)
+    text, held = re.subn(r"(?m)^(vvin vin|vv1 v1|vv2 v2) 0 .*$", lambda found: f"{found[1]} 0 {ota_loops.VREF:g}", text)
+    level = ota_loops.VCMI + sign * STEP
     text, stepped = re.subn(r"(?m)^vquiet quiet 0 \S+$",
-                            f"vquiet quiet 0 pwl(0 {ota_sizing.VCMI:g} {STEP_AT:.6g} {ota_sizing.VCMI:g} "
-                            f"{STEP_AT + ota_sizing.EDGE:.6g} {level:.6g})", text)
+                            f"vquiet quiet 0 pwl(0 {ota_loops.VCMI:g} {STEP_AT:.6g} {ota_loops.VCMI:g} "
+                            f"{STEP_AT + ota_loops.EDGE:.6g} {level:.6g})", text)
     if not held or stepped != 1:
         raise EvaluationError(f"the settle bench of {loop} has not the signal and quiet sources of a step deck")
     return text
@@ -210,8 +210,8 @@ def run_step(folder, loop, netlist, model, caps, ibias):
     for sign, name in ((1, "rise"), (-1, "fall")):
         part = Path(folder) / name
         part.mkdir(parents=True, exist_ok=True)
-        ota_sizing.ota_hand.run(part, "settle", step_deck(loop, netlist, model, caps, ibias, sign))
-        waveforms.append(ota_sizing.read_table(part / "settle.txt", 2)[1])
+        spice.run(part, "settle", step_deck(loop, netlist, model, caps, ibias, sign))
+        waveforms.append(measurements.read_table(part / "settle.txt", 2)[1])
     rise, fall = waveforms
     times = np.arange(0, min(rise[-1, 0], fall[-1, 0]), 5e-12)
     return times, (np.interp(times, rise[:, 0], rise[:, 1]) - np.interp(times, fall[:, 0], fall[:, 1])) / 2
@@ -224,34 +224,34 @@ def measure(folder, loop, point=POINT, design=None):
     found = {"loop": loop, "point": point}
 
     loop_folder = folder / "loop"
-    found["crossing_mhz"], found["pm_deg"], found["gm_db"] = ota_sizing.run_loop_gain(loop_folder, loop, netlist, model, caps, ibias)
-    _, data = ota_sizing.read_table(loop_folder / "loop.txt", 9)
+    found["crossing_mhz"], found["pm_deg"], found["gm_db"] = ota_loops.run_loop_gain(loop_folder, loop, netlist, model, caps, ibias)
+    _, data = measurements.read_table(loop_folder / "loop.txt", 9)
     found["frequencies"] = data[:, 0]
-    found["readings"] = [ota_sizing.complex_columns(data, 1 + 2 * k) for k in range(4)]
-    found["loop_gain"] = ota_sizing.tian(*found["readings"])
+    found["readings"] = [measurements.complex_columns(data, 1 + 2 * k) for k in range(4)]
+    found["loop_gain"] = measurements.tian(*found["readings"])
 
     times, output = run_step(folder / "step", loop, netlist, model, caps, ibias)
-    start = STEP_AT + ota_sizing.EDGE / 2
+    start = STEP_AT + ota_loops.EDGE / 2
     found["step_times"], found["step_output"] = times, output
     found["overshoot"] = overshoot(times, output, start)
-    found["step_settle_ns"] = ota_sizing.settling_time(times, output, start) * 1e9
+    found["step_settle_ns"] = measurements.settling_time(times, output, start) * 1e9
     after, fraction = response(times, output, start)
     found["step_simulated"] = np.interp(COMPARED, after, fraction)
     found["step_computed"] = loop_step(found["frequencies"], found["loop_gain"], COMPARED)
 
     found["two_pole_settle_ns"] = two_pole_settling(found["crossing_mhz"] * 1e6, found["pm_deg"]) * 1e9
-    found["settle_ns"] = ota_sizing.run_settle(folder / "settle", loop, netlist, model, caps, ibias)
+    found["settle_ns"] = ota_loops.run_settle(folder / "settle", loop, netlist, model, caps, ibias)
     return found
 
 
 def main():
     parser = argparse.ArgumentParser(description="second methods for the loop figures of the OTA sizing at ff_hot")
-    parser.add_argument("loops", nargs="*", help=f"of {', '.join(ota_sizing.LOOPS)}; all by default")
+    parser.add_argument("loops", nargs="*", help=f"of {', '.join(ota_loops.LOOPS)}; all by default")
     parser.add_argument("--workers", type=int, default=1)
     args = parser.parse_args()
-    loops = args.loops or list(ota_sizing.LOOPS)
-    if set(loops) - set(ota_sizing.LOOPS):
-        parser.error(f"there is no loop {', '.join(sorted(set(loops) - set(ota_sizing.LOOPS)))}")
+    loops = args.loops or list(ota_loops.LOOPS)
+    if set(loops) - set(ota_loops.LOOPS):
+        parser.error(f"there is no loop {', '.join(sorted(set(loops) - set(ota_loops.LOOPS)))}")
     with tempfile.TemporaryDirectory() as folder:
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
             results = list(pool.map(lambda loop: measure(Path(folder) / loop, loop), loops))

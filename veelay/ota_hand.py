@@ -3,12 +3,11 @@
 import argparse
 import cmath
 import math
-import os
 import re
-import shutil
-import subprocess
 import tempfile
 from pathlib import Path
+
+from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "ota.spice"
@@ -22,18 +21,8 @@ LOAD = 1.5e-12
 # Cc off by a factor of 2.
 TOLERANCE = 0.12
 
-# process, temperature and passives of each corner
-CORNERS = {"tt": ("tt", 27, None), "ss_cold": ("ss", -40, "high"), "ff_hot": ("ff", 125, "low")}
-
 DEVICES = {1: "pfet", 2: "pfet", 3: "nfet", 4: "nfet", 5: "pfet", 6: "nfet", 7: "pfet", 8: "pfet"}
 QUANTITIES = ("id", "gm", "gds", "vds", "vdsat", "cgg")
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|^.*\bfailed!\s*$")
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def instance_sizes(netlist, name):
@@ -41,35 +30,10 @@ def instance_sizes(netlist, name):
     line = re.search(rf"(?im)^{name}\s.*$", netlist)
     if not line:
         raise ValueError(f"the schematic has no {name}")
-    sides = {key.lower(): float(value) for key, value in re.findall(rf"\b([WLwl])\s*=\s*({NUMBER})(?!\S)", line[0])}
+    sides = {key.lower(): float(value) for key, value in re.findall(rf"\b([WLwl])\s*=\s*({spice.NUMBER})(?!\S)", line[0])}
     if set(sides) != {"w", "l"}:
         raise ValueError(f"{name} needs W and L in um: {line[0]}")
     return sides["w"], sides["l"]
-
-
-def figure(text, name):
-    """The last value printed as 'name = number'."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S*)", text)
-    if not found:
-        raise ValueError(f"{name} is not in the output")
-    if not re.fullmatch(NUMBER, found[-1]) or not math.isfinite(value := float(found[-1])):
-        raise ValueError(f"{name} = {found[-1]!r} is not a number")
-    return value
-
-
-def models(corner):
-    if "PDK_ROOT" not in os.environ:
-        raise SimulationError("PDK_ROOT is not set")
-    folder = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
-    if not (folder / "sky130.lib.spice").exists():
-        raise SimulationError(f"{folder / 'sky130.lib.spice'} does not exist")
-    process, temperature, passives = CORNERS[corner]
-    lines = [f".lib {folder / 'sky130.lib.spice'} {process}"]
-    # The kit pairs its passive corners with typical transistors only, so the
-    # passive parameters are loaded again after the section, and the last wins.
-    if passives:
-        lines += [f".include {folder / 'continuous' / f'parameters_{part}_{passives}.spice'}" for part in ("res", "cap")]
-    return lines + [f".temp {temperature}"]
 
 
 def deck(corner="tt"):
@@ -82,7 +46,7 @@ def deck(corner="tt"):
     names = " ".join(f"{quantity}{n}" for n in DEVICES for quantity in QUANTITIES)
     return "\n".join([
         f"ota bench at {corner}, with the operating point of every device",
-        *models(corner),
+        *spice.models(corner),
         ".param vdd=1.2",
         f".include {SCHEMATIC}",
         *body,
@@ -110,38 +74,14 @@ def deck(corner="tt"):
     ])
 
 
-def check(text):
-    """Raises on the lines of an ngspice log that make its figures worthless."""
-    if bad := ERROR.search(text):
-        raise SimulationError(f"ngspice: {bad[0].strip()}")
-
-
-def run(folder, name, text):
-    """Runs the deck text as name.sp in folder, ngspice in batch mode on one thread; returns its checked log."""
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise SimulationError("ngspice is not on the PATH")
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice ended with code {done.returncode}")
-    check(log)
-    return log
-
-
 def simulate(folder, corner="tt"):
     """Runs the bench with the probes in folder; returns its log."""
-    return run(folder, "ota_hand", deck(corner))
+    return spice.run(folder, "ota_hand", deck(corner))
 
 
 def compare(text, cc_scale=1):
     """(estimate, simulated) unity-gain bandwidth in Hz, the estimate the closed-form crossing of hand()."""
-    return hand(text, cc_scale)[1]["crossing"], figure(text, "ugbw_mhz") * 1e6
+    return hand(text, cc_scale)[1]["crossing"], spice.figure(text, "ugbw_mhz") * 1e6
 
 
 def agrees(estimate, simulated):
@@ -153,9 +93,9 @@ def hand(text, cc_scale=1):
 
     cc_scale multiplies the Cc of the log, to show how far an error in Cc moves the figures.
     """
-    device = {n: {quantity: abs(figure(text, f"{quantity}{n}")) for quantity in QUANTITIES} for n in DEVICES}
-    cc, rz = figure(text, "cc_farad") * cc_scale, figure(text, "rz_ohm")
-    gm1, gm3, gm6 = figure(text, "gm_pair"), device[3]["gm"], device[6]["gm"]
+    device = {n: {quantity: abs(spice.figure(text, f"{quantity}{n}")) for quantity in QUANTITIES} for n in DEVICES}
+    cc, rz = spice.figure(text, "cc_farad") * cc_scale, spice.figure(text, "rz_ohm")
+    gm1, gm3, gm6 = spice.figure(text, "gm_pair"), device[3]["gm"], device[6]["gm"]
     c1 = device[6]["cgg"]
     found = {
         "gbw": gm1 / (2 * math.pi * cc),
@@ -187,7 +127,7 @@ def hand(text, cc_scale=1):
 
 def main():
     parser = argparse.ArgumentParser(description="closed-form figures of the OTA from the bench's operating point")
-    parser.add_argument("corner", nargs="?", default="tt", choices=list(CORNERS))
+    parser.add_argument("corner", nargs="?", default="tt", choices=list(spice.CORNERS))
     corner = parser.parse_args().corner
     with tempfile.TemporaryDirectory() as folder:
         text = simulate(folder, corner)
@@ -203,9 +143,9 @@ def main():
     print(f"phase_margin = {found['phase_margin']:.1f} deg")
     print(f"dc_gain_db = {found['dc_gain_db']:.1f}")
     print(f"slew = {found['slew'] / 1e6:.2f} V/us")
-    simulated = figure(text, "ugbw_mhz") * 1e6
-    print(f"bench: ugbw_mhz = {simulated / 1e6:.2f}, ol_pm_deg = {figure(text, 'ol_pm_deg'):.1f}, dc_gain_db = {figure(text, 'dc_gain_db'):.1f}, "
-          f"slew_v_per_us = {figure(text, 'slew_v_per_us'):.2f}")
+    simulated = spice.figure(text, "ugbw_mhz") * 1e6
+    print(f"bench: ugbw_mhz = {simulated / 1e6:.2f}, ol_pm_deg = {spice.figure(text, 'ol_pm_deg'):.1f}, dc_gain_db = {spice.figure(text, 'dc_gain_db'):.1f}, "
+          f"slew_v_per_us = {spice.figure(text, 'slew_v_per_us'):.2f}")
     print(f"bench ugbw / crossing = {simulated / found['crossing']:.3f}, bench ugbw / gbw = {simulated / found['gbw']:.3f}")
     for scale in (0.5, 2):
         crossing = hand(text, scale)[1]["crossing"]

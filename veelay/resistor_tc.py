@@ -8,7 +8,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from . import ota_hand
+from . import spice
 
 # corner files of each resistor corner, in libs.tech/combined and in the older libs.tech/ngspice
 CORNERS = {
@@ -120,7 +120,7 @@ def currents(cold, hot, budget=BUDGET):
 
 def deck():
     lines = ["res_xhigh_po at three temperatures, W = 0.35 um, L = 10 um, 1 V, tt",
-             ota_hand.models("tt")[0],
+             spice.models("tt")[0],
              "v1 top 0 1",
              "xr top bottom 0 sky130_fd_pr__res_xhigh_po W=0.35 L=10",
              "vsense bottom 0 0",
@@ -132,8 +132,8 @@ def deck():
 
 def simulate(folder):
     """Current in A of one resistor at each of TEMPERATURES, as ngspice gives it."""
-    log = ota_hand.run(folder, "resistor_tc", deck())
-    return {temperature: abs(ota_hand.figure(log, f"current_{name}")) for name, temperature in TEMPERATURES.items()}
+    log = spice.run(folder, "resistor_tc", deck())
+    return {temperature: abs(spice.figure(log, f"current_{name}")) for name, temperature in TEMPERATURES.items()}
 
 
 def main():

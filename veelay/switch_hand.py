@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import tech
 from .filter import plan
-from .ota_hand import CORNERS, NUMBER, SimulationError, figure, models, run
+from .spice import CORNERS, NUMBER, SimulationError, figure, models, run
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "tgate.spice"

@@ -22,11 +22,16 @@ The project needs the command `signoff` on the PATH. `make test` ends with `sign
 
 `python -m veelay.ota_sizing --trials N --seed S --write` sizes the OTAs of OA1 (design `ota`), OA2 (`ota2`) and the deglitcher (`ota_deglitcher`) with Optuna's TPE sampler over batch ngspice, each in its own loop of the filter at tt, ss and ff at -40 and 125 C and at ss_cold and ff_hot, with every trial's layout extracted through `signoff extract`, and writes the best sizes to `veelay/ota_sizes.toml`, which the layout and the schematic read. `--workers` sets how many ngspice runs go at a time, `--near F` refines the committed sizes within the fraction F of each, and `--check` runs the committed sizes at every point without a search. `python -m veelay.ota_check` compares the loop figures with a second method at ff_hot. Each design of the sizes file names the command that wrote it (written_by). It drives ngspice as a batch program. InSpice was tried first and installs, but its releases 1.6.2 and 1.6.3.3 do not import under Python 3.11 (an f-string syntax of Python 3.12 in `InSpice.Spice.NgSpice.Shared`).
 
+Any loop's decks can be written at any point and run by hand with plain ngspice. The first command below extracts the design's layout and writes the decks that the sizing runs for it at that point to `build/decks/ota_deglitcher_ff_hot`, each in a folder of its own with the `.spiceinit` of the run, and prints a line like the second for each deck. `--schematic` puts the schematic in the loops in place of the extraction.
+
+    python -m veelay.ota_loops --design ota_deglitcher --point ff_hot
+    cd build/decks/ota_deglitcher_ff_hot/deglitcher_loop && ngspice -b loop.sp
+
 ## Layout
 
 | path | holds |
 |---|---|
-| veelay/ | the Python package: tech rules, primitives, blocks, layout check, OTA and switch hand calculations, OTA sizing and bias law, resistor temperature factors, filter equations and model |
+| veelay/ | the Python package: tech rules and routing, primitives, blocks, layout check, the ngspice runner and model lines (`veelay.spice`), the OTA's loops (`veelay.ota_loops`), their measurements (`veelay.measurements`) and sizing (`veelay.ota_sizing`), OTA and switch hand calculations, bias law, resistor temperature factors, filter equations and model |
 | cells/ | the schematics, as SPICE netlists |
 | benches/ | ngspice decks for `signoff` |
 | signoff/ | the sign-off configuration, the specification and the pending list |
