@@ -153,8 +153,8 @@ Findings
        ota_settle, ota2_settle, deglitcher_settle, ota_pm and ota2_pm hold
        at all six points: the settling times are at most 74.2, 73.3 and
        75.9 ns against 77.7 ns, and the margins at least 70.7 and 70.6
-       degrees. deglitcher_pm reads 63.5 degrees at ff_hot, 125 C and is a
-       stretch row until met (Two-stage Miller OTAs, sections After
+       degrees. deglitcher_pm reads 63.5 degrees at ff_hot, 125 C and stands
+       on signoff/pending until met (Two-stage Miller OTAs, sections After
        extraction and Limits of this sizing). The switch bench of ``signoff
        sim signoff/postfilter.toml switch --corner ss_cold`` on the extracted
        gate gives 14.10 kOhm at 0.6 V and 35.7 ns to settle C12 to 0.05

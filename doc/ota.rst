@@ -335,7 +335,7 @@ The other runs are those of ``evaluate_point`` in ``veelay.ota_loops``, which ru
      - kit
      - body length of ``res_xhigh_po`` in the runs over the drawn one
 
-The project rows ota_settle, ota2_settle and deglitcher_settle hold each settling time to 77.7 ns, which is 45 percent of the 5.6448 MHz period less 2 ns of non-overlap, and ota_pm, ota2_pm and deglitcher_pm hold each loop to a phase margin of at least 70 degrees (deglitcher_pm as a stretch row, section Limits of this sizing). The stretch rows ota_gain, ota_ugbw and ota_slew read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck.
+The project rows ota_settle, ota2_settle and deglitcher_settle hold each settling time to 77.7 ns, which is 45 percent of the 5.6448 MHz period less 2 ns of non-overlap, and ota_pm, ota2_pm and deglitcher_pm hold each loop to a phase margin of at least 70 degrees. deglitcher_pm is missed and stands on signoff/pending (section Limits of this sizing). The stretch rows ota_gain, ota_ugbw and ota_slew read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck.
 
 The bench runs alone with ``signoff sim signoff/postfilter.toml ota --corner CORNER`` (or ``ota_deglitcher``), on the schematic with ``--schematic``.
 
@@ -587,7 +587,7 @@ The results below are from ``signoff run signoff/postfilter.toml`` in ``.ci/run`
      - 124.2
      - 7.28
 
-Every row of ``ota`` and ``ota2`` holds at the six points. OA1 settles in at most 74.2 ns (ss_cold, -40 C) with a margin of at least 70.7 degrees (ff_hot, 125 C), and OA2 in at most 73.3 ns with at least 70.6 degrees at the same points. The deglitcher settles in at most 75.9 ns, but its margin is 69.6 degrees at ff_hot, -40 C and 63.5 degrees at ff_hot, 125 C, so deglitcher_pm is missed and stands as a stretch row. These figures equal those of the search at the same points, because the search runs the same extraction through the same code. The stretch rows read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck with 1.5 pF: the slew rate of 1.385 V/us holds everywhere (8.0 V/us at worst), while the 60 dB gain is missed at 125 C on ff_hot and the 28.224 MHz bandwidth at ff_hot, -40 C.
+Every row of ``ota`` and ``ota2`` holds at the six points. OA1 settles in at most 74.2 ns (ss_cold, -40 C) with a margin of at least 70.7 degrees (ff_hot, 125 C), and OA2 in at most 73.3 ns with at least 70.6 degrees at the same points. The deglitcher settles in at most 75.9 ns, but its margin is 69.6 degrees at ff_hot, -40 C and 63.5 degrees at ff_hot, 125 C, so deglitcher_pm is missed and stands on signoff/pending. These figures equal those of the search at the same points, because the search runs the same extraction through the same code. The stretch rows read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck with 1.5 pF: the slew rate of 1.385 V/us holds everywhere (8.0 V/us at worst), while the 60 dB gain is missed at 125 C on ff_hot and the 28.224 MHz bandwidth at ff_hot, -40 C.
 
 Second methods
 --------------
@@ -678,7 +678,7 @@ With Rz near its shortest body, the zero lies above gm1 / (2 pi Cc) at every cor
 Limits of this sizing
 ---------------------
 
-The deglitcher's OTA misses its margin. Its best sizing gives 63.5 degrees at ff_hot, 125 C, and 49.1 dB of DC gain with its 100 kOhm at ff, 125 C, and the row deglitcher_pm is a stretch row until a sizing holds it (signoff/pending). At ss_cold the resistor corner and the coefficient make Rz 1.36 times its nominal value and at ff_hot 0.68 times, a spread of two. Where Rz is short enough that its zero stays above the crossing at ss_cold, the zero is far above the output pole at ff_hot, and the 2 pF and 100 kOhm of VOUT put that pole near the crossing. An Rz that follows 1 / gm6 over temperature, such as a MOSFET in triode, would let the zero cancel the output pole at every corner, and is the next step for this loop.
+The deglitcher's OTA misses its margin. Its best sizing gives 63.5 degrees at ff_hot, 125 C, and 49.1 dB of DC gain with its 100 kOhm at ff, 125 C, and the row deglitcher_pm stands on signoff/pending until a sizing holds it. At ss_cold the resistor corner and the coefficient make Rz 1.36 times its nominal value and at ff_hot 0.68 times, a spread of two. Where Rz is short enough that its zero stays above the crossing at ss_cold, the zero is far above the output pole at ff_hot, and the 2 pF and 100 kOhm of VOUT put that pole near the crossing. An Rz that follows 1 / gm6 over temperature, such as a MOSFET in triode, would let the zero cancel the output pole at every corner, and is the next step for this loop.
 
 The three OTAs draw 340 uA together at ff_hot, 125 C (116.8, 99.3 and 124.2 uA, IBIAS included) and 238 uA at ss_cold, -40 C (81.7, 69.4 and 87.0 uA) in ``signoff run signoff/postfilter.toml``, against about 115 uA for the OTAs, the VCMI buffer and the bias at ss_cold in the plan's supply budget. What idd_active (400 uA at ff_hot) leaves for the VCMI buffer, the bias and the clocks is therefore small, and the supply bench will decide it.
 
