@@ -156,7 +156,7 @@ def measure(variables, name="ota"):
     # the design's loops, one run at a time
     try:
         found = ota_loops.evaluate_point(design, (process, temperature, passives), folder / "loops", netlist=netlist,
-                                          loops=loops, model=header)
+                                         loops=loops, model=header)
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"the loops in {folder / 'loops'}: {error}") from error
     figures.update(loop_figures(found, loops))

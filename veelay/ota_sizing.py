@@ -169,8 +169,8 @@ def assess(design, folder, loops, workers):
     except EvaluationError:
         return results, None, None
     if all(row[4] >= 0 for row in rows):
-        results.update(ota_loops.evaluate(design, folder, tuple(point for point in POINTS if point not in FIRST), loops, workers,
-                                extracted))
+        rest = tuple(point for point in POINTS if point not in FIRST)
+        results.update(ota_loops.evaluate(design, folder, rest, loops, workers, extracted))
         try:
             rows = judge(results, loops)
         except EvaluationError:
@@ -295,7 +295,8 @@ def main():
         for name in names:
             design = tables.get(name) or tables["ota"]
             folder = args.folder / f"{name}_check"
-            results = ota_loops.evaluate(design, folder, tuple(POINTS), DESIGNS[name], args.workers, ota_loops.extract(design, folder / "layout"))
+            extracted = ota_loops.extract(design, folder / "layout")
+            results = ota_loops.evaluate(design, folder, tuple(POINTS), DESIGNS[name], args.workers, extracted)
             report(name, results, judge(results, DESIGNS[name]))
             table(results, DESIGNS[name])
         return
@@ -314,7 +315,7 @@ def main():
         # the chosen sizing is run again at every point, so that its figures are complete
         folder = args.folder / f"{name}_best"
         results = ota_loops.evaluate(best["design"], folder, tuple(POINTS), DESIGNS[name], args.workers,
-                           ota_loops.extract(best["design"], folder / "layout"))
+                                     ota_loops.extract(best["design"], folder / "layout"))
         return best, records, results, time.time() - began
 
     # the designs are searched side by side, each with its own workers
