@@ -28,6 +28,8 @@ GAP = 2e-9
 WINDOW = 260e-9
 EDGE = 0.2e-9
 VIN_CHANGE = 8e-9
+# the two settle runs of a loop, whose signals step the output up and down
+STEPS = ((1, "up"), (-1, "down"))
 # the settling time given in the search to a run that has not settled by its end, in ns
 UNSETTLED = 1.5 * WINDOW * 1e9
 
@@ -282,7 +284,7 @@ def run_settle(folder, loop, netlist, model, caps, ibias):
     and takes from the other's. Each step is counted from the output just before the switches close.
     """
     times = []
-    for sign, name in ((1, "up"), (-1, "down")):
+    for sign, name in STEPS:
         (folder / name).mkdir(parents=True, exist_ok=True)
         spice.run(folder / name, "settle", settle_deck(loop, netlist, model, caps, ibias, sign))
         _, data = measurements.read_table(folder / name / "settle.txt", 2)
@@ -358,27 +360,35 @@ def evaluate_point(design, point, folder, netlist=None, loops=LOOPS, model=None)
 
 # the whole evaluation
 
-def evaluate(design, folder, points=tuple(POINTS), loops=LOOPS, workers=1, extracted=None):
-    """{point: figures} of one design, every run of every point in one pool of workers.
+def runs(design, point, loops=LOOPS, extracted=None):
+    """[(folder under the point's, name of its figures, run function, arguments after the folder)] of one point.
 
-    The loops run on extracted, the OTA extracted from the design's layout, where it is given, and
-    on the schematic otherwise. The open loop, whose figures are at DC and in the audio band, runs
-    on the schematic, whose devices keep the names that the headroom probes read. A point whose
-    runs fail has its first error as text in place of figures.
+    point is a name of POINTS or (process, temperature, passives). The loops run on extracted where
+    it is given and on the schematic otherwise; the open loop runs on the schematic, whose devices
+    keep the names that the headroom probes read.
+    """
+    point = POINTS[point] if isinstance(point, str) else point
+    schematic = ota.schematic(design)
+    model = spice.header(*point)
+    netlist, ibias, factor = prepare(design, point, extracted or schematic)
+    caps = plan_capacitors()
+    found = []
+    for loop in loops:
+        found.append((loop, f"{loop}_settle_ns", run_settle, (loop, netlist, model, caps, ibias)))
+        found.append((f"{loop}_loop", loop, run_loop_gain, (loop, netlist, model, caps, ibias)))
+    found.append(("open_loop", None, run_open_loop, (scale_resistors(schematic, factor), model, ibias, loops)))
+    return found
+
+
+def evaluate(design, folder, points=tuple(POINTS), loops=LOOPS, workers=1, extracted=None):
+    """{point: figures} of one design, the runs of every point in one pool of workers.
+
+    extracted is the OTA extracted from the design's layout, which the loops run on where it is
+    given (runs). A point whose runs fail has its first error as text in place of figures.
     """
     folder = Path(folder)
-    schematic = ota.schematic(design)
-    caps = plan_capacitors()
-    tasks = []
-    for point in points:
-        process, temperature, passives = POINTS[point]
-        model = spice.header(process, temperature, passives)
-        netlist, ibias, factor = prepare(design, POINTS[point], extracted or schematic)
-        for loop in loops:
-            tasks.append((point, f"{loop}_settle_ns", run_settle, (folder / point / loop, loop, netlist, model, caps, ibias)))
-            tasks.append((point, loop, run_loop_gain, (folder / point / f"{loop}_loop", loop, netlist, model, caps, ibias)))
-        tasks.append((point, None, run_open_loop, (folder / point / "open_loop", scale_resistors(schematic, factor),
-                                                   model, ibias, loops)))
+    tasks = [(point, name, function, (folder / point / part, *arguments))
+             for point in points for part, name, function, arguments in runs(design, point, loops, extracted)]
 
     def one(task):
         point, name, function, arguments = task
@@ -417,18 +427,15 @@ def write_decks(design, point, folder, loops=LOOPS, extracted=None):
     `ngspice -b NAME.sp` there repeats the run. Returns the decks' paths.
     """
     folder = Path(folder)
-    schematic = ota.schematic(design)
-    caps = plan_capacitors()
-    point = POINTS[point] if isinstance(point, str) else point
-    model = spice.header(*point)
-    netlist, ibias, factor = prepare(design, point, extracted or schematic)
     written = []
-    for loop in loops:
-        for sign, name in ((1, "up"), (-1, "down")):
-            written.append(spice.write(folder / loop / name, "settle", settle_deck(loop, netlist, model, caps, ibias, sign)))
-        written.append(spice.write(folder / f"{loop}_loop", "loop", loop_gain_deck(loop, netlist, model, caps, ibias)))
-    text, _ = open_loop_deck(scale_resistors(schematic, factor), model, ibias)
-    written.append(spice.write(folder / "open_loop", "open_loop", text))
+    for part, _, function, arguments in runs(design, point, loops, extracted):
+        if function is run_settle:
+            written += [spice.write(folder / part / name, "settle", settle_deck(*arguments, sign)) for sign, name in STEPS]
+        elif function is run_loop_gain:
+            written.append(spice.write(folder / part, "loop", loop_gain_deck(*arguments)))
+        else:
+            netlist, model, ibias, _ = arguments
+            written.append(spice.write(folder / part, "open_loop", open_loop_deck(netlist, model, ibias)[0]))
     return written
 
 
