@@ -66,6 +66,196 @@ The constant-gm bias on ``res_xhigh_po`` of the plan gives n UT ln K / R instead
 
 Scaled to give the same current at ss_cold, where the loops are slowest, the reference draws 1.36 times that current at ff_hot, and the resistor bias 3.43 times with its coefficient (2.74 times without). The OTAs are therefore sized with the reference, and the bias cell is to be chosen from these figures.
 
+Bias mismatch
+-------------
+
+In the chip, IBIAS is sunk by an output device of the bias cell, an NMOS mirror of ``nfet_01v8_lvt`` whose reference diode is shared by the three OTAs. The current that reaches the tail and the second stage therefore carries the mismatch of two mirrors: the bias cell's diode (XMN1) against the OTA's output device (XMN2), and the OTA's diode XM8 against XM5 and XM7. The bias cell is not drawn yet, and its pair is taken as 4 fingers of 2 um by 8 um for the diode and for each output device alike (W = 8 um, L = 8 um, ``BIAS_PAIR`` in ``veelay.bias_mismatch``). The long device keeps the output resistance high, and W/L of 1 keeps gm/I low (8.0 /V at ff_hot), so the pair's share of the mismatch stays below that of XM8. Its output device keeps at least 0.26 V of margin above its saturation voltage at both points.
+
+``python -m veelay.bias_mismatch`` places copies of this chain in one ngspice deck for each design and point. Each copy has its own reference current into XMN1 and its own XMN2, XM8, XM5 and XM7, whose model, W, L, nf, ad, as, pd and ps are those that ``veelay.blocks.ota.schematic`` writes for the design. The drain of XM5 is held at 0.9 V (VCMI plus the pair's |VGS|) and that of XM7 at VREF (0.6 V), and the currents of both sources are read at the operating point. The reference is the current of ``veelay.bias_law`` at the point. The deck's model lines are those of ``veelay.spice.header`` with a mismatch seed, which sets MC_MM_SWITCH to 1 and writes the seed as ``.options seed``, so every instance draws its own threshold shift by AGAUSS and the same seed gives the same draws. Note that ngspice 45 does not seed these draws from a ``rndseed`` set in ``.spiceinit``. A second deck with one copy and MC_MM_SWITCH at 0 gives the nominal currents and the gm/I of every device. ``--samples`` sets the copies of a deck (200 by default), ``--seed`` the seed (1 by default), and ``--write`` writes the figures to ``veelay/bias_mismatch.toml``. ``--workers N`` runs N decks side by side, and names of designs after the command run those alone.
+
+The figures below were written by ``python -m veelay.bias_mismatch --workers 2 --write``, with 200 copies a deck and seed 1. Sigma is the standard deviation of the copies in percent of the nominal current. The mean of the copies lies within 0.15 percent of the nominal current in every case, and 200 copies leave about 5 percent of uncertainty on each sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Point
+     - IBIAS (uA)
+     - Tail (uA)
+     - Tail sigma (%)
+     - Tail 3 sigma (%)
+     - OUT (uA)
+     - OUT sigma (%)
+     - OUT 3 sigma (%)
+   * - ``ota``
+     - ss_cold
+     - 3.38
+     - 15.73
+     - 3.23
+     - 9.68
+     - 62.31
+     - 2.91
+     - 8.74
+   * - ``ota``
+     - ff_hot
+     - 4.60
+     - 21.95
+     - 1.70
+     - 5.09
+     - 89.20
+     - 1.61
+     - 4.83
+   * - ``ota2``
+     - ss_cold
+     - 3.12
+     - 14.54
+     - 3.33
+     - 10.00
+     - 51.51
+     - 3.02
+     - 9.05
+   * - ``ota2``
+     - ff_hot
+     - 4.25
+     - 20.39
+     - 1.77
+     - 5.30
+     - 73.86
+     - 1.67
+     - 5.02
+   * - ``ota_deglitcher``
+     - ss_cold
+     - 3.21
+     - 14.93
+     - 3.29
+     - 9.89
+     - 68.49
+     - 2.96
+     - 8.89
+   * - ``ota_deglitcher``
+     - ff_hot
+     - 4.37
+     - 20.91
+     - 1.74
+     - 5.23
+     - 98.15
+     - 1.64
+     - 4.93
+
+The 3-sigma tail current of every design is above 5 percent at both points, and near 10 percent at ss_cold, where the PMOS mirror of ``ota`` runs at a gm/I of 11.3 /V against 6.3 /V at ff_hot. XM8 (2 fingers, 16 um2) gives most of it, because the kit's threshold constant of ``pfet_01v8_lvt`` is twice that of ``nfet_01v8_lvt``. For a design over 5 percent the command runs two alternatives at both points, without any change to the sizes file. In the first, XM8 has as many fingers as the tail (10), and IBIAS and the fingers of the bias cell's output device are raised five times with it, so every current of the OTA stays. In the second, the bias cell's pair is 4 fingers of 4 um by 16 um (``LARGE_PAIR``), four times the area at the same W/L.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Point
+     - Alternative
+     - IBIAS (uA)
+     - Tail sigma (%)
+     - Tail 3 sigma (%)
+     - OUT sigma (%)
+     - OUT 3 sigma (%)
+   * - ``ota``
+     - ss_cold
+     - XM8 of 10 fingers
+     - 16.89
+     - 1.98
+     - 5.93
+     - 1.56
+     - 4.68
+   * - ``ota``
+     - ss_cold
+     - pair of W=16 L=16
+     - 3.38
+     - 3.12
+     - 9.35
+     - 2.80
+     - 8.39
+   * - ``ota``
+     - ff_hot
+     - XM8 of 10 fingers
+     - 23.02
+     - 1.05
+     - 3.15
+     - 0.88
+     - 2.65
+   * - ``ota``
+     - ff_hot
+     - pair of W=16 L=16
+     - 4.60
+     - 1.62
+     - 4.85
+     - 1.52
+     - 4.56
+   * - ``ota2``
+     - ss_cold
+     - XM8 of 10 fingers
+     - 15.59
+     - 2.04
+     - 6.13
+     - 1.62
+     - 4.87
+   * - ``ota2``
+     - ss_cold
+     - pair of W=16 L=16
+     - 3.12
+     - 3.22
+     - 9.66
+     - 2.90
+     - 8.68
+   * - ``ota2``
+     - ff_hot
+     - XM8 of 10 fingers
+     - 21.25
+     - 1.09
+     - 3.28
+     - 0.93
+     - 2.77
+   * - ``ota2``
+     - ff_hot
+     - pair of W=16 L=16
+     - 4.25
+     - 1.69
+     - 5.05
+     - 1.58
+     - 4.74
+   * - ``ota_deglitcher``
+     - ss_cold
+     - XM8 of 10 fingers
+     - 16.02
+     - 2.02
+     - 6.06
+     - 1.57
+     - 4.72
+   * - ``ota_deglitcher``
+     - ss_cold
+     - pair of W=16 L=16
+     - 3.21
+     - 3.19
+     - 9.56
+     - 2.84
+     - 8.53
+   * - ``ota_deglitcher``
+     - ff_hot
+     - XM8 of 10 fingers
+     - 21.84
+     - 1.08
+     - 3.24
+     - 0.90
+     - 2.69
+   * - ``ota_deglitcher``
+     - ff_hot
+     - pair of W=16 L=16
+     - 4.37
+     - 1.66
+     - 4.99
+     - 1.55
+     - 4.65
+
+The larger XM8 takes the tail's 3 sigma to about 6 percent at ss_cold and 3.2 percent at ff_hot, at the cost of five times the IBIAS in every OTA (13.5 uA more at ss_cold and 18.4 uA more at ff_hot for ``ota``). The larger pair takes less than 5 percent off each sigma (3.23 to 3.12 percent for the tail of ``ota`` at ss_cold), because the pair's share is small.
+
+The Pelgrom estimate is the second method. Each threshold sigma is the kit's sw_mm_vth0 of the model (``models_global.spice``) over sqrt(W L), and the sigma of a branch current is the gm/I of its device times the root sum of squares of the sigmas of XM8, of that device and of the bias cell's pair, the pair's taken to the gate of XM8 by the ratio of the gm/I of XMN2 to that of XM8. For ``ota`` at ff_hot the nominal copy gives gm/I of 8.04 /V for XMN2, 6.59 /V for XM8 and 6.34 /V for XM5, and threshold sigmas of 2.72 mV for XM8, 1.22 mV for XM5 and 0.68 mV for each device of the pair. The estimate of the tail's sigma is then 2.03 percent against 1.70 percent from the copies, a ratio of 0.84. Over every design and point the copies give 0.80 to 0.90 times the estimate. The estimate is high because the gate of a ``pfet_01v8_lvt`` diode of XM8's size moves by only 0.78 of a delvto shift at ff_hot (0.84 at ss_cold), while that of an ``nfet_01v8_lvt`` diode moves by all of it, as an alter of delvto on one device of a nominal deck shows. The command fails when the two differ by more than a factor of 2 for any design, point or branch.
+
 Loops
 -----
 

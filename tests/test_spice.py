@@ -76,6 +76,18 @@ def test_header_follows_the_point():
     assert all(line.startswith((".param", ".include", ".temp")) for line in text.splitlines())
 
 
+def test_header_with_a_mismatch_seed_turns_mismatch_on():
+    text = spice.header("ff", 125, "low", mismatch_seed=1)
+    assert text.startswith(".options seed=1\n.param MC_MM_SWITCH=1\n")
+    assert ".param MC_MM_SWITCH=0" not in text
+
+
+@pytest.mark.parametrize("seed", [0, -3, 2.5, "1", True])
+def test_header_refuses_a_seed_that_is_not_a_whole_number_from_1(seed):
+    with pytest.raises(ValueError, match="seed"):
+        spice.header("ff", 125, "low", mismatch_seed=seed)
+
+
 def test_header_without_the_kit_raises(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SimulationError, match="PDK_ROOT"):

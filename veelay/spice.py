@@ -48,12 +48,20 @@ def models(corner):
     return lines + [f".temp {temperature}"]
 
 
-def header(process, temperature, passives):
-    """The model lines of one point, in the order that signoff writes them."""
+def header(process, temperature, passives, mismatch_seed=None):
+    """The model lines of one point, in the order that signoff writes them.
+
+    A mismatch_seed turns on the kit's device mismatch, which each instance draws for itself.
+    The seed is written as an .options line of the deck, because ngspice 45 leaves the draws of
+    a netlist's parameters unseeded by a rndseed set in .spiceinit.
+    """
     folder = kit_folder()
     rescap = {"nom": "res_typical__cap_typical", "low": "res_low__cap_low", "high": "res_high__cap_high"}[passives]
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    if mismatch_seed is not None and (not isinstance(mismatch_seed, int) or isinstance(mismatch_seed, bool) or mismatch_seed < 1):
+        raise ValueError(f"the mismatch seed must be a whole number of at least 1, not {mismatch_seed!r}")
+    lines = [f".options seed={mismatch_seed}"] if mismatch_seed else []
+    lines += [f".param MC_MM_SWITCH={int(bool(mismatch_seed))}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {folder}/continuous/parameters_{part}.spice"
               for part in (f"fet_{process}", f"res_{passives}", f"cap_{passives}")]
     lines += [f".include {folder}/continuous/models_{part}.spice"
