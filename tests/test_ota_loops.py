@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -34,6 +35,43 @@ def test_netlist_without_resistor_fails():
     text = "\n".join(line for line in (CASES / "resistors.spice").read_text().split("\n") if "res_xhigh_po" not in line)
     with pytest.raises(EvaluationError):
         ota_loops.scale_resistors(text, 1.1)
+
+
+# prepare
+
+def triode_ota():
+    """The deglitcher's OTA with the triode nulling resistor of the study in place of XR1."""
+    lines = [line for line in (CASES / "triode_rz.spice").read_text().splitlines() if line.startswith("X")]
+    schematic = ota.schematic(ota.read_sizes(design="ota_deglitcher"))
+    text, count = re.subn(r"(?m)^XR1 .*$", "\n".join(lines), schematic)
+    assert count == 1
+    return text
+
+
+def test_prepare_scales_the_resistor_of_the_schematic():
+    design = ota.read_sizes(design="ota_deglitcher")
+    netlist, ibias, factor = ota_loops.prepare(design, ota_loops.POINTS["ss_cold"])
+    assert netlist == ota_loops.scale_resistors(ota.schematic(design), factor)
+    assert factor == pytest.approx(ota_loops.resistor_factor("high", -40))
+    assert ibias > 0
+
+
+def test_prepare_keeps_an_ota_without_resistor_as_it_is():
+    design = ota.read_sizes(design="ota_deglitcher")
+    text = triode_ota()
+    assert "res_xhigh_po" not in text and "XM12 n2 nb nz VSS" in text
+    netlist, ibias, factor = ota_loops.prepare(design, ota_loops.POINTS["ff_hot"], text)
+    assert netlist == text
+    assert (ibias, factor) == ota_loops.prepare(design, ota_loops.POINTS["ff_hot"])[1:]
+
+
+def test_decks_of_an_ota_without_resistor(tmp_path):
+    design = ota.read_sizes(design="ota_deglitcher")
+    written = ota_loops.write_decks(design, "ss_cold", tmp_path, ("deglitcher",), extracted=triode_ota())
+    loop = next(path for path in written if path.name == "loop.sp").read_text()
+    assert "XM12 n2 nb nz VSS" in loop and "res_xhigh_po" not in loop
+    # the open loop still runs on the design's own schematic, for its headroom probes
+    assert "res_xhigh_po" in next(path for path in written if path.name == "open_loop.sp").read_text()
 
 
 # decks written to run by hand

@@ -143,6 +143,9 @@ def measure(variables, name="ota"):
         raise BenchError(f"there is no design {name}")
     loops = ota_loops.DESIGNS[name]
 
+    # every design's Rz is a res_xhigh_po, so an extraction without one has lost it
+    if not ota_loops.RESISTOR.search(netlist):
+        raise BenchError("the netlist has no res_xhigh_po with a length")
     design = ota.read_sizes(design=name)
     scaled, current, factor = ota_loops.prepare(design, (process, temperature, passives), netlist)
 

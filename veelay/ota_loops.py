@@ -334,7 +334,10 @@ def prepare(design, point, netlist=None):
     """
     _, temperature, passives = point
     factor = resistor_factor(passives, temperature)
-    subcircuit = scale_resistors(netlist or ota.schematic(design), factor)
+    subcircuit = netlist or ota.schematic(design)
+    # an OTA whose Rz is a MOSFET in triode may hold no res_xhigh_po at all
+    if RESISTOR.search(subcircuit):
+        subcircuit = scale_resistors(subcircuit, factor)
     return subcircuit, bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature), factor
 
 
@@ -370,13 +373,13 @@ def runs(design, point, loops=LOOPS, extracted=None):
     point = POINTS[point] if isinstance(point, str) else point
     schematic = ota.schematic(design)
     model = spice.header(*point)
-    netlist, ibias, factor = prepare(design, point, extracted or schematic)
+    netlist, ibias, _ = prepare(design, point, extracted or schematic)
     caps = plan_capacitors()
     found = []
     for loop in loops:
         found.append((loop, f"{loop}_settle_ns", run_settle, (loop, netlist, model, caps, ibias)))
         found.append((f"{loop}_loop", loop, run_loop_gain, (loop, netlist, model, caps, ibias)))
-    found.append(("open_loop", None, run_open_loop, (scale_resistors(schematic, factor), model, ibias, loops)))
+    found.append(("open_loop", None, run_open_loop, (prepare(design, point, schematic)[0], model, ibias, loops)))
     return found
 
 
