@@ -285,7 +285,7 @@ The signals are 0.25 V from VREF and step so that their charges add in the outpu
 
 The open loop of the OTA runs at output levels of 0.35, 0.6 and 0.85 V, with the deglitcher's 100 kOhm to VREF for ``ota_deglitcher`` and without it for the others. It gives the DC gain (the least of the levels), the supply current and the input-referred flicker noise from 10 Hz to 22.05 kHz at 0.6 V, and the margin of the tail and of the pair above saturation at VCMI (headroom). The open loop runs on the schematic, whose devices keep their names for that probe, and the loops on the extracted OTA.
 
-The body length of every ``res_xhigh_po`` is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature, from 1.182 at ss_cold, -40 C to 0.795 at ff_hot, 125 C, because ngspice holds the body at one value over temperature. Rz therefore stays a ``res_xhigh_po``.
+The body length of every ``res_xhigh_po`` is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature, from 1.182 at ss_cold, -40 C to 0.795 at ff_hot, 125 C, because ngspice holds the body at one value over temperature. Rz therefore stays a ``res_xhigh_po``. An OTA netlist that holds no ``res_xhigh_po`` is run as it is.
 
 The decks of a design's loop at one point can be written out and run by hand. ``python -m veelay.ota_loops --design ota_deglitcher --point ff_hot`` extracts the design's layout through ``signoff extract`` and writes the decks that the sizing runs there to ``build/decks/ota_deglitcher_ff_hot``: the step up and the step down (``deglitcher/up/settle.sp``, ``deglitcher/down/settle.sp``), the loop gain (``deglitcher_loop/loop.sp``) and the open loop (``open_loop/open_loop.sp``). Each folder holds the ``.spiceinit`` of the run, and ``ngspice -b`` in that folder repeats it and writes its waveform (``settle.txt``, ``loop.txt``) beside the deck. The command prints one such line for each deck. ``--schematic`` puts the schematic in the loops in place of the extraction, ``--sizes FILE`` takes the design from another sizes file, and ``--folder`` names another folder. ``--point`` takes any of the sizing's eight points by its name in ``veelay.bias_law.POINTS`` (``ss_m40``, ``ff_125``, ``ss_cold``, ``ff_hot`` and the others), or any other point as process, temperature and passives (``ss,125,low`` for ss at 125 C with passives low).
 
@@ -469,6 +469,184 @@ Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share th
      - 18.35
 
 The search moved every design the same way from the first sizing. The pair is shorter (0.85 to 1.05 um against 2 um) with a larger gate area per side, the second stage carries three to four times the current of the first sizing at the same point, and Rz is near the shortest body of the kit, so that its zero stays above the crossing at ss_cold, where Rz is 1.36 times its nominal value. OA1's mirror stays long and large for its flicker noise, while OA2's is small and fast. In ``python3 -m veelay.ota_hand ss_cold``, which runs ``ota`` with IBIAS fixed at 2 uA, the pair sits at gm/Id of 20.3 and the second stage at 26.0.
+
+Nulling resistor
+----------------
+
+XR1 is a ``res_xhigh_po`` body, so its value follows the resistor corner and the kit's coefficient, while 1 / gm6 follows the bias law. Over the ten points of the tables below, at 0.6 V output, Rz of ``ota_deglitcher`` runs from 4.28 kOhm (passives low, 125 C) to 8.76 kOhm (passives high, -40 C) and 1 / gm6 from 488 to 681 Ohm, so Rz x gm6 runs from 7.1 to 16.0. The margin is least where this product is least.
+
+A MOSFET in triode whose conductance tracks gm6, after Allen and Holberg, was run in place of XR1 on the schematic. Its devices are those of ``tests/cases/triode_rz.spice``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Connection
+     - Fingers of W / L (um)
+   * - XM9
+     - PMOS current source on IBIAS, drain nb
+     - 2 x 4.0 / 2.0, as XM8
+   * - XM10
+     - NMOS diode from nb to nr
+     - 12 x 2.85 / 0.35
+   * - XM11
+     - NMOS diode from nr to VSS
+     - 2 x 2.85 / 0.35
+   * - XM12
+     - NMOS in triode from n2 to nz, gate nb
+     - 12 x 5.00 / 0.35
+
+XM11 carries IBIAS at the current density of XM6, which carries 22 times IBIAS in nearly 22 times the width, so nr sits at the gate voltage of XM6 as n2 does. XM10 and XM12 then have the same gate-source and source-bulk voltages. The conductance of XM12 at zero drain voltage is a fixed multiple of gm10, and gm10 / gm6 is set by the ratios of currents and sizes alone, in weak as in strong inversion. The leg takes one IBIAS from VDD, which adds 4.23 uA (3.4 percent) to the OTA's 123.7 uA at ff_hot.
+
+The leg does not fit in 1.2 V. The source of XM12 sits on n2, 0.58 V above its bulk at ss_cold, which raises its threshold to 0.71 V, so nb would have to exceed 1.29 V for XM12 merely to reach its threshold. XM9 leaves saturation instead. At ss_cold nb reaches 1.149 V and XM9 has about 50 mV across it against its saturation voltage of 135 mV, so the leg carries 1.45 uA (1.7 percent of the OTA's 87.6 uA) in place of 3.2 uA, and XM12 sits 0.14 V below its threshold. XM9 is out of saturation at every point at -40 C and at ss, 125 C, and it keeps the 50 mV of the sizing's headroom condition at ff_hot alone. Other sizings of the leg (XM12 of 4 to 170 um in all, XM10 of 2 to 40 fingers, a leg of one or two IBIAS) fail in the same way, and none of them settles at ss_cold within 77.7 ns or keeps more than 33 degrees there. A PMOS from n2 to nz with its gate on VSS and its own n-well on n2 needs no bias, but it is barely on at ss_cold (a threshold of 0.57 V against 0.58 V on n2) and fully on at ff_hot, and its Rz x gm6 runs from 6.2 to 52.
+
+The operating point below is that of the OTA at 0.6 V output, closed from OUT to INN through 0.3 V as in the open loop. The XM9 margin is its drain-source voltage less its saturation voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 1 / gm6 (Ohm)
+     - Rz x gm6, XR1
+     - Rz x gm6, triode
+     - nb (V)
+     - XM9 margin (mV)
+   * - tt, -40 C, nom
+     - 612
+     - 12.4
+     - 20.3
+     - 1.113
+     - -51
+   * - tt, 125 C, nom
+     - 543
+     - 9.1
+     - 9.8
+     - 0.933
+     - 12
+   * - ss, -40 C, high (ss_cold)
+     - 549
+     - 16.0
+     - 46.7
+     - 1.149
+     - -85
+   * - ss, 125 C, high
+     - 495
+     - 11.2
+     - 11.3
+     - 0.994
+     - -48
+   * - ff, -40 C, low
+     - 677
+     - 9.4
+     - 11.9
+     - 1.062
+     - -3
+   * - ff, 125 C, low (ff_hot)
+     - 598
+     - 7.1
+     - 8.7
+     - 0.869
+     - 77
+   * - ss, -40 C, low
+     - 681
+     - 9.4
+     - 34.5
+     - 1.144
+     - -67
+   * - ss, 125 C, low
+     - 606
+     - 7.1
+     - 10.3
+     - 0.974
+     - -6
+   * - ff, -40 C, high
+     - 552
+     - 15.9
+     - 14.1
+     - 1.075
+     - -30
+   * - ff, 125 C, high
+     - 488
+     - 11.4
+     - 9.4
+     - 0.892
+     - 28
+
+For comparison, a resistor set at each point to 11 / gm6 (an ideal element, in these runs only) shows what exact tracking would give. It holds 70.8 degrees at every point on the schematic, but only 66.6 degrees at ss, 125 C, low and 68.8 at ff_hot on the extracted OTA. A fixed resistor in place of XR1 on the extracted OTA does no better, with at most 66.6 degrees at ss, 125 C, low and 68.9 at ff_hot, both near 7 kOhm. After extraction, no resistance in place of XR1 brings this sizing to 70 degrees at ff_hot or at ss, 125 C, low.
+
+The phase margins below are in degrees. Each column is run by ``ota_loops.prepare`` and then ``run_settle``, ``run_loop_gain`` and ``run_open_loop`` on the netlist given, as ``evaluate_point(design, point, folder, netlist=NETLIST, loops=("deglitcher",))`` runs them, but apart, so that a loop that does not settle still gives its margin. The extracted OTA is ``ota_loops.extract`` of the committed layout. Bold marks a margin below 70 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - XR1, schematic
+     - XR1, extracted
+     - Triode, schematic
+     - 11 / gm6, schematic
+     - 11 / gm6, extracted
+   * - tt, -40 C, nom
+     - 82.1
+     - 77.7
+     - **59.2**
+     - 80.7
+     - 76.8
+   * - tt, 125 C, nom
+     - 74.0
+     - 70.7
+     - 71.1
+     - 76.6
+     - 72.5
+   * - ss, -40 C, high (ss_cold)
+     - 85.6
+     - 79.1
+     - **12.9**
+     - 85.1
+     - 81.4
+   * - ss, 125 C, high
+     - 81.1
+     - 76.8
+     - 76.3
+     - 81.0
+     - 76.8
+   * - ff, -40 C, low
+     - 72.8
+     - **69.6**
+     - 71.8
+     - 75.3
+     - 71.5
+   * - ff, 125 C, low (ff_hot)
+     - **66.2**
+     - **63.5**
+     - **66.0**
+     - 72.6
+     - **68.8**
+   * - ss, -40 C, low
+     - 73.5
+     - 70.0
+     - **26.2**
+     - 76.3
+     - 72.4
+   * - ss, 125 C, low
+     - **64.6**
+     - **61.5**
+     - **65.8**
+     - 70.8
+     - **66.6**
+   * - ff, -40 C, high
+     - 79.3
+     - 71.6
+     - 80.1
+     - 84.6
+     - 80.9
+   * - ff, 125 C, high
+     - 83.1
+     - 79.2
+     - 76.5
+     - 82.8
+     - 79.1
+
+At ss_cold the loop settles in 75.1 ns with XR1 on the schematic and in 75.9 ns extracted. With the triode it has not settled at the end of the 260 ns phase there, with a gain margin of 4.4 dB, and it takes 185.8 ns at ss, -40 C, low and 88.2 ns at tt, -40 C. The DC gain, the flicker noise and the headroom of the pair and the tail do not depend on Rz. XR1 therefore stays a ``res_xhigh_po``, and the generator has no triode form of Rz.
 
 Testbench
 ---------
@@ -868,7 +1046,7 @@ With Rz near its shortest body, the zero lies above gm1 / (2 pi Cc) at every cor
 Limits of this sizing
 ---------------------
 
-The deglitcher's OTA misses its margin. Its best sizing gives 63.5 degrees at ff_hot, 125 C, and 49.1 dB of DC gain with its 100 kOhm at ff, 125 C, and the row deglitcher_pm stands on signoff/pending until a sizing holds it. At ss_cold the resistor corner and the coefficient make Rz 1.36 times its nominal value and at ff_hot 0.68 times, a spread of two. Where Rz is short enough that its zero stays above the crossing at ss_cold, the zero is far above the output pole at ff_hot, and the 2 pF and 100 kOhm of VOUT put that pole near the crossing. An Rz that follows 1 / gm6 over temperature, such as a MOSFET in triode, would let the zero cancel the output pole at every corner, and is the next step for this loop.
+The deglitcher's OTA misses its margin. Its best sizing gives 63.5 degrees at ff_hot, 125 C, and 49.1 dB of DC gain with its 100 kOhm at ff, 125 C, and the row deglitcher_pm stands on signoff/pending until a sizing holds it. At ss_cold the resistor corner and the coefficient make Rz 1.36 times its nominal value and at ff_hot 0.68 times, a spread of two. Where Rz is short enough that its zero stays above the crossing at ss_cold, the zero is far above the output pole at ff_hot, and the 2 pF and 100 kOhm of VOUT put that pole near the crossing. A MOSFET in triode that follows 1 / gm6 does not fit in 1.2 V at ss_cold, and on the extracted OTA no value of Rz gives 70 degrees at ff_hot (section Nulling resistor), so the margin needs a new sizing of the OTA itself.
 
 The three OTAs draw 340 uA together at ff_hot, 125 C (116.8, 99.3 and 124.2 uA, IBIAS included) and 238 uA at ss_cold, -40 C (81.7, 69.4 and 87.0 uA) in ``signoff run signoff/postfilter.toml``, against about 115 uA for the OTAs, the VCMI buffer and the bias at ss_cold in the plan's supply budget. What idd_active (400 uA at ff_hot) leaves for the VCMI buffer, the bias and the clocks is therefore small, and the supply bench will decide it.
 
