@@ -365,3 +365,43 @@ The first OTA met its sizing conditions in the ota bench but was then placed in 
      - Hides a lower margin at ff_hot.
      - The optimiser and the ota benches scale the body length of every res_xhigh_po by the kit's factor at the run's temperature (``veelay.ota_loops.scale_resistors``), and print the factor.
      - resistor_factor of the ota benches, and the tests of ``scale_resistors``.
+
+Third review
+------------
+
+After the OTAs were sized, a third review weighed the first current law against the supply budget, working from the architecture, the specification and the extracted figures without simulation. Its cases are 20 to 24 of the third round of "Design review of the postfilter plan". The figures below come from the runs of this project named in the last column, and the tables they name are in the sections Least current and Bias of the OTA notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Ten percent of settling margin at ss_cold (69.9 ns) needs more IBIAS than the first law gives there. The least-current table confirms it: OA1 needs 3.93 uA at ss_cold against the first law's 3.38 uA, OA2 3.60 against 3.12 and the deglitcher 4.25 against 3.21. The review's remedy of wider signal switches does not hold for these loops. Both switches of every plate widened by 1.5 and 2 times take OA1's settling at ss_cold only from 74.20 to 73.60 and 73.03 ns, because the settling tail there comes from the zero of Cc and the poly Rz, not from the switches. Halving Rz takes it to 54.2 ns.
+     - Threatens idd_active.
+     - The law is fitted to the least current of each OTA at every corner and crossing, and the switches are left as they are.
+     - The least-current table (``python -m veelay.ota_current --write``), and the misses row bias_law:ota_supply with the law's peak.
+   * - 21
+     - A reference across res_xhigh_po gives its most current with passives low at 125 C, where the MIM units are smallest.
+     - Hides a failing idd_active.
+     - The law is judged at the crossings of ss and ff with passives low and high at -40 and 125 C, and a reference across res_xhigh_po is fitted beside the one that follows the MIM capacitance.
+     - ``python -m veelay.bias_law``, which fits both to the same table at the ten points and prints the peak of each.
+   * - 22
+     - A switched-capacitor reference driven from the filter's phases never starts, and an .op of it carries no current.
+     - Breaks wake and the start-up fault.
+     - The reference takes its own phases from CLK whenever EN is high, and the wake bench's running value is a period average.
+     - Open. The bias cell and the wake bench.
+   * - 23
+     - The review held that the margin barely moves with IBIAS, since the tail and the second stage mirror one device. The runs show otherwise. OA1 needs 4.39 uA at ff_hot to hold 70 degrees against 3.01 uA to settle, and at ss_cold it keeps its rows only up to 5.51 uA. The deglitcher's margin at ss_cold is 54.0 degrees already at the 4.25 uA that settles it.
+     - Wastes current and blocks deglitcher_pm.
+     - The margin is reached by sizing where a sizing holds it. A search of 40 trials for each design with the new settling limit found none, and a tracking triode Rz cannot be biased at 1.2 V at ss_cold (section Nulling resistor), so current holds the margin rows of ota and ota2 at the points of the rows, and the law stays under the most current that keeps each design's rows, which leaves the deglitcher short of its settling margin at ss_cold.
+     - The rows ota_pm, ota2_pm and deglitcher_pm at every point, and the margin and most-current columns of the least-current table.
+   * - 24
+     - The OTA's bias diode (16 um2) against its tail mirror (80 um2) gives several percent of tail current, and no run measured it.
+     - Hides a failing settling row.
+     - The least current is raised by three sigma of each OTA's bias current from a mismatch run at ss_cold and ff_hot.
+     - ``python -m veelay.bias_mismatch --write`` (section Bias mismatch), and the three_sigma of each design in ``veelay/bias_law.toml``.

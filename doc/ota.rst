@@ -36,44 +36,118 @@ Ports
 Bias
 ----
 
-Each OTA takes its IBIAS from the switched-capacitor reference of the plan, a beta multiplier whose resistor is a MIM capacitor switched at fc. It gives a current of n UT ln K fc C, so the gm of a device in weak inversion follows fc x C alone, and the gm/C that sets every loop's bandwidth holds over the corners. ``veelay.bias_law`` writes this law once, as the current at tt, 27 C (ibias_ua of the sizes file) times the MIM area capacitance of the corner over its nominal value and times the absolute temperature over 300.15 K. The search, the ota benches and ``python -m veelay.bias_law`` use it alike.
+Each OTA takes its IBIAS from one reference through a mirror of its own ratio. The reference is a voltage with a temperature coefficient (a weighted sum of a PTAT and a CTAT term) across a MIM capacitor switched at fc, so its current follows the MIM capacitance of the corner. ``veelay.bias_law`` gives it as
 
-The constant-gm bias on ``res_xhigh_po`` of the plan gives n UT ln K / R instead. Its current is printed beside that of the reference by ``python -m veelay.bias_law``, with and without the kit's declared coefficient of the resistor body, which ngspice leaves out. Per microampere at tt, 27 C:
+    IBIAS = I0 x C / C_nom x (1 + a x (T - 27 C))
+
+where C / C_nom is the area capacitance of ``cap_mim_m3_1`` at the passive corner over its nominal value (2.23 and 1.78 against 2.00 fF/um2) and I0 is the current of each design at tt, 27 C. The coefficient a and the three currents I0 are fitted by ``python -m veelay.bias_law --write`` to the least-current table and the mismatch below, and are kept in ``veelay/bias_law.toml``. The ota benches, the sizing's ``--check``, ``python -m veelay.ota_loops`` and ``python -m veelay.ota_check`` run each committed design at the law's I0. The sizes file keeps the ibias_ua with which its search ran, under the first law.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - I0 (uA)
+     - Set by
+     - Three sigma of the bias current (%)
+   * - ``ota``
+     - 4.886
+     - ff_hot, the current that holds 70 degrees
+     - 8.1
+   * - ``ota2``
+     - 4.498
+     - ff_hot, the current that holds 70 degrees
+     - 8.4
+   * - ``ota_deglitcher``
+     - 3.733
+     - tt, -40 C, the most current that keeps its rows
+     - 9.1
+
+The coefficient is a = 1.0e-3 per K. At ss_cold, for example, ``ota`` gets 4.886 x 1.115 x (1 - 67 x 1.0e-3) = 5.08 uA, which the mismatch run below also uses as its reference.
+
+The fit raises the least current of each point by the design's three sigma, I / (1 - 3 sigma), and takes for each design the I0 that meets every point under the law. The rows come before the need. Where the need of a design at one point asks for more than the most current that keeps its rows at another (the most current of the least-current table, reduced by three sigma), the design gets that most current and the point is left short. The fit tries a from -4e-3 to 4e-3 per K in steps of 1e-4 and keeps the a that leaves the fewest points short, then the least peak supply over the ten points. The mismatch run takes its currents from the law, so the two were repeated until I0 moved by less than 0.1 percent. The same fit is made for a reference across ``res_xhigh_po`` with the kit's coefficient, whose current follows 1 / R, and for the first law (IBIAS proportional to C times absolute temperature). With ``python -m veelay.bias_law --write`` on the committed tables, the three OTAs draw at most 414.1 uA under this law (at ff, 125 C, passives high) with one point short, 384.3 uA under the resistor reference (at ff_hot) with two points short, and 535.6 uA under the first law with one point short. The reference that follows the MIM capacitance is kept, because it leaves fewer points short. The point it leaves short is the deglitcher at ss_cold, which gets 3.88 uA against the 4.67 uA that would settle it within 69.9 ns with three sigma, because more current at -40 C takes its margin at tt, -40 C below 70 degrees. Each OTA's supply at a point is IBIAS times the ratio of supply to IBIAS of the least-current table there.
+
+The need and the law's IBIAS of each design at every point, and the supply of the three OTAs under the law and under the first law with the sizes file's currents (3.9, 3.6 and 3.7 uA at tt, 27 C), all from the same command:
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - C / C_nom
-     - Reference (uA)
-     - Resistor bias (uA)
-     - Resistor bias with its coefficient (uA)
-   * - ss_cold (ss, -40 C, passives high)
-     - 1.115
-     - 0.866
-     - 0.675
-     - 0.569
-   * - tt, 27 C
-     - 1.000
-     - 1.000
-     - 1.000
-     - 1.000
-   * - ff_hot (ff, 125 C, passives low)
-     - 0.890
-     - 1.181
-     - 1.561
-     - 1.953
+     - ota need / law (uA)
+     - ota2 need / law (uA)
+     - ota_deglitcher need / law (uA)
+     - Supply, law (uA)
+     - Supply, first law (uA)
+   * - tt_m40
+     - 2.10 / 4.56
+     - 2.44 / 4.20
+     - 1.81 / 3.48
+     - 303.2
+     - 217.1
+   * - tt_125
+     - 3.45 / 5.36
+     - 3.10 / 4.94
+     - 2.94 / 4.10
+     - 366.6
+     - 380.9
+   * - ss_cold
+     - 4.27 / 5.08
+     - 3.93 / 4.68
+     - 4.67 / 3.88
+     - 331.5
+     - 237.3
+   * - ss_125_high
+     - 3.16 / 5.98
+     - 3.02 / 5.51
+     - 2.43 / 4.57
+     - 405.2
+     - 421.0
+   * - ff_m40_low
+     - 2.00 / 4.06
+     - 2.12 / 3.74
+     - 1.87 / 3.10
+     - 272.6
+     - 195.2
+   * - ff_hot
+     - 4.77 / 4.77
+     - 4.40 / 4.40
+     - 3.40 / 3.65
+     - 330.2
+     - 343.0
+   * - ss_m40_low
+     - 2.20 / 4.06
+     - 2.79 / 3.74
+     - 1.89 / 3.10
+     - 266.4
+     - 190.8
+   * - ss_125_low
+     - 3.34 / 4.77
+     - 2.88 / 4.40
+     - 3.52 / 3.65
+     - 323.0
+     - 335.5
+   * - ff_m40_high
+     - 4.07 / 5.08
+     - 3.56 / 4.68
+     - 3.70 / 3.88
+     - 339.8
+     - 243.3
+   * - ff_125_high
+     - 3.09 / 5.98
+     - 3.38 / 5.51
+     - 2.49 / 4.57
+     - 414.1
+     - 430.3
 
-Scaled to give the same current at ss_cold, where the loops are slowest, the reference draws 1.36 times that current at ff_hot, and the resistor bias 3.43 times with its coefficient (2.74 times without). The OTAs are therefore sized with the reference, and the bias cell is to be chosen from these figures.
+Under the first law the OTAs draw 237.3 uA at ss_cold by this table's ratios, against 238 uA in the sign-off run of the first law, which checks the supply ratios. The law gives every design its need at every point but the deglitcher's at ss_cold, and the three OTAs draw up to 414.1 uA, more than twice their 200 uA share of the supply budget and more than the whole specification's 400 uA. The causes are given under Least current. The misses row ``bias_law:ota_supply`` of signoff/pending carries the figure, and ``tests/test_bias_law.py`` holds the share as an expected failure.
 
 Bias mismatch
 -------------
 
-In the chip, IBIAS is sunk by an output device of the bias cell, an NMOS mirror of ``nfet_01v8_lvt`` whose reference diode is shared by the three OTAs. The current that reaches the tail and the second stage therefore carries the mismatch of two mirrors: the bias cell's diode (XMN1) against the OTA's output device (XMN2), and the OTA's diode XM8 against XM5 and XM7. The bias cell is not drawn yet, and its pair is taken as 4 fingers of 2 um by 8 um for the diode and for each output device alike (W = 8 um, L = 8 um, ``BIAS_PAIR`` in ``veelay.bias_mismatch``). The long device keeps the output resistance high, and W/L of 1 keeps gm/I low (8.0 /V at ff_hot), so the pair's share of the mismatch stays below that of XM8. Its output device keeps at least 0.26 V of margin above its saturation voltage at both points.
+In the chip, IBIAS is sunk by an output device of the bias cell, an NMOS mirror of ``nfet_01v8_lvt`` whose reference diode is shared by the three OTAs. The current that reaches the tail and the second stage therefore carries the mismatch of two mirrors: the bias cell's diode (XMN1) against the OTA's output device (XMN2), and the OTA's diode XM8 against XM5 and XM7. The bias cell is not drawn yet, and its pair is taken as 4 fingers of 2 um by 8 um for the diode and for each output device alike (W = 8 um, L = 8 um, ``BIAS_PAIR`` in ``veelay.bias_mismatch``). The long device keeps the output resistance high, and W/L of 1 keeps gm/I low, so the pair's share of the mismatch stays below that of XM8.
 
 ``python -m veelay.bias_mismatch`` places copies of this chain in one ngspice deck for each design and point. Each copy has its own reference current into XMN1 and its own XMN2, XM8, XM5 and XM7, whose model, W, L, nf, ad, as, pd and ps are those that ``veelay.blocks.ota.schematic`` writes for the design. The drain of XM5 is held at 0.9 V (VCMI plus the pair's |VGS|) and that of XM7 at VREF (0.6 V), and the currents of both sources are read at the operating point. The reference is the current of ``veelay.bias_law`` at the point. The deck's model lines are those of ``veelay.spice.header`` with a mismatch seed, which sets MC_MM_SWITCH to 1 and writes the seed as ``.options seed``, so every instance draws its own threshold shift by AGAUSS and the same seed gives the same draws. Note that ngspice 45 does not seed these draws from a ``rndseed`` set in ``.spiceinit``. A second deck with one copy and MC_MM_SWITCH at 0 gives the nominal currents and the gm/I of every device. ``--samples`` sets the copies of a deck (200 by default), ``--seed`` the seed (1 by default), and ``--write`` writes the figures to ``veelay/bias_mismatch.toml``. ``--workers N`` runs N decks side by side, and names of designs after the command run those alone.
 
-The figures below were written by ``python -m veelay.bias_mismatch --workers 2 --write``, with 200 copies a deck and seed 1. Sigma is the standard deviation of the copies in percent of the nominal current. The mean of the copies lies within 0.15 percent of the nominal current in every case, and 200 copies leave about 5 percent of uncertainty on each sigma.
+The figures below were written by ``python -m veelay.bias_mismatch --workers 2 --write``, with 200 copies a deck and seed 1, at the currents of the committed law. Sigma is the standard deviation of the copies in percent of the nominal current. The mean of the copies lies within 0.15 percent of the nominal current in every case, and 200 copies leave about 5 percent of uncertainty on each sigma.
 
 .. list-table::
    :header-rows: 1
@@ -89,60 +163,60 @@ The figures below were written by ``python -m veelay.bias_mismatch --workers 2 -
      - OUT 3 sigma (%)
    * - ``ota``
      - ss_cold
-     - 3.38
-     - 15.73
-     - 3.23
-     - 9.68
-     - 62.31
-     - 2.91
-     - 8.74
+     - 5.08
+     - 23.52
+     - 2.70
+     - 8.11
+     - 93.33
+     - 2.46
+     - 7.38
    * - ``ota``
      - ff_hot
-     - 4.60
-     - 21.95
-     - 1.70
-     - 5.09
-     - 89.20
-     - 1.61
-     - 4.83
+     - 4.78
+     - 22.70
+     - 1.66
+     - 4.99
+     - 92.40
+     - 1.58
+     - 4.75
    * - ``ota2``
      - ss_cold
-     - 3.12
-     - 14.54
-     - 3.33
-     - 10.00
-     - 51.51
-     - 3.02
-     - 9.05
+     - 4.68
+     - 21.69
+     - 2.81
+     - 8.42
+     - 76.95
+     - 2.56
+     - 7.67
    * - ``ota2``
      - ff_hot
-     - 4.25
-     - 20.39
-     - 1.77
-     - 5.30
-     - 73.86
-     - 1.67
-     - 5.02
-   * - ``ota_deglitcher``
-     - ss_cold
-     - 3.21
-     - 14.93
-     - 3.29
-     - 9.89
-     - 68.49
-     - 2.96
-     - 8.89
-   * - ``ota_deglitcher``
-     - ff_hot
-     - 4.37
-     - 20.91
+     - 4.40
+     - 21.03
      - 1.74
-     - 5.23
-     - 98.15
-     - 1.64
-     - 4.93
+     - 5.21
+     - 76.31
+     - 1.65
+     - 4.95
+   * - ``ota_deglitcher``
+     - ss_cold
+     - 3.88
+     - 18.05
+     - 3.04
+     - 9.13
+     - 82.83
+     - 2.74
+     - 8.23
+   * - ``ota_deglitcher``
+     - ff_hot
+     - 3.65
+     - 17.68
+     - 1.90
+     - 5.71
+     - 82.45
+     - 1.78
+     - 5.33
 
-The 3-sigma tail current of every design is above 5 percent at both points, and near 10 percent at ss_cold, where the PMOS mirror of ``ota`` runs at a gm/I of 11.3 /V against 6.3 /V at ff_hot. XM8 (2 fingers, 16 um2) gives most of it, because the kit's threshold constant of ``pfet_01v8_lvt`` is twice that of ``nfet_01v8_lvt``. For a design over 5 percent the command runs two alternatives at both points, without any change to the sizes file. In the first, XM8 has as many fingers as the tail (10), and IBIAS and the fingers of the bias cell's output device are raised five times with it, so every current of the OTA stays. In the second, the bias cell's pair is 4 fingers of 4 um by 16 um (``LARGE_PAIR``), four times the area at the same W/L.
+The 3-sigma tail current of every design is 8.1 to 9.1 percent at ss_cold and 5.0 to 5.7 percent at ff_hot, where the mirror runs at a lower gm/I. XM8 (2 fingers, 16 um2) gives most of it, because the kit's threshold constant of ``pfet_01v8_lvt`` is twice that of ``nfet_01v8_lvt``. For a design over 5 percent the command runs two alternatives at both points, without any change to the sizes file. In the first, XM8 has as many fingers as the tail (10), and IBIAS and the fingers of the bias cell's output device are raised five times with it, so every current of the OTA stays. In the second, the bias cell's pair is 4 fingers of 4 um by 16 um (``LARGE_PAIR``), four times the area at the same W/L.
 
 .. list-table::
    :header-rows: 1
@@ -158,103 +232,175 @@ The 3-sigma tail current of every design is above 5 percent at both points, and 
    * - ``ota``
      - ss_cold
      - XM8 of 10 fingers
-     - 16.89
-     - 1.98
-     - 5.93
-     - 1.56
-     - 4.68
-   * - ``ota``
-     - ss_cold
-     - pair of W=16 L=16
-     - 3.38
-     - 3.12
-     - 9.35
-     - 2.80
-     - 8.39
-   * - ``ota``
-     - ff_hot
-     - XM8 of 10 fingers
-     - 23.02
-     - 1.05
-     - 3.15
-     - 0.88
-     - 2.65
-   * - ``ota``
-     - ff_hot
-     - pair of W=16 L=16
-     - 4.60
-     - 1.62
-     - 4.85
-     - 1.52
-     - 4.56
-   * - ``ota2``
-     - ss_cold
-     - XM8 of 10 fingers
-     - 15.59
-     - 2.04
-     - 6.13
-     - 1.62
-     - 4.87
-   * - ``ota2``
-     - ss_cold
-     - pair of W=16 L=16
-     - 3.12
-     - 3.22
-     - 9.66
-     - 2.90
-     - 8.68
-   * - ``ota2``
-     - ff_hot
-     - XM8 of 10 fingers
-     - 21.25
-     - 1.09
-     - 3.28
-     - 0.93
-     - 2.77
-   * - ``ota2``
-     - ff_hot
-     - pair of W=16 L=16
-     - 4.25
-     - 1.69
-     - 5.05
-     - 1.58
-     - 4.74
-   * - ``ota_deglitcher``
-     - ss_cold
-     - XM8 of 10 fingers
-     - 16.02
-     - 2.02
-     - 6.06
-     - 1.57
-     - 4.72
-   * - ``ota_deglitcher``
-     - ss_cold
-     - pair of W=16 L=16
-     - 3.21
-     - 3.19
-     - 9.56
-     - 2.84
-     - 8.53
-   * - ``ota_deglitcher``
-     - ff_hot
-     - XM8 of 10 fingers
-     - 21.84
-     - 1.08
-     - 3.24
-     - 0.90
-     - 2.69
-   * - ``ota_deglitcher``
-     - ff_hot
-     - pair of W=16 L=16
-     - 4.37
+     - 25.41
      - 1.66
-     - 4.99
-     - 1.55
-     - 4.65
+     - 4.97
+     - 1.31
+     - 3.94
+   * - ``ota``
+     - ss_cold
+     - pair of W=16 L=16
+     - 5.08
+     - 2.61
+     - 7.84
+     - 2.36
+     - 7.08
+   * - ``ota``
+     - ff_hot
+     - XM8 of 10 fingers
+     - 23.87
+     - 1.03
+     - 3.09
+     - 0.87
+     - 2.61
+   * - ``ota``
+     - ff_hot
+     - pair of W=16 L=16
+     - 4.78
+     - 1.59
+     - 4.76
+     - 1.50
+     - 4.49
+   * - ``ota2``
+     - ss_cold
+     - XM8 of 10 fingers
+     - 23.40
+     - 1.72
+     - 5.16
+     - 1.38
+     - 4.13
+   * - ``ota2``
+     - ss_cold
+     - pair of W=16 L=16
+     - 4.68
+     - 2.71
+     - 8.14
+     - 2.45
+     - 7.36
+   * - ``ota2``
+     - ff_hot
+     - XM8 of 10 fingers
+     - 21.98
+     - 1.08
+     - 3.23
+     - 0.91
+     - 2.73
+   * - ``ota2``
+     - ff_hot
+     - pair of W=16 L=16
+     - 4.40
+     - 1.66
+     - 4.97
+     - 1.56
+     - 4.67
+   * - ``ota_deglitcher``
+     - ss_cold
+     - XM8 of 10 fingers
+     - 19.42
+     - 1.86
+     - 5.59
+     - 1.46
+     - 4.37
+   * - ``ota_deglitcher``
+     - ss_cold
+     - pair of W=16 L=16
+     - 3.88
+     - 2.94
+     - 8.82
+     - 2.63
+     - 7.90
+   * - ``ota_deglitcher``
+     - ff_hot
+     - XM8 of 10 fingers
+     - 18.24
+     - 1.18
+     - 3.54
+     - 0.97
+     - 2.91
+   * - ``ota_deglitcher``
+     - ff_hot
+     - pair of W=16 L=16
+     - 3.65
+     - 1.82
+     - 5.45
+     - 1.68
+     - 5.03
 
-The larger XM8 takes the tail's 3 sigma to about 6 percent at ss_cold and 3.2 percent at ff_hot, at the cost of five times the IBIAS in every OTA (13.5 uA more at ss_cold and 18.4 uA more at ff_hot for ``ota``). The larger pair takes less than 5 percent off each sigma (3.23 to 3.12 percent for the tail of ``ota`` at ss_cold), because the pair's share is small.
+The larger XM8 takes the tail's 3 sigma to 5.0 to 5.6 percent at ss_cold and 3.1 to 3.5 percent at ff_hot, at the cost of five times the IBIAS in every OTA (20.3 uA more at ss_cold and 19.1 uA more at ff_hot for ``ota``), which is more than the three sigma it saves. The larger pair takes less than 5 percent off each sigma (2.70 to 2.61 percent for the tail of ``ota`` at ss_cold), because the pair's share is small. The law therefore keeps the committed devices and raises each least current by its design's three sigma.
 
-The Pelgrom estimate is the second method. Each threshold sigma is the kit's sw_mm_vth0 of the model (``models_global.spice``) over sqrt(W L), and the sigma of a branch current is the gm/I of its device times the root sum of squares of the sigmas of XM8, of that device and of the bias cell's pair, the pair's taken to the gate of XM8 by the ratio of the gm/I of XMN2 to that of XM8. For ``ota`` at ff_hot the nominal copy gives gm/I of 8.04 /V for XMN2, 6.59 /V for XM8 and 6.34 /V for XM5, and threshold sigmas of 2.72 mV for XM8, 1.22 mV for XM5 and 0.68 mV for each device of the pair. The estimate of the tail's sigma is then 2.03 percent against 1.70 percent from the copies, a ratio of 0.84. Over every design and point the copies give 0.80 to 0.90 times the estimate. The estimate is high because the gate of a ``pfet_01v8_lvt`` diode of XM8's size moves by only 0.78 of a delvto shift at ff_hot (0.84 at ss_cold), while that of an ``nfet_01v8_lvt`` diode moves by all of it, as an alter of delvto on one device of a nominal deck shows. The command fails when the two differ by more than a factor of 2 for any design, point or branch.
+The Pelgrom estimate is the second method. Each threshold sigma is the kit's sw_mm_vth0 of the model (``models_global.spice``) over sqrt(W L), and the sigma of a branch current is the gm/I of its device times the root sum of squares of the sigmas of XM8, of that device and of the bias cell's pair, the pair's taken to the gate of XM8 by the ratio of the gm/I of XMN2 to that of XM8. The threshold sigmas are 2.72 mV for XM8, 1.22 mV for XM5 and 0.68 mV for each device of the pair. Over every design, point and branch the copies give 0.80 to 0.89 times the estimate. The estimate runs high because the gate of a ``pfet_01v8_lvt`` diode of XM8's size moves by only about 0.8 of a delvto shift, while that of an ``nfet_01v8_lvt`` diode moves by all of it, as an alter of delvto on one device of a nominal deck showed (a scratch run, not kept). The command fails when the two differ by more than a factor of 2 for any design, point or branch.
+
+Least current
+-------------
+
+``python -m veelay.ota_current --workers 7 --write`` finds, for each design in its own loop as the sizing runs it (the extracted OTA, the capacitor plan's MIM units, the switch schematics and the resistor's coefficient), the least IBIAS that settles within 69.9 ns, 10 percent under the short phase. It runs at the six points of the OTA rows and at the four crossings of ss and ff with passives low and high at -40 and 125 C, and writes ``veelay/ota_current.toml``, which the law reads. The search starts at half the law's current, halves it while the loop still settles, then climbs by 10 percent a step until it settles and bisects the last step to 1 percent. The climb matters because settling is not monotonic in the current. Runs of the deglitcher's decks at ss_cold settle within 69.9 ns at 4.25 and 5.14 uA but not at 4.18 or 6.43 uA, and do not settle in the run at 9.64 uA. The same search, on the loop gain, gives the least current above it that holds 70 degrees of phase margin (held where the settling current already does, none where no current does), and at the points of the rows a climb from there gives the most current up to which the loop still settles within 77.7 ns and keeps the margin it had. Each OTA's supply is read at its least current. The run took 14 minutes on 7 cores of this machine.
+
+The least current with its settling time, the current that holds the margin and the most current of each design, and the supply of the three at their least currents:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ota least / pm / most (uA)
+     - ota2 least / pm / most (uA)
+     - ota_deglitcher least / pm / most (uA)
+     - Supply at least (uA)
+   * - tt_m40 (tt, -40 C, nom)
+     - 1.93 (68.8 ns) / held / 5.94
+     - 2.23 (69.6 ns) / held / above 3x
+     - 1.64 (69.6 ns) / held / 3.80
+     - 143.2
+   * - tt_125 (tt, 125 C, nom)
+     - 2.83 (62.2 ns) / 3.17 / above 3x
+     - 2.58 (69.4 ns) / 2.84 / above 3x
+     - 2.67 (69.8 ns) / 4.65 / 7.90
+     - 207.4
+   * - ss_cold (ss, -40 C, high)
+     - 3.93 (69.8 ns) / held / 5.51
+     - 3.60 (69.9 ns) / held / 6.54
+     - 4.25 (69.8 ns) / none / 5.96
+     - 289.5
+   * - ss_125_high (ss, 125 C, high)
+     - 2.91 (69.6 ns) / held / above 3x
+     - 2.76 (69.8 ns) / held / above 3x
+     - 2.21 (69.6 ns) / 2.91 / 7.41
+     - 198.6
+   * - ff_m40_low (ff, -40 C, low)
+     - 1.83 (69.7 ns) / held / above 3x
+     - 1.94 (69.7 ns) / held / above 3x
+     - 1.70 (69.4 ns) / 2.69 / 3.80
+     - 137.3
+   * - ff_hot (ff, 125 C, low)
+     - 3.01 (69.6 ns) / 4.39 / above 3x
+     - 2.51 (69.7 ns) / 4.03 / above 3x
+     - 3.09 (69.8 ns) / 67.21 / above 3x
+     - 224.8
+   * - ss_m40_low (ss, -40 C, low)
+     - 2.02 (69.9 ns) / held
+     - 2.55 (69.7 ns) / held
+     - 1.72 (63.4 ns) / 2.56
+     - 152.8
+   * - ss_125_low (ss, 125 C, low)
+     - 3.07 (69.8 ns) / 4.94
+     - 2.64 (66.2 ns) / 4.32
+     - 3.20 (69.7 ns) / none
+     - 227.3
+   * - ff_m40_high (ff, -40 C, high)
+     - 3.74 (69.7 ns) / held
+     - 3.26 (69.9 ns) / held
+     - 3.37 (69.8 ns) / none
+     - 260.0
+   * - ff_125_high (ff, 125 C, high)
+     - 2.84 (69.7 ns) / held
+     - 3.09 (69.8 ns) / held
+     - 2.26 (69.8 ns) / 2.61
+     - 210.5
+
+Settling sets the need at ss_cold and at ff, -40 C with passives high, where Rz is highest (1.18 times its nominal body by the coefficient, and the high corner). There the zero of Cc and Rz sits well above the output pole, OA1 and OA2 have 98 and 102 degrees of margin, and under the first law OA1's step ends in a slow tail of about 10 ns time constant. With Rz halved in the same decks, OA1 settles at ss_cold in 54.2 ns instead of 74.2 ns at the first law's 3.38 uA, with 81.2 degrees of margin (a run of the decks of ``python -m veelay.ota_loops --design ota --point ss_cold`` with the body length of XR1 scaled). Wider switches do not help. With the width of every transmission gate and NMOS switch of the loop scaled by 1.5 and 2, OA1 settles at ss_cold in 73.60 and 73.03 ns against 74.20 ns, and the gate charge that the clocks must drive grows in proportion, so the switches are left as they are.
+
+The margin sets the need at hot with passives low or nominal, where Rz is lowest. OA1 needs 4.39 uA at ff_hot and 4.94 uA at ss, 125 C with passives low to hold 70 degrees, against 3.01 and 3.07 uA to settle, and the margin falls under 70 degrees with less current. The margin therefore moves with IBIAS. It also falls with too much current at cold, where the tail leaves saturation: OA1 keeps its rows at ss_cold only up to 5.51 uA. The deglitcher holds 70 degrees at ff_hot only from 67 uA, and at ss_cold and at the cold crossing with passives high at no current, so its margin is left to the sizing and its row stands on signoff/pending.
+
+As a second method, ``tests/test_ota_current.py`` runs OA2 at ss_cold at the table's current, which settles within 0.05 ns of the table's time, and at 0.9 times it, which does not settle within 69.9 ns.
 
 Loops
 -----
@@ -287,12 +433,14 @@ The open loop of the OTA runs at output levels of 0.35, 0.6 and 0.85 V, with the
 
 The body length of every ``res_xhigh_po`` is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature, from 1.182 at ss_cold, -40 C to 0.795 at ff_hot, 125 C, because ngspice holds the body at one value over temperature. Rz therefore stays a ``res_xhigh_po``. An OTA netlist that holds no ``res_xhigh_po`` is run as it is.
 
-The decks of a design's loop at one point can be written out and run by hand. ``python -m veelay.ota_loops --design ota_deglitcher --point ff_hot`` extracts the design's layout through ``signoff extract`` and writes the decks that the sizing runs there to ``build/decks/ota_deglitcher_ff_hot``: the step up and the step down (``deglitcher/up/settle.sp``, ``deglitcher/down/settle.sp``), the loop gain (``deglitcher_loop/loop.sp``) and the open loop (``open_loop/open_loop.sp``). Each folder holds the ``.spiceinit`` of the run, and ``ngspice -b`` in that folder repeats it and writes its waveform (``settle.txt``, ``loop.txt``) beside the deck. The command prints one such line for each deck. ``--schematic`` puts the schematic in the loops in place of the extraction, ``--sizes FILE`` takes the design from another sizes file, and ``--folder`` names another folder. ``--point`` takes any of the sizing's eight points by its name in ``veelay.bias_law.POINTS`` (``ss_m40``, ``ff_125``, ``ss_cold``, ``ff_hot`` and the others), or any other point as process, temperature and passives (``ss,125,low`` for ss at 125 C with passives low).
+The decks of a design's loop at one point can be written out and run by hand. ``python -m veelay.ota_loops --design ota_deglitcher --point ff_hot`` extracts the design's layout through ``signoff extract`` and writes the decks that the sizing runs there to ``build/decks/ota_deglitcher_ff_hot``: the step up and the step down (``deglitcher/up/settle.sp``, ``deglitcher/down/settle.sp``), the loop gain (``deglitcher_loop/loop.sp``) and the open loop (``open_loop/open_loop.sp``). Each folder holds the ``.spiceinit`` of the run, and ``ngspice -b`` in that folder repeats it and writes its waveform (``settle.txt``, ``loop.txt``) beside the deck. The command prints one such line for each deck. ``--schematic`` puts the schematic in the loops in place of the extraction, ``--sizes FILE`` takes the design from another sizes file, and ``--folder`` names another folder. ``--point`` takes any of the sizing's ten points by its name in ``veelay.ota_loops.POINTS`` (``tt_m40``, ``ss_125_low``, ``ss_cold``, ``ff_hot`` and the others), or any other point as process, temperature and passives (``ss,125,low`` for ss at 125 C with passives low).
 
 Sizing
 ------
 
-``python -m veelay.ota_sizing`` searches each design with Optuna's TPE sampler (multivariate, fixed seed) over the trial count given, the three side by side, with the conditions below at the points tt, ss and ff at -40 and 125 C with nominal passives, and ss_cold and ff_hot with theirs. Every trial's layout is drawn and extracted by Magic through ``signoff extract`` in a project folder of its own, and the loops run on that extraction. The trial is run first at ss_cold and ff_hot, and at the other six points only when it holds every condition there. A trial that fails a condition is ranked by how far it misses it, and the best sizing is that of least supply current at ff_hot among those that hold every condition at all eight points. It is run again at every point before it is written.
+``python -m veelay.ota_sizing`` searches each design with Optuna's TPE sampler (multivariate, fixed seed) over the trial count given, the three side by side, with the conditions below at the ten points of the least-current table: the six points of the OTA rows and the crossings of ss and ff with passives low and high at -40 and 125 C. IBIAS follows the shape of the committed law with the trial's current at tt, 27 C. Every trial's layout is drawn and extracted by Magic through ``signoff extract`` in a project folder of its own, and the loops run on that extraction. The trial is run first at ss_cold and ff_hot (and at the law's peak, if that is another point), and at the other points only when it holds every condition there. A trial that fails a condition is ranked by how far it misses it, and the best sizing is that of least supply current at the point where the law gives its most current, among those that hold every condition at all ten points. It is run again at every point before it is written.
+
+The committed sizes were found by the searches below, under the first law, with settling held to 77.72 ns at the eight points tt, ss and ff at -40 and 125 C with nominal passives and ss_cold and ff_hot with theirs. Their figures in this section are those of that search. With the settling margin of the least-current table, the search now holds each loop to 69.9 ns. ``python -m veelay.ota_sizing --near 0.5 --trials 40 --seed 1 --workers 2`` was run on the three designs under the law fitted before the most-current column existed (a = -1e-4 per K, I0 of 3.885, 3.573 and 4.927 uA). It takes 40 trials of each design within half of each committed size, with the committed sizes as the first. No trial of any design held every condition at ss_cold and ff_hot. The misses were the margin at ff_hot, the gain margin and the headroom at ss_cold, and the deglitcher's settling. The sizings of least shortfall, run again at all ten points, still missed: OA1 held 66.6 degrees (ss, 125 C, passives low) with 46.8 dB of DC gain and 40 mV of headroom, OA2 at 65.9 degrees, and the deglitcher at 93.5 ns and 64.4 degrees at the same point. The sizes file was therefore not rewritten. The CPU per trial was 68, 75 and 59 s.
 
 .. list-table::
    :header-rows: 1
@@ -302,9 +450,9 @@ Sizing
      - Points
      - Reason
    * - settling in each loop
-     - at most 77.72 ns
+     - at most 69.9 ns
      - all
-     - 45 percent of the 5.6448 MHz period less 2 ns of non-overlap
+     - 10 percent under 45 percent of the 5.6448 MHz period less 2 ns of non-overlap (77.72 ns)
    * - phase margin in each loop
      - at least 70 degrees
      - all
@@ -960,7 +1108,7 @@ Every row of ``ota`` and ``ota2`` holds at the six points. OA1 settles in at mos
 Second methods
 --------------
 
-``python -m veelay.ota_check`` checks the loop figures of each design's loop at ff_hot, where the margins are least, on the schematic. It reads the loop gain by Tian's probe, runs a 1 mV step on the quiet input in the same loop (the difference of a step up and a step down), and compares three ways:
+``python -m veelay.ota_check`` checks the loop figures of each design's loop at ff_hot, where the margins are least, on the schematic, at the law's current. It reads the loop gain by Tian's probe, runs a 1 mV step on the quiet input in the same loop (the difference of a step up and a step down), and compares three ways:
 
 .. list-table::
    :header-rows: 1
@@ -974,31 +1122,31 @@ Second methods
      - Two-pole settling (ns)
      - Bench settling (ns)
    * - OA1
-     - 32.49
-     - 74.0
-     - 1.32e-2
-     - 70.2
-     - 0.017
-     - 23.2
-     - 39.4
+     - 33.59
+     - 74.6
+     - 1.17e-2
+     - 70.5
+     - 0.018
+     - 18.0
+     - 38.5
    * - OA2
-     - 23.73
-     - 72.8
-     - 9.42e-4
+     - 24.44
+     - 73.1
+     - 5.32e-4
      - none (below 1e-3)
      - 0.009
-     - 34.5
-     - 37.3
+     - 33.1
+     - 36.3
    * - deglitcher
-     - 31.78
-     - 66.2
-     - 2.52e-2
-     - 68.1
-     - 0.023
-     - 34.6
-     - 35.3
+     - 26.69
+     - 64.0
+     - 4.49e-2
+     - 65.3
+     - 0.022
+     - 42.9
+     - 48.1
 
-The step computed from Tian's whole loop gain, T / (1 + T), follows the transient within 0.023 of the step in every loop, while twice or half T, -T or the two runs swapped put it 0.32 or more away on the first sizing, so this comparison tells a factor of 2 or a swapped sign in the probe. The margin from the overshoot agrees with Tian's within 6 degrees in OA1's and the deglitcher's loops. In OA1's loop, however, twice T reads 66.6 degrees, within the same 6 degrees, and OA2's loop overshoots too little to read. Those two comparisons are listed misses of ``tests/test_ota_check.py``. The two-pole loop of the same crossing and margin settles within 1.5 times the bench in OA2's and the deglitcher's loops, but 1.70 times faster than the bench in OA1's, whose zero and mirror pole leave a tail that two poles do not have. That is the slow tail of the first OTA (Design review, section The first OTA in the filter's loops, case 2), much reduced, and it is a listed miss too.
+The step computed from Tian's whole loop gain, T / (1 + T), follows the transient within 0.022 of the step in every loop, while twice or half T, -T or the two runs swapped put it 0.32 or more away on the first sizing, so this comparison tells a factor of 2 or a swapped sign in the probe. The margin from the overshoot agrees with Tian's within 6 degrees in OA1's and the deglitcher's loops. In OA1's loop, however, twice T reads 67.2 degrees, within the same 6 degrees, and OA2's loop overshoots too little to read. Those two comparisons are listed misses of ``tests/test_ota_check.py``. The two-pole loop of the same crossing and margin settles within 1.5 times the bench in OA2's and the deglitcher's loops, but 2.14 times faster than the bench in OA1's, whose zero and mirror pole leave a tail that two poles do not have. That is the slow tail of the first OTA (Design review, section The first OTA in the filter's loops, case 2), much reduced, and it is a listed miss too.
 
 Closed-form check
 -----------------
@@ -1046,9 +1194,9 @@ With Rz near its shortest body, the zero lies above gm1 / (2 pi Cc) at every cor
 Limits of this sizing
 ---------------------
 
-The deglitcher's OTA misses its margin. Its best sizing gives 63.5 degrees at ff_hot, 125 C, and 49.1 dB of DC gain with its 100 kOhm at ff, 125 C, and the row deglitcher_pm stands on signoff/pending until a sizing holds it. At ss_cold the resistor corner and the coefficient make Rz 1.36 times its nominal value and at ff_hot 0.68 times, a spread of two. Where Rz is short enough that its zero stays above the crossing at ss_cold, the zero is far above the output pole at ff_hot, and the 2 pF and 100 kOhm of VOUT put that pole near the crossing. A MOSFET in triode that follows 1 / gm6 does not fit in 1.2 V at ss_cold, and on the extracted OTA no value of Rz gives 70 degrees at ff_hot (section Nulling resistor), so the margin needs a new sizing of the OTA itself.
+The deglitcher's OTA misses its margin. Its sizing gave 63.5 degrees at ff_hot, 125 C under the first law, and 49.1 dB of DC gain with its 100 kOhm at ff, 125 C. The law gives it less current at ff_hot, where it holds 61.4 degrees (``python -m veelay.ota_sizing --check``), and the row deglitcher_pm stands on signoff/pending until a sizing holds it. No current under 67 uA holds 70 degrees there. At ss_cold the resistor corner and the coefficient make Rz 1.36 times its nominal value and at ff_hot 0.68 times, a spread of two. Where Rz is short enough that its zero stays above the crossing at ss_cold, the zero is far above the output pole at ff_hot, and the 2 pF and 100 kOhm of VOUT put that pole near the crossing. A MOSFET in triode that follows 1 / gm6 does not fit in 1.2 V at ss_cold, and on the extracted OTA no value of Rz gives 70 degrees at ff_hot (section Nulling resistor), so the margin needs a new sizing of the OTA itself.
 
-The three OTAs draw 340 uA together at ff_hot, 125 C (116.8, 99.3 and 124.2 uA, IBIAS included) and 238 uA at ss_cold, -40 C (81.7, 69.4 and 87.0 uA) in ``signoff run signoff/postfilter.toml``, against about 115 uA for the OTAs, the VCMI buffer and the bias at ss_cold in the plan's supply budget. What idd_active (400 uA at ff_hot) leaves for the VCMI buffer, the bias and the clocks is therefore small, and the supply bench will decide it.
+The three OTAs draw up to 414.1 uA under the law (section Bias), against their 200 uA share of the supply budget and the specification's 400 uA for the whole filter. With these sizes, the current that settles each loop with 10 percent of margin and three sigma of bias mismatch, and the current that holds OA1 and OA2 at 70 degrees at ff_hot, cannot be brought under the share by the law, and the re-size of section Sizing found no sizing that holds the new conditions. A sizing whose Rz follows 1 / gm6 in 1.2 V, or a bias mirror of lower mismatch at no extra current, is needed first.
 
 The search holds 50 dB of DC gain over the swing, which model_match needs, and not the thesis's 60 dB, which stays a stretch row (ota_gain, 55.6 dB at ff_hot, 125 C, see signoff/pending). The stretch bandwidth of 28.224 MHz, taken by the deck in unity gain with 1.5 pF, is missed only at ff_hot, -40 C (27.7 MHz). The gain falls towards the ends of the swing at 125 C, so the notch depth and the THD of the filter must be judged by their own benches with these OTAs.
 

@@ -6,7 +6,7 @@ from veelay import bias_law, bias_mismatch, spice
 from veelay.blocks import ota
 
 DESIGN = ota.read_sizes(design="ota")
-REFERENCE = bias_law.current(DESIGN["ibias_ua"] * 1e-6, "low", 125)
+REFERENCE = bias_law.first_current(DESIGN["ibias_ua"] * 1e-6, "low", 125)
 
 
 def figures(ss_cold, ff_hot):

@@ -202,7 +202,7 @@ def test_deck_takes_the_scaled_resistor_and_the_loops_the_drawn_one(tmp_path, mo
     figures = ota_bench.measure(signoff_variables(tmp_path, "ss_cold", "-40"))
 
     factor = ota_loops.resistor_factor("high", -40)
-    current = bias_law.current(ota.read_sizes()["ibias_ua"] * 1e-6, "high", -40)
+    current = bias_law.current(bias_law.nominal("ota") * 1e-6, "high", -40)
     assert figures["resistor_factor"] == factor and figures["ibias_ua"] == pytest.approx(current * 1e6)
     assert f"sky130_fd_pr__res_xhigh_po_0p35 l={2.1 * factor:.6g}\n" in decks[0]
     assert f".param ibias={current:.6g}\n" in decks[0]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from veelay import measurements, ota_check, ota_loops
+from veelay import bias_law, measurements, ota_check, ota_loops
 from veelay.blocks import ota
 from veelay.measurements import EvaluationError
 
@@ -228,6 +228,11 @@ def test_design_of_a_loop(tmp_path):
     assert ota_check.design_of("deglitcher", sizes)["ibias_ua"] == found[0]
 
 
+def test_committed_design_of_a_loop_runs_at_the_law_current():
+    for loop, name in (("oa1", "ota"), ("oa2", "ota2"), ("deglitcher", "ota_deglitcher")):
+        assert ota_check.design_of(loop)["ibias_ua"] == bias_law.nominal(name)
+
+
 def test_step_deck_of_a_bench_without_the_quiet_input_fails(monkeypatch):
     bench = ota_loops.settle_deck
     monkeypatch.setattr(ota_loops, "settle_deck", lambda *args: bench(*args).replace("vquiet quiet", "vother other"))
@@ -237,21 +242,21 @@ def test_step_deck_of_a_bench_without_the_quiet_input_fails(monkeypatch):
 
 # the real OTA at ff_hot with the sizes file, through the sizing's own runs
 #
-# OA2's loop overshoots by 9.4e-4 of the step, below the floor at which the second-order relation
-# can be read, where Tian's margin is 72.8 degrees. In OA1's loop the margin moves so little with
+# OA2's loop overshoots by 5.3e-4 of the step, below the floor at which the second-order relation
+# can be read, where Tian's margin is 73.1 degrees. In OA1's loop the margin moves so little with
 # the loop gain that twice T lands within the tolerance of the overshoot's margin. The step from
-# the whole loop gain is the comparison that tells a factor of 2 in every loop. OA1's loop settles in 39.4 ns against 23.2 ns
-# for the two-pole loop of its 32.5 MHz and 74.0 degrees, because its zero and mirror pole leave
+# the whole loop gain is the comparison that tells a factor of 2 in every loop. OA1's loop settles in 38.5 ns against 18.0 ns
+# for the two-pole loop of its 33.6 MHz and 74.6 degrees, because its zero and mirror pole leave
 # a tail that two poles do not have; the step computed from Tian's whole T follows the transient
-# within 0.017 there, so T is right and the two-pole form is what misses.
+# within 0.018 there, so T is right and the two-pole form is what misses.
 
-OA1_MISS = pytest.mark.xfail(strict=True, reason="OA1 at ff_hot: the overshoot gives 70.2 degrees against Tian's 74.0, "
-                             "but twice the loop gain reads 66.6, only 3.6 degrees away, so the comparison cannot tell a "
+OA1_MISS = pytest.mark.xfail(strict=True, reason="OA1 at ff_hot: the overshoot gives 70.5 degrees against Tian's 74.6, "
+                             "but twice the loop gain reads 67.2, only 3.3 degrees away, so the comparison cannot tell a "
                              "factor of 2 there")
-OA2_MISS = pytest.mark.xfail(strict=True, reason="OA2 at ff_hot overshoots by 9.4e-4 of the step, too little to read "
-                             "a margin from, against 72.8 degrees from Tian's probe")
-OA1_SETTLE_MISS = pytest.mark.xfail(strict=True, reason="OA1 at ff_hot: the bench settles in 39.4 ns against 23.2 ns "
-                                    "for the two-pole loop of 32.5 MHz and 74.0 degrees, 1.70 times")
+OA2_MISS = pytest.mark.xfail(strict=True, reason="OA2 at ff_hot overshoots by 5.3e-4 of the step, too little to read "
+                             "a margin from, against 73.1 degrees from Tian's probe")
+OA1_SETTLE_MISS = pytest.mark.xfail(strict=True, reason="OA1 at ff_hot: the bench settles in 38.5 ns against 18.0 ns "
+                                    "for the two-pole loop of 33.6 MHz and 74.6 degrees, 2.14 times")
 LOOPS = [pytest.param("oa1", marks=OA1_MISS), pytest.param("oa2", marks=OA2_MISS), "deglitcher"]
 SETTLING_LOOPS = [pytest.param("oa1", marks=OA1_SETTLE_MISS), "oa2", "deglitcher"]
 

@@ -38,7 +38,9 @@ def test_worst_needs_a_sense():
 def test_limits_of_the_sizing():
     rows = {figure: (sense, limit, points) for figure, sense, limit, points in ota_sizing.limits()}
     for loop in ota_loops.LOOPS:
-        assert rows[f"{loop}_settle_ns"] == ("max", pytest.approx(77.72, abs=0.005), None)
+        # 10 percent under the short phase of 77.72 ns
+        assert rows[f"{loop}_settle_ns"] == ("max", 69.9, None)
+        assert ota_sizing.SETTLE_NS <= 0.9 * ota_sizing.SHORT_PHASE * 1e9
         assert rows[f"{loop}_pm_deg"] == ("min", 70.0, None)
         assert rows[f"{loop}_gm_db"] == ("min", 10.0, None)
     assert rows["dc_gain_db"] == ("min", 50.0, None)

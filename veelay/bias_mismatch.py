@@ -75,7 +75,7 @@ def deck(chain, point, reference, samples=1, seed=None):
     """
     if point not in POINTS:
         raise ValueError(f"there is no point {point!r} of {', '.join(POINTS)}")
-    process, temperature, passives = bias_law.POINTS[point]
+    process, temperature, passives = ota_loops.POINTS[point]
     lines = [f"bias current mismatch, {samples} copies of the chain at {point}",
              spice.header(process, temperature, passives, seed), f"vdd vdd 0 {ota_loops.VDD:g}", "vss vss 0 0"]
     for k in range(samples):
@@ -250,8 +250,13 @@ def main(argv=None):
     except ValueError as error:
         print(f"bias_mismatch: {error}", file=sys.stderr)
         return 1
-    references = {(name, point): bias_law.current(design["ibias_ua"] * 1e-6, bias_law.POINTS[point][2], bias_law.POINTS[point][1])
-                  for name, design in designs.items() for point in POINTS}
+    try:
+        references = {(name, point): bias_law.current(bias_law.nominal(name) * 1e-6, ota_loops.POINTS[point][2],
+                                                      ota_loops.POINTS[point][1])
+                      for name in designs for point in POINTS}
+    except ValueError as error:
+        print(f"bias_mismatch: {error}", file=sys.stderr)
+        return 1
 
     def one(task, folder):
         name, point, variant = task

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import ota_loops, spice
+from . import bias_law, ota_loops, spice
 from .blocks import ota
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -146,7 +146,7 @@ def measure(variables, name="ota"):
     # every design's Rz is a res_xhigh_po, so an extraction without one has lost it
     if not ota_loops.RESISTOR.search(netlist):
         raise BenchError("the netlist has no res_xhigh_po with a length")
-    design = ota.read_sizes(design=name)
+    design = bias_law.biased(name, ota.read_sizes(design=name))
     scaled, current, factor = ota_loops.prepare(design, (process, temperature, passives), netlist)
 
     # open loop, step and noise

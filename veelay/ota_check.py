@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
-from . import measurements, ota_loops, spice
+from . import bias_law, measurements, ota_loops, spice
 from .blocks import ota
 from .measurements import EvaluationError
 
@@ -181,7 +181,10 @@ def design_of(loop, path=ota.SIZES_FILE):
     """The table of the sizes file for the OTA of one loop: the design that serves it, where the file has it."""
     tables = tomllib.loads(Path(path).read_text())
     served = [name for name, loops in ota_loops.DESIGNS.items() if loop in loops and name in tables]
-    return ota.read_sizes(path, served[0] if served else "ota")
+    name = served[0] if served else "ota"
+    design = ota.read_sizes(path, name)
+    # the committed sizes run at the law's current, as in the benches
+    return bias_law.biased(name, design) if Path(path) == ota.SIZES_FILE else design
 
 
 def setup(loop, point=POINT, design=None):

@@ -34,7 +34,14 @@ STEPS = ((1, "up"), (-1, "down"))
 UNSETTLED = 1.5 * WINDOW * 1e9
 
 LOOPS = ("oa1", "oa2", "deglitcher")
-POINTS = bias_law.POINTS
+# the points of the OTA rows, then the crossings of ss and ff with the passives of the other
+POINTS = {
+    "tt_m40": ("tt", -40, "nom"), "tt_125": ("tt", 125, "nom"),
+    "ss_cold": ("ss", -40, "high"), "ss_125_high": ("ss", 125, "high"),
+    "ff_m40_low": ("ff", -40, "low"), "ff_hot": ("ff", 125, "low"),
+    "ss_m40_low": ("ss", -40, "low"), "ss_125_low": ("ss", 125, "low"),
+    "ff_m40_high": ("ff", -40, "high"), "ff_125_high": ("ff", 125, "high"),
+}
 
 # the loops that each design of the sizes file serves
 # OA2 has a design of its own, since its flicker noise reaches the output with a gain near zero and
@@ -470,7 +477,7 @@ def main(argv=None):
                                                                    for part in args.point)
     folder = args.folder or Path("build/decks") / f"{args.design}_{name}"
     try:
-        design = ota.read_sizes(args.sizes, args.design)
+        design = bias_law.biased(args.design, ota.read_sizes(args.sizes, args.design))
         extracted = None if args.schematic else extract(design, folder / "layout")
         written = write_decks(design, args.point, folder, DESIGNS[args.design], extracted)
     except (EvaluationError, spice.SimulationError, ValueError, OSError) as error:

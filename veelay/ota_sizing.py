@@ -11,14 +11,17 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import ota_loops
+from . import bias_law, ota_loops
 from .blocks import ota
+from .ota_current import TARGET_NS
 from .measurements import EvaluationError
 from .ota_loops import DESIGNS, LOOPS, POINTS
 
 FC = 5.6448e6
 # 45 percent duty less 2 ns of non-overlap
 SHORT_PHASE = 0.45 / FC - 2e-9
+# the search holds the loops to 10 percent under the short phase, the margin of the least-current table
+SETTLE_NS = TARGET_NS
 PHASE_MARGIN = 70.0
 # Finite gain takes (1 + sum of the input capacitors / feedback capacitor) / A off each OTA's charge
 # transfer, about 1.2 / A in every loop. A quarter of model_match's 0.2 dB (0.58 percent) then needs
@@ -59,7 +62,7 @@ def limits(loops=LOOPS):
     """(figure, sense, limit, points) of every condition of the sizing; points None means all."""
     rows = []
     for loop in loops:
-        rows += [(f"{loop}_settle_ns", "max", SHORT_PHASE * 1e9, None),
+        rows += [(f"{loop}_settle_ns", "max", SETTLE_NS, None),
                  (f"{loop}_pm_deg", "min", PHASE_MARGIN, None),
                  (f"{loop}_gm_db", "min", GAIN_MARGIN, None)]
     rows.append(("dc_gain_db", "min", DC_GAIN, None))
@@ -98,6 +101,12 @@ def supply(results, point="ff_hot", otas=3):
 
 # the points run first; the rest are run only for a sizing that holds every condition there
 FIRST = ("ss_cold", "ff_hot")
+
+
+def peak(points=POINTS):
+    """The point where the law gives its most current, at which a sizing's supply is judged."""
+    coefficient, _ = bias_law.read_law()
+    return max(points, key=lambda point: bias_law.mim_shape(points[point][2], points[point][1], coefficient))
 GRID = 0.05
 STARTS = Path(__file__).with_name("ota_starts.toml")
 
@@ -155,7 +164,7 @@ def parameters(design):
 
 
 def assess(design, folder, loops, workers):
-    """(results, judged rows, supply current in uA at ff_hot), the remaining points run only after FIRST holds.
+    """(results, judged rows, supply current in uA at the law's peak), the remaining points run only after FIRST holds.
 
     The loops run on the OTA extracted from the design's layout.
     """
@@ -163,19 +172,20 @@ def assess(design, folder, loops, workers):
         extracted = ota_loops.extract(design, Path(folder) / "layout")
     except (EvaluationError, ValueError) as error:
         return {point: str(error) for point in FIRST}, None, None
-    results = ota_loops.evaluate(design, folder, FIRST, loops, workers, extracted)
+    first = FIRST + tuple(point for point in (peak(),) if point not in FIRST)
+    results = ota_loops.evaluate(design, folder, first, loops, workers, extracted)
     try:
         rows = judge(results, loops)
     except EvaluationError:
         return results, None, None
     if all(row[4] >= 0 for row in rows):
-        rest = tuple(point for point in POINTS if point not in FIRST)
+        rest = tuple(point for point in POINTS if point not in first)
         results.update(ota_loops.evaluate(design, folder, rest, loops, workers, extracted))
         try:
             rows = judge(results, loops)
         except EvaluationError:
             return results, None, None
-    return results, rows, results["ff_hot"]["idd_ua"]
+    return results, rows, results[peak()]["idd_ua"]
 
 
 def optimise(name, start, trials, seed, workers, folder, log=print, starts=(), near=None):
@@ -207,7 +217,7 @@ def optimise(name, start, trials, seed, workers, folder, log=print, starts=(), n
             journal.write(json.dumps({"trial": trial.number, "design": design, "current": current, "missed": missed,
                                       "rows": rows}) + "\n")
         state = "failed" if rows is None else ("holds" if not missed else f"misses {len(missed)} ({' '.join(missed)})")
-        log(f"{name} trial {trial.number}: {state}, {current if current is None else round(current, 2)} uA at ff_hot, "
+        log(f"{name} trial {trial.number}: {state}, {current if current is None else round(current, 2)} uA at {peak()}, "
             f"{len(results)} points, {cpu:.0f} s of CPU")
         # an infeasible sizing is ranked by its current too, and the constraints steer the sampler away
         return current if current is not None else 1e3
@@ -257,7 +267,8 @@ def report(name, results, rows, log=print):
     log(f"{name}: worst figure of each condition over {len(results)} points")
     for figure, value, point, limit, slack in rows:
         log(f"  {figure:24} {value:9.2f} at {point:8} limit {limit:7.2f}  {'holds' if slack >= 0 else 'MISSED'}")
-    log(f"  supply current at ff_hot {results['ff_hot']['idd_ua']:.2f} uA per OTA, IBIAS included")
+    point = peak()
+    log(f"  supply current at {point} {results[point]['idd_ua']:.2f} uA per OTA, IBIAS included")
 
 
 def table(results, loops, log=print):
@@ -294,6 +305,9 @@ def main():
     if args.check:
         for name in names:
             design = tables.get(name) or tables["ota"]
+            # the committed sizes run at the law's current, another file at its own
+            if args.sizes == ota.SIZES_FILE:
+                design = bias_law.biased(name, design)
             folder = args.folder / f"{name}_check"
             extracted = ota_loops.extract(design, folder / "layout")
             results = ota_loops.evaluate(design, folder, tuple(POINTS), DESIGNS[name], args.workers, extracted)

@@ -20,7 +20,17 @@ The project needs the command `signoff` on the PATH. `make test` ends with `sign
 
 ## OTA sizing
 
-`python -m veelay.ota_sizing --trials N --seed S --write` sizes the OTAs of OA1 (design `ota`), OA2 (`ota2`) and the deglitcher (`ota_deglitcher`) with Optuna's TPE sampler over batch ngspice, each in its own loop of the filter at tt, ss and ff at -40 and 125 C and at ss_cold and ff_hot, with every trial's layout extracted through `signoff extract`, and writes the best sizes to `veelay/ota_sizes.toml`, which the layout and the schematic read. `--workers` sets how many ngspice runs go at a time, `--near F` refines the committed sizes within the fraction F of each, and `--check` runs the committed sizes at every point without a search. `python -m veelay.ota_check` compares the loop figures with a second method at ff_hot. Each design of the sizes file names the command that wrote it (written_by). It drives ngspice as a batch program. InSpice was tried first and installs, but its releases 1.6.2 and 1.6.3.3 do not import under Python 3.11 (an f-string syntax of Python 3.12 in `InSpice.Spice.NgSpice.Shared`).
+`python -m veelay.ota_sizing --trials N --seed S --write` sizes the OTAs of OA1 (design `ota`), OA2 (`ota2`) and the deglitcher (`ota_deglitcher`) with Optuna's TPE sampler over batch ngspice, each in its own loop of the filter at the six points of the OTA rows and the four crossings of ss and ff with passives low and high at -40 and 125 C, with every trial's layout extracted through `signoff extract`, and writes the best sizes to `veelay/ota_sizes.toml`, which the layout and the schematic read. `--workers` sets how many ngspice runs go at a time, `--near F` refines the committed sizes within the fraction F of each, and `--check` runs the committed sizes at every point without a search. `python -m veelay.ota_check` compares the loop figures with a second method at ff_hot. Each design of the sizes file names the command that wrote it (written_by). It drives ngspice as a batch program. InSpice was tried first and installs, but its releases 1.6.2 and 1.6.3.3 do not import under Python 3.11 (an f-string syntax of Python 3.12 in `InSpice.Spice.NgSpice.Shared`).
+
+## Bias current
+
+The OTAs take IBIAS from a law that follows the MIM capacitance and a temperature coefficient, fitted to what their loops need. The three commands below are run in this order, and each writes the file that the next reads:
+
+    python -m veelay.ota_current --workers 7 --write   # least IBIAS of each OTA at every point, veelay/ota_current.toml
+    python -m veelay.bias_mismatch --workers 2 --write # mismatch of each OTA's bias current, veelay/bias_mismatch.toml
+    python -m veelay.bias_law --write                  # the law, veelay/bias_law.toml
+
+The mismatch run takes its currents from the law, so the last two are repeated until the law stops moving. The ota benches, `--check` of the sizing, `veelay.ota_loops` and `veelay.ota_check` run each committed design at the law's current.
 
 Any loop's decks can be written at any point and run by hand with plain ngspice. The first command below extracts the design's layout and writes the decks that the sizing runs for it at that point to `build/decks/ota_deglitcher_ff_hot`, each in a folder of its own with the `.spiceinit` of the run, and prints a line like the second for each deck. `--schematic` puts the schematic in the loops in place of the extraction.
 
@@ -31,7 +41,7 @@ Any loop's decks can be written at any point and run by hand with plain ngspice.
 
 | path | holds |
 |---|---|
-| veelay/ | the Python package: tech rules and routing, primitives, blocks, layout check, the ngspice runner and model lines (`veelay.spice`), the OTA's loops (`veelay.ota_loops`), their measurements (`veelay.measurements`) and sizing (`veelay.ota_sizing`), OTA and switch hand calculations, bias law, resistor temperature factors, filter equations and model |
+| veelay/ | the Python package: tech rules and routing, primitives, blocks, layout check, the ngspice runner and model lines (`veelay.spice`), the OTA's loops (`veelay.ota_loops`), their measurements (`veelay.measurements`) and sizing (`veelay.ota_sizing`), OTA and switch hand calculations, the least bias current (`veelay.ota_current`), the bias mismatch and bias law, resistor temperature factors, filter equations and model |
 | cells/ | the schematics, as SPICE netlists |
 | benches/ | ngspice decks for `signoff` |
 | signoff/ | the sign-off configuration, the specification and the pending list |
