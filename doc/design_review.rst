@@ -329,7 +329,7 @@ z-domain. The nominal cascade gives -63.1 dB at 200 kHz, which
 The first OTA in the filter's loops
 -----------------------------------
 
-The first OTA met its sizing conditions in the ota bench but was then placed in the filter's own loops, which raised five more cases. The figures below come from ``python -m veelay.ota_sizing --check --sizes tests/cases/ota_sizes_first.toml``, which runs the first sizing, extracted by Magic through ``signoff extract``, in the loops of OA1, OA2 and the deglitcher at eight points, with IBIAS from the bias law and the resistor's coefficient applied. Each settling time is the slower of a step up and a step down, to 0.05 percent, and each margin is read by Tian's probe at the inverting input. The deglitcher's loop was run with the same OTA.
+The first OTA met its sizing conditions in the ota bench but was then placed in the filter's own loops, which raised five more cases. The figures below come from ``python -m veelay.ota_sizing --check --sizes tests/cases/ota_sizes_first.toml``, which runs the first sizing, extracted by Magic through ``signoff extract``, in the loops of OA1, OA2 and the deglitcher at eight points, with IBIAS from the bias law and the resistor's coefficient applied. They were run under the first law and at the sizing's eight points of that time, so the command now gives other figures. Each settling time is the slower of a step up and a step down, to 0.05 percent, and each margin is read by Tian's probe at the inverting input. The deglitcher's loop was run with the same OTA.
 
 .. list-table::
    :header-rows: 1

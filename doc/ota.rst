@@ -621,7 +621,7 @@ The search moved every design the same way from the first sizing. The pair is sh
 Nulling resistor
 ----------------
 
-XR1 is a ``res_xhigh_po`` body, so its value follows the resistor corner and the kit's coefficient, while 1 / gm6 follows the bias law. Over the ten points of the tables below, at 0.6 V output, Rz of ``ota_deglitcher`` runs from 4.28 kOhm (passives low, 125 C) to 8.76 kOhm (passives high, -40 C) and 1 / gm6 from 488 to 681 Ohm, so Rz x gm6 runs from 7.1 to 16.0. The margin is least where this product is least.
+XR1 is a ``res_xhigh_po`` body, so its value follows the resistor corner and the kit's coefficient, while 1 / gm6 follows the bias current. The runs of this section were made under the first law (section Bias). Over the ten points of the tables below, at 0.6 V output, Rz of ``ota_deglitcher`` runs from 4.28 kOhm (passives low, 125 C) to 8.76 kOhm (passives high, -40 C) and 1 / gm6 from 488 to 681 Ohm, so Rz x gm6 runs from 7.1 to 16.0. The margin is least where this product is least.
 
 A MOSFET in triode whose conductance tracks gm6, after Allen and Holberg, was run in place of XR1 on the schematic. Its devices are those of ``tests/cases/triode_rz.spice``:
 
@@ -858,7 +858,7 @@ The bench runs alone with ``signoff sim signoff/postfilter.toml ota --corner COR
 After extraction
 ----------------
 
-The results below are from ``signoff run signoff/postfilter.toml`` in ``.ci/run`` on a clean clone of main with the committed sizes, whose ota benches run each extracted OTA (device areas and wiring capacitance, no wiring resistance) in its own loop at the corners tt, ss_cold and ff_hot at -40 and 125 C, with IBIAS from the bias law and Rz scaled by its coefficient. The rows hold settle_ns to 77.7 ns and pm_deg to 70 degrees. Bold marks a figure that misses its row.
+The results below are from ``signoff run signoff/postfilter.toml`` in ``.ci/run`` on a clean clone of main at e5a0708 with the committed sizes, whose ota benches run each extracted OTA (device areas and wiring capacitance, no wiring resistance) in its own loop at the corners tt, ss_cold and ff_hot at -40 and 125 C, with IBIAS from the bias law and Rz scaled by its coefficient. The rows hold settle_ns to 77.7 ns and pm_deg to 70 degrees. Bold marks a figure that misses its row.
 
 .. list-table:: OA1, ``ota``
    :header-rows: 1
@@ -876,70 +876,70 @@ The results below are from ``signoff run signoff/postfilter.toml`` in ``.ci/run`
      - flicker_uvrms
    * - tt
      - -40
-     - 58.0
-     - 88.2
-     - 32.1
-     - 15.3
-     - 64.1
-     - 31.6
-     - 12.83
-     - 74.3
-     - 5.74
+     - 50.3
+     - 86.4
+     - 68.4
+     - 11.7
+     - 64.9
+     - 66.7
+     - 24.22
+     - 111.4
+     - 5.67
    * - tt
      - 125
-     - 36.8
-     - 77.6
-     - 34.2
-     - 17.2
+     - 29.9
+     - 78.2
+     - 35.6
+     - 16.9
      - 59.4
-     - 34.3
-     - 17.65
-     - 129.6
-     - 6.63
+     - 35.7
+     - 18.13
+     - 134.4
+     - 6.64
    * - ss_cold
      - -40
-     - 74.2
-     - 98.5
-     - 37.6
-     - 10.9
-     - 64.6
-     - 38.6
-     - 13.47
-     - 81.7
-     - 5.81
+     - 62.8
+     - 80.9
+     - 101.9
+     - 7.3
+     - 65.4
+     - 106.2
+     - 28.84
+     - 122.0
+     - 5.74
    * - ss_cold
      - 125
-     - 44.3
-     - 84.5
-     - 38.6
-     - 16.0
-     - 61.9
-     - 38.7
-     - 16.70
-     - 143.2
-     - 6.69
-   * - ff_hot
-     - -40
-     - 49.0
-     - 78.5
-     - 28.2
-     - 16.6
-     - 63.5
-     - 27.7
-     - 12.63
-     - 66.8
-     - 5.68
-   * - ff_hot
-     - 125
+     - 44.0
+     - 84.9
      - 40.6
-     - 70.7
-     - 31.0
-     - 18.9
-     - 55.6
-     - 31.4
-     - 17.40
-     - 116.8
-     - 6.57
+     - 15.7
+     - 61.9
+     - 40.7
+     - 17.02
+     - 148.4
+     - 6.71
+   * - ff_hot
+     - -40
+     - 37.6
+     - 83.9
+     - 50.0
+     - 13.3
+     - 64.3
+     - 47.8
+     - 20.88
+     - 100.2
+     - 5.61
+   * - ff_hot
+     - 125
+     - 39.7
+     - 71.3
+     - 32.1
+     - 18.7
+     - 55.5
+     - 32.5
+     - 17.94
+     - 121.0
+     - 6.59
 
 .. list-table:: OA2, ``ota2``
    :header-rows: 1
@@ -957,70 +957,70 @@ The results below are from ``signoff run signoff/postfilter.toml`` in ``.ci/run`
      - flicker_uvrms
    * - tt
      - -40
-     - 61.4
-     - 87.8
-     - 20.1
-     - 18.9
-     - 62.7
-     - 23.6
-     - 8.69
-     - 63.1
-     - 9.75
+     - 53.4
+     - 95.9
+     - 34.0
+     - 14.8
+     - 63.6
+     - 43.5
+     - 13.26
+     - 94.4
+     - 9.72
    * - tt
      - 125
-     - 45.4
-     - 76.1
-     - 23.9
-     - 19.2
+     - 44.4
+     - 76.6
+     - 24.7
+     - 18.9
      - 60.2
-     - 28.4
-     - 14.93
-     - 110.2
-     - 12.25
+     - 29.4
+     - 15.44
+     - 113.9
+     - 12.30
    * - ss_cold
      - -40
-     - 73.3
-     - 98.4
-     - 20.1
-     - 13.6
-     - 63.1
-     - 25.0
-     - 8.01
-     - 69.4
-     - 9.86
-   * - ss_cold
-     - 125
-     - 46.4
-     - 82.8
-     - 25.1
-     - 17.9
-     - 62.0
-     - 29.8
-     - 14.43
-     - 121.7
-     - 12.39
-   * - ff_hot
-     - -40
-     - 55.5
-     - 78.6
-     - 19.4
-     - 20.3
+     - 64.5
+     - 110.1
+     - 37.7
+     - 9.3
+     - 63.9
      - 62.3
-     - 22.6
-     - 8.98
-     - 56.8
-     - 9.65
+     - 11.46
+     - 103.4
+     - 9.83
+   * - ss_cold
+     - 125
+     - 44.2
+     - 83.4
+     - 26.0
+     - 17.6
+     - 62.0
+     - 31.0
+     - 14.93
+     - 125.9
+     - 12.44
+   * - ff_hot
+     - -40
+     - 43.3
+     - 84.7
+     - 30.6
+     - 17.1
+     - 63.1
+     - 36.9
+     - 13.65
+     - 84.9
+     - 9.62
    * - ff_hot
      - 125
-     - 40.1
-     - 70.6
-     - 22.4
-     - 19.8
-     - 57.5
-     - 27.2
-     - 15.29
-     - 99.3
-     - 12.13
+     - 39.5
+     - 70.9
+     - 23.1
+     - 19.7
+     - 57.4
+     - 28.0
+     - 15.80
+     - 102.7
+     - 12.17
 
 .. list-table:: Deglitcher, ``ota_deglitcher``
    :header-rows: 1
@@ -1038,72 +1038,72 @@ The results below are from ``signoff run signoff/postfilter.toml`` in ``.ci/run`
      - flicker_uvrms
    * - tt
      - -40
-     - 57.1
-     - 77.7
-     - 31.7
-     - 12.5
-     - 61.8
-     - 31.5
-     - 12.35
-     - 79.1
-     - 6.45
+     - 55.5
+     - 74.3
+     - 45.0
+     - 10.7
+     - 62.2
+     - 44.1
+     - 14.55
+     - 95.7
+     - 6.40
    * - tt
      - 125
-     - 34.5
-     - 70.7
-     - 33.8
-     - 14.3
-     - 58.4
-     - 34.7
-     - 17.10
-     - 137.9
-     - 7.36
-   * - ss_cold
-     - -40
-     - 75.9
-     - 79.1
-     - 40.8
-     - 10.2
-     - 62.3
-     - 39.5
-     - 10.69
-     - 87.0
-     - 6.52
-   * - ss_cold
-     - 125
-     - 46.7
-     - 76.8
-     - 39.8
-     - 12.1
-     - 60.5
-     - 39.9
-     - 16.46
-     - 152.3
-     - 7.45
-   * - ff_hot
-     - -40
-     - 32.1
-     - **69.6**
-     - 26.8
-     - 15.2
-     - 61.2
-     - 27.4
-     - 12.20
-     - 71.1
-     - 6.37
-   * - ff_hot
-     - 125
-     - 39.0
-     - **63.5**
-     - 30.1
-     - 16.6
-     - 55.3
-     - 31.5
-     - 16.91
-     - 124.2
+     - 37.7
+     - **68.6**
+     - 27.6
+     - 15.9
+     - 58.5
+     - 28.4
+     - 14.70
+     - 115.4
      - 7.28
+   * - ss_cold
+     - -40
+     - 72.8
+     - **63.0**
+     - 62.4
+     - 8.4
+     - 62.7
+     - 63.0
+     - 18.39
+     - 105.1
+     - 6.48
+   * - ss_cold
+     - 125
+     - 47.8
+     - 75.9
+     - 30.9
+     - 13.8
+     - 60.5
+     - 31.3
+     - 14.56
+     - 127.5
+     - 7.36
+   * - ff_hot
+     - -40
+     - 38.8
+     - 70.9
+     - 34.7
+     - 13.4
+     - 61.6
+     - 35.1
+     - 15.16
+     - 86.0
+     - 6.32
+   * - ff_hot
+     - 125
+     - 50.5
+     - **61.4**
+     - 25.2
+     - 17.7
+     - 55.5
+     - 26.4
+     - 14.39
+     - 104.1
+     - 7.20
 
-Every row of ``ota`` and ``ota2`` holds at the six points. OA1 settles in at most 74.2 ns (ss_cold, -40 C) with a margin of at least 70.7 degrees (ff_hot, 125 C), and OA2 in at most 73.3 ns with at least 70.6 degrees at the same points. The deglitcher settles in at most 75.9 ns, but its margin is 69.6 degrees at ff_hot, -40 C and 63.5 degrees at ff_hot, 125 C, so deglitcher_pm is missed and stands on signoff/pending. These figures equal those of the search at the same points, because the search runs the same extraction through the same code. The stretch rows read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck with 1.5 pF: the slew rate of 1.385 V/us holds everywhere (8.0 V/us at worst), while the 60 dB gain is missed at 125 C on ff_hot and the 28.224 MHz bandwidth at ff_hot, -40 C.
+Every row of ``ota`` and ``ota2`` holds at the six points. OA1 settles in at most 62.8 ns (ss_cold, -40 C) with a margin of at least 71.3 degrees (ff_hot, 125 C), and OA2 in at most 64.5 ns with at least 70.9 degrees at the same points. The deglitcher settles in at most 72.8 ns, but its margin is 68.6 degrees at tt, 125 C, 63.0 degrees at ss_cold, -40 C and 61.4 degrees at ff_hot, 125 C, so deglitcher_pm is missed and stands on signoff/pending. These figures equal those of ``python -m veelay.ota_sizing --check`` at the same points, because both run the same extraction through the same code at the law's current. The three OTAs draw 401.8 uA together at ss, 125 C with passives high in these benches, against 405.2 uA from the law and the least-current table's supply ratios. The stretch rows read dc_gain_db, ugbw_mhz and slew_v_per_us of the deck with 1.5 pF: the slew rate of 1.385 V/us holds everywhere (17.0 V/us at worst) and the 28.224 MHz bandwidth too (32.5 MHz at worst, ff_hot, 125 C), while the 60 dB gain is missed at 125 C on ff_hot (55.5 dB).
 
 Second methods
 --------------
@@ -1198,6 +1198,6 @@ The deglitcher's OTA misses its margin. Its sizing gave 63.5 degrees at ff_hot, 
 
 The three OTAs draw up to 414.1 uA under the law (section Bias), against their 200 uA share of the supply budget and the specification's 400 uA for the whole filter. With these sizes, the current that settles each loop with 10 percent of margin and three sigma of bias mismatch, and the current that holds OA1 and OA2 at 70 degrees at ff_hot, cannot be brought under the share by the law, and the re-size of section Sizing found no sizing that holds the new conditions. A sizing whose Rz follows 1 / gm6 in 1.2 V, or a bias mirror of lower mismatch at no extra current, is needed first.
 
-The search holds 50 dB of DC gain over the swing, which model_match needs, and not the thesis's 60 dB, which stays a stretch row (ota_gain, 55.6 dB at ff_hot, 125 C, see signoff/pending). The stretch bandwidth of 28.224 MHz, taken by the deck in unity gain with 1.5 pF, is missed only at ff_hot, -40 C (27.7 MHz). The gain falls towards the ends of the swing at 125 C, so the notch depth and the THD of the filter must be judged by their own benches with these OTAs.
+The search holds 50 dB of DC gain over the swing, which model_match needs, and not the thesis's 60 dB, which stays a stretch row (ota_gain, 55.5 dB at ff_hot, 125 C, see signoff/pending). The deglitcher's OTA gives 49.4 dB with its 100 kOhm at ff, 125 C with passives high. The stretch bandwidth of 28.224 MHz, taken by the deck in unity gain with 1.5 pF, holds at the law's current at every point of the rows. The gain falls towards the ends of the swing at 125 C, so the notch depth and the THD of the filter must be judged by their own benches with these OTAs.
 
 The settling benches take C12 and C21 as loads of OA2 in the phase in which OA2 settles, which is harder than the filter, and use the schematic of the transmission gate and of the NMOS switch, not their extraction. Their final value is the mean of the last 10 ns of a 260 ns phase, and leakage moves OUT by about 0.46 uV/us, which shifts the band by up to a fifth of its width on a small step. Rz is scaled by its coefficient only where its length is written on the instance's own line, which holds for the schematic and for Magic's extraction.

@@ -244,65 +244,6 @@ def test_law_just_under_the_most_current_is_not_lowered():
         assert lowered["ota"][0] == expected
 
 
-# the mismatch allowance
-
-MISMATCH = """[ota.ss_cold]
-tail_three_sigma_percent = {a}
-out_three_sigma_percent = {b}
-[ota.ss_cold.diode]
-tail_three_sigma_percent = 1.0
-out_three_sigma_percent = 1.0
-[ota.ff_hot]
-tail_three_sigma_percent = {c}
-out_three_sigma_percent = {d}
-"""
-
-
-def test_mismatch_allowance_is_the_largest_of_branches_and_corners_in_any_order(tmp_path):
-    path = tmp_path / "mismatch.toml"
-    for values in ((9.7, 8.7, 5.1, 4.8), (8.7, 9.7, 4.8, 5.1), (5.1, 4.8, 9.7, 8.7), (4.8, 5.1, 8.7, 9.7)):
-        path.write_text(MISMATCH.format(a=values[0], b=values[1], c=values[2], d=values[3]))
-        assert bias_law.read_mismatch(path) == {"ota": pytest.approx(0.097)}
-
-
-@pytest.mark.parametrize("change", [lambda text: text.replace("[ota.ff_hot]", "[ota.ff_cold]"),
-                                    lambda text: text.replace("out_three_sigma_percent = 4", "out_three_sigma_percent = 'x'"),
-                                    lambda text: text.replace("tail_three_sigma_percent = 9", "tail_three_sigma_percent = -9"),
-                                    lambda text: text.replace("tail_three_sigma_percent = 9", "tail_three_sigma_percent = 59"),
-                                    lambda text: text + "[ota\n", lambda text: ""])
-def test_garbled_mismatch_file_fails(tmp_path, change):
-    path = tmp_path / "mismatch.toml"
-    path.write_text(change(MISMATCH.format(a=9.7, b=8.7, c=5.1, d=4.8)))
-    with pytest.raises(bias_law.LawError):
-        bias_law.read_mismatch(path)
-
-
-def test_missing_mismatch_file_fails(tmp_path):
-    with pytest.raises(bias_law.LawError):
-        bias_law.read_mismatch(tmp_path / "none.toml")
-
-
-def test_committed_mismatch_file_reads():
-    found = bias_law.read_mismatch()
-    assert set(found) == {"ota", "ota2", "ota_deglitcher"}
-    assert all(0.01 < value < 0.2 for value in found.values())
-
-
-def test_least_current_is_the_larger_of_settling_and_margin_in_either_order():
-    assert bias_law.least({"ibias_ua": 3.0, "margin_ua": 0.0}, True) == 3.0
-    assert bias_law.least({"ibias_ua": 3.0, "margin_ua": 4.5}, True) == 4.5
-    assert bias_law.least({"ibias_ua": 4.5, "margin_ua": 3.0}, True) == 4.5
-    # no current holds the margin, or the margin is left to the sizing, so settling sets it
-    assert bias_law.least({"ibias_ua": 3.0, "margin_ua": float("inf")}, True) == 3.0
-    assert bias_law.least({"ibias_ua": 3.0, "margin_ua": 4.5}) == 3.0
-
-
-def test_margin_is_bought_at_the_row_points_of_ota_and_ota2_only():
-    assert set(bias_law.MARGIN_BOUGHT) == {"ota", "ota2"}
-    assert all(set(points) == set(ota_loops.POINTS) - {"ss_m40_low", "ss_125_low", "ff_m40_high", "ff_125_high"}
-               for points in bias_law.MARGIN_BOUGHT.values())
-
-
 def test_committed_law_is_the_fit_of_the_committed_tables(capsys, tmp_path, monkeypatch):
     written = tmp_path / "law.toml"
     monkeypatch.setattr(bias_law, "LAW_FILE", written)

@@ -91,15 +91,20 @@ SHAPES = {"mim": mim_shape, "resistor": resistor_shape}
 COEFFICIENTS = tuple(round(step * 1e-4, 6) for step in range(-40, 41))
 
 
-def read_law(path=LAW_FILE):
-    """(coefficient per K, {design: IBIAS at tt, 27 C in uA}) of the law file."""
+def read_toml(path, error, what):
+    """The tables of a TOML file; a missing or garbled file raises error."""
     path = Path(path)
     if not path.is_file():
-        raise LawError(f"there is no law file {path}")
+        raise error(f"there is no {what} {path}")
     try:
-        law = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise LawError(f"{path} is not TOML: {error}") from None
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path} is not TOML: {problem}") from None
+
+
+def read_law(path=LAW_FILE):
+    """(coefficient per K, {design: IBIAS at tt, 27 C in uA}) of the law file."""
+    law = read_toml(path, LawError, "law file")
     coefficient = law.get("coefficient")
     if not is_number(coefficient) or min(1 + coefficient * (temperature - ROOM) for temperature in RANGE) <= 0:
         raise LawError(f"{path}: coefficient = {coefficient!r} is not a number that keeps the current positive from -40 to 125 C")
@@ -239,13 +244,7 @@ def first_shape(passives, temperature, coefficient=None):
 def read_mismatch(path=MISMATCH_FILE):
     """{design: three sigma of its bias current as a fraction}, the largest of its tail and second-stage
     currents at its corners, from the mismatch file."""
-    path = Path(path)
-    if not path.is_file():
-        raise LawError(f"there is no mismatch file {path}")
-    try:
-        tables = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise LawError(f"{path} is not TOML: {error}") from None
+    tables = read_toml(path, LawError, "mismatch file")
     found = {}
     for name, corners in tables.items():
         values = []

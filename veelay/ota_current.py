@@ -6,7 +6,6 @@ import hashlib
 import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from . import bias_law, ota_loops, spice
@@ -47,6 +46,18 @@ class NeverHolds(BisectionError):
     pass
 
 
+def narrow(holds, failing, passing, tolerance):
+    """(passing, failing) currents within the relative tolerance, bisected on the logarithm from a pair."""
+    steps = math.ceil(math.log2(abs(math.log(passing / failing)) / math.log(1 + tolerance)))
+    for _ in range(steps):
+        middle = math.sqrt(failing * passing)
+        if holds(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing, failing
+
+
 def least_current(settles, start, tolerance=TOLERANCE, widenings=WIDENINGS, step=STEP, climbs=CLIMBS):
     """(least current that settles, the current below it that does not), within a relative tolerance.
 
@@ -76,14 +87,7 @@ def least_current(settles, start, tolerance=TOLERANCE, widenings=WIDENINGS, step
     else:
         raise NeverHolds(f"the loop does not settle up to {low:.4g}")
 
-    steps = math.ceil(math.log2(math.log(high / low) / math.log(1 + tolerance)))
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if settles(middle):
-            high = middle
-        else:
-            low = middle
-    return high, low
+    return narrow(settles, low, high, tolerance)
 
 
 def greatest_current(holds, start, tolerance=TOLERANCE, step=STEP, climbs=RISES):
@@ -103,14 +107,7 @@ def greatest_current(holds, start, tolerance=TOLERANCE, step=STEP, climbs=RISES)
         low = high
     else:
         return math.inf, math.inf
-    steps = math.ceil(math.log2(math.log(high / low) / math.log(1 + tolerance)))
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if holds(middle):
-            low = middle
-        else:
-            high = middle
-    return low, high
+    return narrow(holds, high, low, tolerance)
 
 
 def fingerprint(design):
@@ -237,13 +234,7 @@ def table_text(table, command):
 
 def read_table(path=TABLE_FILE, sizes=ota.SIZES_FILE):
     """{design: {point: figures}} of the table file, checked against the points and the sizes file."""
-    path = Path(path)
-    if not path.is_file():
-        raise EvaluationError(f"there is no least-current table {path}")
-    try:
-        tables = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise EvaluationError(f"{path} is not TOML: {error}") from None
+    tables = bias_law.read_toml(path, EvaluationError, "least-current table")
     if not tables:
         raise EvaluationError(f"{path} holds no design")
     found = {}
