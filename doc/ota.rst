@@ -722,7 +722,7 @@ The operating point below is that of the OTA at 0.6 V output, closed from OUT to
 
 For comparison, a resistor set at each point to 11 / gm6 (an ideal element, in these runs only) shows what exact tracking would give. It holds 70.8 degrees at every point on the schematic, but only 66.6 degrees at ss, 125 C, low and 68.8 at ff_hot on the extracted OTA. A fixed resistor in place of XR1 on the extracted OTA does no better, with at most 66.6 degrees at ss, 125 C, low and 68.9 at ff_hot, both near 7 kOhm. After extraction, no resistance in place of XR1 brings this sizing to 70 degrees at ff_hot or at ss, 125 C, low.
 
-The phase margins below are in degrees. Each column is run by ``ota_loops.prepare`` and then ``run_settle``, ``run_loop_gain`` and ``run_open_loop`` on the netlist given, as ``evaluate_point(design, point, folder, netlist=NETLIST, loops=("deglitcher",))`` runs them, but apart, so that a loop that does not settle still gives its margin. The extracted OTA is ``ota_loops.extract`` of the committed layout. Bold marks a margin below 70 degrees.
+The phase margins below are in degrees. Each column is run by ``ota_loops.prepare`` and then ``run_settle``, ``run_loop_gain`` and ``run_open_loop`` on the netlist given, as ``evaluate_point(design, point, folder, netlist=NETLIST, loops=("deglitcher",))`` runs them, but apart, so that a loop that does not settle still gives its margin. The extracted OTA is ``ota_loops.extract`` of the committed layout. The script that ran these columns and the operating points above was a study outside the project and is not kept, so the figures of this section can be repeated only through those functions with the netlists of ``tests/cases/triode_rz.spice``. Bold marks a margin below 70 degrees.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import pytest
 
@@ -128,7 +127,6 @@ def test_current_is_not_part_of_the_fingerprint():
 
 # second method: a run at 0.9 times the found current misses the target
 
-@pytest.mark.skipif(not shutil.which("signoff"), reason="signoff is not on the PATH")
 def test_nine_tenths_of_the_found_current_misses(tmp_path):
     name, point = "ota2", "ss_cold"
     design = ota.read_sizes(design=name)
