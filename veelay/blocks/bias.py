@@ -1,0 +1,229 @@
+"""Bias cell: a switched-capacitor PTAT reference with enable, start-up, ripple filter, ready and four outputs.
+
+The reference is a beta multiplier whose resistor is two MIM capacitors switched from CLK in turn, so its
+current follows C_mim x T. One description below gives both the schematic and the layout: rows of fingers
+on a shared diffusion, the poly resistors and the MIM capacitors, each with its nets.
+"""
+
+import dataclasses
+from pathlib import Path
+
+from .. import tech
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+COMMAND = "python -m veelay.blocks.bias"
+PORTS = ["VDD", "VSS", "EN", "CLK", "IBIAS_OTA", "IBIAS_OTA2", "IBIAS_DEG", "IBIAS_VCMI", "READY"]
+
+# the output of each design of veelay/ota_sizes.toml, and the VCMI buffer's
+OUTPUTS = {"ota": "IBIAS_OTA", "ota2": "IBIAS_OTA2", "ota_deglitcher": "IBIAS_DEG", "vcmi": "IBIAS_VCMI"}
+
+# the beta multiplier: M2 is RATIO fingers of M1's size
+RATIO = 16
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    name: str
+    kind: str
+    width: float
+    length: float
+    gates: tuple
+    diffusions: tuple
+    about: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    name: str
+    plus: str
+    minus: str
+    length: float
+    about: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    side: float
+    about: str
+
+
+def chain(*groups):
+    """Joins groups of (diffusions, gates) that share their end diffusion into one row's (gates, diffusions)."""
+    diffusions, gates = list(groups[0][0]), list(groups[0][1])
+    for more, more_gates in groups[1:]:
+        if more[0] != diffusions[-1]:
+            raise ValueError(f"a group starting on {more[0]} cannot follow one ending on {diffusions[-1]}")
+        diffusions += more[1:]
+        gates += more_gates
+    return tuple(gates), tuple(diffusions)
+
+
+def inverter(rail, output, gate):
+    """Two fingers of one inverter's device between the rail and its output."""
+    return (rail, output, rail), (gate, gate)
+
+
+def pulls(rail, nets, gate):
+    """Two fingers from each net to the rail, all on one gate."""
+    diffusions, gates = [rail], []
+    for net in nets:
+        diffusions += [net, rail]
+        gates += [gate, gate]
+    return tuple(diffusions), tuple(gates)
+
+
+def dummies(rail, gates, diffusions):
+    """The row with a dummy finger on the rail at each end."""
+    return (rail, *gates, rail), (rail, *diffusions, rail)
+
+
+# the inverters: output and input, in the order of the rows
+INVERTERS = [("ENB", "EN"), ("CLKB", "CLK"), ("a_b", "pa"), ("a_d", "a_b"), ("b_b", "pb"), ("b_d", "b_b"),
+             ("R1", "T"), ("READY", "R1")]
+
+
+def logic_n():
+    groups = [inverter("VSS", out, gate) for out, gate in INVERTERS]
+    groups += [
+        # NOR3 of the phases, each input on its own finger, ENB on two
+        (("VSS", "pa", "VSS", "pa", "VSS"), ("CLKB", "b_d", "ENB", "ENB")),
+        (("VSS", "pb", "VSS", "pb", "VSS"), ("CLK", "a_d", "ENB", "ENB")),
+        # the zero-current state while EN is low
+        pulls("VSS", ("G", "S", "Q"), "ENB"),
+        # the switched capacitors CA and CB, one charged from S while the other is emptied
+        (("VSS", "sa", "S", "sb", "VSS"), ("pb", "pa", "pb", "pa")),
+        # READY: T emptied while EN is low, then fed one step of Cu each period
+        (("VSS", "T", "u"), ("ENB", "pb")),
+    ]
+    return chain(*groups)
+
+
+def logic_p():
+    groups = [inverter("VDD", out, gate) for out, gate in INVERTERS]
+    groups += [
+        # NOR3: two stacks of three in parallel
+        (("VDD", "xa1", "xa2", "pa", "xa2", "xa1", "VDD"), ("CLKB", "b_d", "ENB", "ENB", "b_d", "CLKB")),
+        (("VDD", "xb1", "xb2", "pb", "xb2", "xb1", "VDD"), ("CLK", "a_d", "ENB", "ENB", "a_d", "CLK")),
+        # the PMOS gate line at VDD while EN is low
+        pulls("VDD", ("D",), "EN"),
+        # Cu charged to VDD in phase a, shared with T in phase b
+        (("VDD", "u", "T"), ("a_b", "b_b")),
+    ]
+    return chain(*groups)
+
+
+def core_m2():
+    diffusions = ["S"]
+    for _ in range(RATIO):
+        diffusions += ["D", "S"]
+    gates, diffusions = dummies("S", ["G"] * (2 * RATIO), diffusions)
+    return gates, diffusions
+
+
+ROWS = [
+    Row("logic_n", "n", 1.0, 0.35, *logic_n(), "inverters, the NOR3 phase generator, start-up pull-down, EN-low pulls, switches"),
+    Row("logic_p", "p", 1.0, 1.0, *logic_p(), "inverters, the NOR3 phase generator, EN-low pull-up, Cu switch"),
+    Row("m2", "n", 4.0, 1.0, *core_m2(), f"M2, {2 * RATIO} fingers from D to S"),
+    # M1 (two fingers on G), then the NOR2 of the start-up: one finger on G matched to M1's, one on ENB
+    Row("m1", "n", 4.0, 1.0, ("VSS", "G", "G", "G", "ENB", "VSS"), ("VSS", "VSS", "G", "VSS", "K", "VSS", "VSS"),
+        "M1, and the NMOS of the start-up NOR2"),
+    # the NOR2's PMOS stack, long so that its current is a fraction of one finger of M1's
+    Row("startup_p", "p", 0.42, 20.0, ("ENB", "G", "G"), ("VDD", "k1", "k2", "K"), "the PMOS stack of the start-up NOR2"),
+    # the start-up pull-down of the PMOS gate line, long so that it lets the loop take over without a large overshoot
+    Row("startup_n", "n", 0.42, 4.0, ("K",), ("VSS", "D"), "the start-up pull-down"),
+    # M3 the diode, M4 into M1, MQ into the output diode at twice the current
+    Row("mirror_p", "p", 2.0, 4.0, *dummies("VDD", ["D"] * 8, ["VDD", "D", "VDD", "G", "VDD", "Q", "VDD", "Q", "VDD"]),
+        "M3 (diode), M4 and MQ"),
+    # the output diode and the VCMI buffer's output, alike
+    Row("out_q", "n", 2.0, 8.0, *dummies("VSS", ["Q"] * 4 + ["Q"] * 4,
+                                        ["VSS", "Q", "VSS", "Q", "VSS", "IBIAS_VCMI", "VSS", "IBIAS_VCMI", "VSS"]),
+        "the output diode and the VCMI buffer's output"),
+]
+
+
+def output_row(name, net, width):
+    return Row(name, "n", width, 8.0, *dummies("VSS", ["Q"] * 4, ["VSS", net, "VSS", net, "VSS"]), f"the output {net}")
+
+
+# per finger width of each OTA's output, 4 fingers against the diode's 4 of 2 um at 2 uA
+OUTPUT_WIDTHS = {"ota": 4.935, "ota2": 4.545, "ota_deglitcher": 4.485}
+ROWS += [output_row(f"out_{design}", OUTPUTS[design], width) for design, width in OUTPUT_WIDTHS.items()]
+
+# no resistor: the output diode and its capacitor make the ripple filter's one pole
+RESISTORS = []
+
+CAPACITORS = [
+    Capacitor("CA", "sa", "VSS", 20.0, "switched capacitor of the reference, charged from S in phase a"),
+    Capacitor("CB", "sb", "VSS", 20.0, "switched capacitor of the reference, charged from S in phase b"),
+    Capacitor("CS", "S", "VSS", 40.0, "reservoir at M2's source"),
+    Capacitor("CG", "G", "VSS", 20.0, "holds the NMOS gate line of the reference against the switching"),
+    Capacitor("CD", "D", "VDD", 20.0, "holds the PMOS gate line of the reference against the switching"),
+    Capacitor("CQ", "Q", "VSS", 44.0, "with the output diode, the pole of the ripple filter"),
+    Capacitor("CU", "u", "VSS", 5.0, "the step of the ready counter"),
+    Capacitor("CT", "T", "VSS", 28.5, "the ready counter's integrating capacitor"),
+]
+
+
+def devices(row):
+    """{(drain, gate, source): fingers} of a row; a finger whose gate and diffusions share one net is a dummy,
+    and the two diffusions of a finger are sorted, so that a device's fingers in both directions add up."""
+    found = {}
+    for gate, left, right in zip(row.gates, row.diffusions, row.diffusions[1:]):
+        if gate == left == right:
+            continue
+        drain, source = sorted((left, right))
+        found[(drain, gate, source)] = found.get((drain, gate, source), 0) + 1
+    return found
+
+
+def schematic(name="bias"):
+    lines = ["* bias cell: switched-capacitor PTAT reference, enable, start-up, ripple filter, ready, four outputs",
+             "", f".subckt {name} {' '.join(PORTS)}"]
+    count = 0
+    for row in ROWS:
+        lines += ["", f"* {row.name}: {row.about}"]
+        bulk = "VSS" if row.kind == "n" else "VDD"
+        for (drain, gate, source), fingers in devices(row).items():
+            count += 1
+            lines.append(f"XM{count} {drain} {gate} {source} {bulk} sky130_fd_pr__{row.kind}fet_01v8_lvt "
+                         f"L={row.length:g} W={row.width * fingers:g} nf={fingers}")
+    lines += ["", "* ripple filter"]
+    for resistor in RESISTORS:
+        lines.append(f"X{resistor.name} {resistor.plus} {resistor.minus} VSS sky130_fd_pr__res_xhigh_po W=0.35 L={resistor.length:g}")
+    lines += ["", "* capacitors, top plate first"]
+    for capacitor in CAPACITORS:
+        lines.append(f"X{capacitor.name} {capacitor.top} {capacitor.bottom} {tech.MIM} W={capacitor.side:g} L={capacitor.side:g}")
+    lines += ["", f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def schematic_file(out=ROOT / "cells" / "bias.spice"):
+    header = f"* Generated by {COMMAND} --schematic cells/bias.spice from the description in veelay/blocks/bias.py; do not edit."
+    return header + "\n" + schematic()
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Writes the bias cell's schematic or layout.")
+    parser.add_argument("--schematic", type=Path, help="writes the subcircuit here")
+    parser.add_argument("--gds", type=Path, help="writes the layout here")
+    args = parser.parse_args(argv)
+    if not (args.schematic or args.gds):
+        parser.error("give --schematic, --gds or both")
+    if args.schematic:
+        args.schematic.parent.mkdir(parents=True, exist_ok=True)
+        args.schematic.write_text(schematic_file(args.schematic))
+        print(args.schematic)
+    if args.gds:
+        from .. import geometry as geo
+        layout = geo.new_layout()
+        geo.save(layout, draw(layout), args.gds)
+        print(args.gds)
+
+
+if __name__ == "__main__":
+    main()
