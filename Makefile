@@ -3,7 +3,7 @@ CELLS := guard_ring pair mirror ota ota2 ota_deglitcher tgate cap_array
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml veelay/ota_sizes.toml
 
-.PHONY: all gds filter ota-schematic cap-report test layout-check pytest signoff clean
+.PHONY: all gds filter ota-schematic bias-schematic cap-report bias-extract test layout-check pytest signoff clean
 
 all: gds
 
@@ -22,6 +22,15 @@ ota-schematic:
 	$(PYTHON) -m veelay.blocks.ota --design ota2 --schematic cells/ota2.spice
 	$(PYTHON) -m veelay.blocks.ota --design ota_deglitcher --schematic cells/ota_deglitcher.spice
 
+# rewrites the committed schematic of the bias cell from its description, which a test holds to what the generator gives
+bias-schematic:
+	$(PYTHON) -m veelay.blocks.bias --schematic cells/bias.spice
+
+# the OTA benches take IBIAS from this extraction of the bias cell
+bias-extract: build/gds/bias.gds
+	signoff extract signoff/postfilter.toml bias
+	test -s build/extracted/bias.spice
+
 cap-report: build/gds/cap_array.gds
 	signoff extract signoff/postfilter.toml cap_array
 	$(PYTHON) -m veelay.cap_report build/gds/cap_array.gds build/extracted/cap_array.spice
@@ -32,10 +41,10 @@ layout-check: gds
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: gds
+signoff: gds bias-extract
 	signoff run signoff/postfilter.toml
 
-test: gds layout-check cap-report pytest signoff
+test: gds layout-check cap-report bias-extract pytest signoff
 
 clean:
 	rm -rf build spec

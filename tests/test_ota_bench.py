@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from veelay import bias_law, measurements, ota_bench, ota_hand, ota_loops, spice
+from veelay import bias_bench, measurements, ota_bench, ota_hand, ota_loops, spice
 from veelay.blocks import ota
 
 CASE = (Path(__file__).parent / "cases" / "ota_hand_tt.txt").read_text()
@@ -193,21 +193,22 @@ def test_deck_takes_the_scaled_resistor_and_the_loops_the_drawn_one(tmp_path, mo
         decks.append(text)
         return CASE
 
-    def evaluate_point(design, point, folder, netlist=None, loops=ota_loops.LOOPS, model=None):
-        calls.append((point, netlist, model))
+    def evaluate_point(design, point, folder, netlist=None, loops=ota_loops.LOOPS, model=None, current=None):
+        calls.append((point, netlist, model, current))
         return dict(loops_found(), ibias_ua=0.0)
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(ota_loops, "evaluate_point", evaluate_point)
-    figures = ota_bench.measure(signoff_variables(tmp_path, "ss_cold", "-40"))
+    current = 4.5e-6
+    monkeypatch.setattr(ota_bench, "bias_current", lambda header, path, folder, name: current)
+    figures = ota_bench.measure(signoff_variables(tmp_path, "ss_cold", "-40"), bias=tmp_path / "bias.spice")
 
     factor = ota_loops.resistor_factor("high", -40)
-    current = bias_law.current(bias_law.nominal("ota") * 1e-6, "high", -40)
     assert figures["resistor_factor"] == factor and figures["ibias_ua"] == pytest.approx(current * 1e6)
     assert f"sky130_fd_pr__res_xhigh_po_0p35 l={2.1 * factor:.6g}\n" in decks[0]
     assert f".param ibias={current:.6g}\n" in decks[0]
-    point, netlist, model = calls[0]
-    assert point == ("ss", -40.0, "high") and model == HEADER
+    point, netlist, model, loop_current = calls[0]
+    assert point == ("ss", -40.0, "high") and model == HEADER and loop_current == current
     assert "sky130_fd_pr__res_xhigh_po_0p35 l=2.1\n" in netlist
     assert figures["slew_v_per_us"] == pytest.approx(7.517285) and figures["pm_deg"] == 2
     assert not any(name.startswith(("oa2_", "deglitcher_")) for name in figures)
@@ -244,7 +245,7 @@ def test_damaged_input_fails_before_any_run(tmp_path, monkeypatch, capsys, damag
 
     monkeypatch.setattr(spice, "run", refuse)
     monkeypatch.setattr(ota_loops, "evaluate_point", refuse)
-    assert ota_bench.main(variables) == 1
+    assert ota_bench.main(variables, ["--bias", str(tmp_path / "bias.spice")]) == 1
     out, err = capsys.readouterr()
     assert out == "" and message in err
 
@@ -254,7 +255,8 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
         raise spice.SimulationError("ngspice ended with code 1")
 
     monkeypatch.setattr(spice, "run", fail)
-    assert ota_bench.main(signoff_variables(tmp_path)) == 1
+    monkeypatch.setattr(ota_bench, "bias_current", lambda header, path, folder, name: 4.5e-6)
+    assert ota_bench.main(signoff_variables(tmp_path), ["--bias", str(tmp_path / "bias.spice")]) == 1
     out, err = capsys.readouterr()
     assert out == "" and "the open-loop deck" in err and "ngspice ended with code 1" in err
 
@@ -265,7 +267,8 @@ def test_failed_loop_exits_non_zero(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(spice, "run", lambda folder, name, text: CASE)
     monkeypatch.setattr(ota_loops, "evaluate_point", fail)
-    assert ota_bench.main(signoff_variables(tmp_path)) == 1
+    monkeypatch.setattr(ota_bench, "bias_current", lambda header, path, folder, name: 4.5e-6)
+    assert ota_bench.main(signoff_variables(tmp_path), ["--bias", str(tmp_path / "bias.spice")]) == 1
     out, err = capsys.readouterr()
     assert out == "" and "the loops in" in err and "settle.txt was not written" in err
 
@@ -290,3 +293,26 @@ def test_half_the_bias_halves_the_supply_current(tmp_path):
         log = spice.run(folder, "ota", ota_bench.deck(ota_bench.BENCH.read_text(), header, SCHEMATIC, bias))
         current[bias] = spice.figure(log, "idd_ua")
     assert current[1e-6] / current[2e-6] == pytest.approx(0.5, rel=0.05)
+
+
+# the bias cell's current
+
+@pytest.mark.parametrize("damage, message", [
+    ("no file", "make extracts the bias cell"),
+    ("no bias", "no subcircuit bias"),
+    ("no current", "sinks"),
+])
+def test_bias_cell_that_gives_no_current_fails(tmp_path, monkeypatch, damage, message):
+    path = tmp_path / "bias.spice"
+    if damage != "no file":
+        path.write_text(".subckt bias VDD VSS\n.ends bias\n" if damage == "no current" else ".subckt other A\n.ends\n")
+    currents = {name: 0.0 for name in bias_bench.DESIGNS}
+    monkeypatch.setattr(bias_bench, "running_currents", lambda header, netlist, folder: (currents, None))
+    with pytest.raises(ota_bench.BenchError, match=message):
+        ota_bench.bias_current(HEADER, path, tmp_path / "bias", "ota")
+
+
+def test_bench_without_a_bias_cell_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", lambda *arguments: pytest.fail("a simulation was started"))
+    assert ota_bench.main(signoff_variables(tmp_path), ["--bias", str(tmp_path / "absent.spice")]) == 1
+    assert "absent.spice does not exist" in capsys.readouterr().err

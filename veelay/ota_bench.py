@@ -1,4 +1,4 @@
-"""The ota benches of signoff: the open-loop deck and the OTA in its own loops of the filter, both with the bias law."""
+"""The ota benches of signoff: the open-loop deck and the OTA in its own loops of the filter, both at the bias cell's current."""
 
 import argparse
 import math
@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import bias_law, ota_loops, spice
+from . import bias_bench, ota_loops, spice
 from .blocks import ota
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,8 +131,28 @@ def lines(figures):
     return out
 
 
-def measure(variables, name="ota"):
-    """Every figure of the bench of the design name at signoff's corner, run in SIGNOFF_DIR."""
+def bias_current(header, path, folder, name):
+    """The running output current in A of the extracted bias cell for the design name, at the header's point."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist; make extracts the bias cell there before the sign-off")
+    netlist = path.read_text()
+    if "\n.subckt bias " not in "\n" + netlist.lower():
+        raise BenchError(f"{path} holds no subcircuit bias")
+    try:
+        currents, _ = bias_bench.running_currents(header, netlist, folder)
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"the bias cell in {folder}: {error}") from error
+    if currents[name] <= 0:
+        raise BenchError(f"the bias cell sinks {currents[name]:.3g} A for {name}")
+    return currents[name]
+
+
+def measure(variables, name="ota", bias=None):
+    """Every figure of the bench of the design name at signoff's corner, run in SIGNOFF_DIR.
+
+    IBIAS is the running output of the extracted bias cell in the file bias.
+    """
     process, temperature, passives = point(variables)
     folder = Path(variable(variables, "SIGNOFF_DIR"))
     if not folder.is_dir():
@@ -146,8 +166,11 @@ def measure(variables, name="ota"):
     # every design's Rz is a res_xhigh_po, so an extraction without one has lost it
     if not ota_loops.RESISTOR.search(netlist):
         raise BenchError("the netlist has no res_xhigh_po with a length")
-    design = bias_law.biased(name, ota.read_sizes(design=name))
-    scaled, current, factor = ota_loops.prepare(design, (process, temperature, passives), netlist)
+    if bias is None:
+        raise BenchError("no extracted bias cell is named")
+    design = ota.read_sizes(design=name)
+    current = bias_current(header, bias, folder / "bias", name)
+    scaled, current, factor = ota_loops.prepare(design, (process, temperature, passives), netlist, current)
 
     # open loop, step and noise
     (folder / "deck").mkdir(exist_ok=True)
@@ -159,7 +182,7 @@ def measure(variables, name="ota"):
     # the design's loops, one run at a time
     try:
         found = ota_loops.evaluate_point(design, (process, temperature, passives), folder / "loops", netlist=netlist,
-                                         loops=loops, model=header)
+                                         loops=loops, model=header, current=current)
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"the loops in {folder / 'loops'}: {error}") from error
     figures.update(loop_figures(found, loops))
@@ -171,11 +194,12 @@ def measure(variables, name="ota"):
 def main(variables=None, argv=None):
     parser = argparse.ArgumentParser(prog="python -m veelay.ota_bench")
     parser.add_argument("--design", default="ota", choices=list(ota_loops.DESIGNS), help="the cell under test")
+    parser.add_argument("--bias", type=Path, required=True, help="the extracted bias cell, whose output sets IBIAS")
     # a caller that hands in the variables hands in the arguments too
     args = parser.parse_args(argv if argv is not None or variables is None else [])
     variables = os.environ if variables is None else variables
     try:
-        printed = lines(measure(variables, args.design))
+        printed = lines(measure(variables, args.design, args.bias))
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"ota_bench: {error}", file=sys.stderr)
         return 1

@@ -334,10 +334,11 @@ def run_open_loop(folder, netlist, model, ibias, loops=LOOPS, probes=True):
     return found
 
 
-def prepare(design, point, netlist=None):
+def prepare(design, point, netlist=None, current=None):
     """(OTA netlist with Rz at its coefficient, IBIAS in A, resistor factor) of a design at a point.
 
-    point is (process, temperature, passives), and netlist replaces the design's schematic.
+    point is (process, temperature, passives), and netlist replaces the design's schematic. current, in A,
+    replaces the bias law's, as the bias cell's running output does.
     """
     _, temperature, passives = point
     factor = resistor_factor(passives, temperature)
@@ -345,18 +346,20 @@ def prepare(design, point, netlist=None):
     # an OTA whose Rz is a MOSFET in triode may hold no res_xhigh_po at all
     if RESISTOR.search(subcircuit):
         subcircuit = scale_resistors(subcircuit, factor)
-    return subcircuit, bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature), factor
+    if current is None:
+        current = bias_law.current(design["ibias_ua"] * 1e-6, passives, temperature)
+    return subcircuit, current, factor
 
 
-def evaluate_point(design, point, folder, netlist=None, loops=LOOPS, model=None):
+def evaluate_point(design, point, folder, netlist=None, loops=LOOPS, model=None, current=None):
     """Figures of one design at one point, a name of POINTS or (process, temperature, passives).
 
-    netlist replaces the schematic of the design, as an extracted OTA does, and model replaces the
-    model lines of the point, as signoff's header does.
+    netlist replaces the schematic of the design, as an extracted OTA does, model replaces the
+    model lines of the point, as signoff's header does, and current the law's IBIAS.
     """
     process, temperature, passives = POINTS[point] if isinstance(point, str) else point
     model = model or spice.header(process, temperature, passives)
-    subcircuit, ibias, _ = prepare(design, (process, temperature, passives), netlist)
+    subcircuit, ibias, _ = prepare(design, (process, temperature, passives), netlist, current)
     caps = plan_capacitors()
     folder = Path(folder)
     found = {"ibias_ua": ibias * 1e6}
