@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := guard_ring pair mirror ota ota2 ota_deglitcher tgate cap_array
+CELLS := guard_ring pair mirror ota ota2 ota_deglitcher tgate cap_array bias
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml veelay/ota_sizes.toml
 

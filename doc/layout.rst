@@ -88,6 +88,15 @@ The OTA generator was run through ``signoff run signoff/postfilter.toml --only d
 
 Each row keeps its tracks below and above the diffusion, inside its guard ring, so the middle of a wide finger is about W / 2 + 3 um from the nearest tap. With the other committed sizes kept, a pair finger of 23.5 um passes DRC and one of 24 um fails the latch-up rule LU.3, which keeps every p diffusion within 15 um of an n tap.
 
+Bias cell
+~~~~~~~~~
+
+The bias cell is drawn by ``veelay.blocks.bias.draw`` from the same description of rows, resistors and capacitors that ``python -m veelay.blocks.bias --schematic cells/bias.spice`` writes as the schematic, so a change of the description moves both. Each row is one ``mosfet.draw`` row with its guard ring on VSS for NMOS and on VDD for PMOS, each capacitor a ``mim_cap.draw`` and each resistor a ``resistor.draw``. The rows are stacked in the order of the description, with the resistors and then the capacitors below them, and are wired as the OTA is. A net gets a bus when it is a port or when more than one part reaches it. The inner nodes of the NOR3 stacks (xa1, xa2, xb1, xb2) and of the start-up stack (k1, k2) stay on their row's tracks.
+
+Every row ends in a dummy finger whose gate and diffusions are on the net of the diffusion at that end, which is a rail for most rows. Four rows end on a signal net (logic_n on u, logic_p on T, startup_p on K and startup_n on D). These dummies are left out of the schematic and dropped by LVS, but their gates still load the net and appear in the extracted netlist. The largest is the 0.42 by 20 um PMOS on K, which adds 12 to 18 fF at tt against the 3 to 9 fF of the start-up pull-down's gate.
+
+Capacitors of one side are interleaved with the others and kept at least their side plus 1.48 um apart, because the layout check would otherwise read them as an array and ask for a ring of dummy units.
+
 Layout check
 ------------
 

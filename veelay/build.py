@@ -4,7 +4,7 @@ import argparse
 from pathlib import Path
 
 from . import geometry as geo
-from .blocks import ota
+from .blocks import bias, ota
 from .filter import plan
 from .primitives import cap_array, mirror, mosfet, pair, tgate
 
@@ -50,11 +50,15 @@ def ota_deglitcher_cell(layout):
     return ota.draw(layout, "ota_deglitcher", ota.layout_sizes(ota.read_sizes(design="ota_deglitcher")))
 
 
+def bias_cell(layout):
+    return bias.draw(layout, "bias")
+
+
 def tgate_cell(layout):
     return tgate.draw(layout, "tgate")
 
 
-CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "ota2": ota2_cell, "ota_deglitcher": ota_deglitcher_cell, "tgate": tgate_cell, "cap_array": cap_array_cell}
+CELLS = {"guard_ring": guard_ring_cell, "pair": pair_cell, "mirror": mirror_cell, "ota": ota_cell, "ota2": ota2_cell, "ota_deglitcher": ota_deglitcher_cell, "tgate": tgate_cell, "cap_array": cap_array_cell, "bias": bias_cell}
 
 
 def main():

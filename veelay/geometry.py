@@ -48,7 +48,9 @@ def cuts(start, end, size, space):
     if count <= 0:
         return []
     used = count * size + (count - 1) * space
-    first = start + (length - used) / 2 + size / 2
+    # The first centre is snapped before the pitch is added, because a centre half a grid step off would be
+    # rounded up at some cuts and down at others, and two cuts would then close up by one step.
+    first = tech.snap(start + (length - used) / 2 + size / 2)
     return [tech.snap(first + i * (size + space)) for i in range(count)]
 
 

@@ -5,10 +5,17 @@ current follows C_mim x T. One description below gives both the schematic and th
 on a shared diffusion, the poly resistors and the MIM capacitors, each with its nets.
 """
 
+import collections
 import dataclasses
 from pathlib import Path
 
+import klayout.db as db
+
+from .. import geometry as geo
+from .. import route
 from .. import tech
+from ..primitives import mim_cap, mosfet, resistor
+from .ota import CAPM_CLEARANCE, ROW_GAP
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 COMMAND = "python -m veelay.blocks.bias"
@@ -80,6 +87,16 @@ def dummies(rail, gates, diffusions):
     return (rail, *gates, rail), (rail, *diffusions, rail)
 
 
+def ends(gates, diffusions):
+    """The row with a dummy finger at each end, gate and diffusions on the net of the end it sits on.
+
+    LVS drops such a finger and the schematic leaves it out, but where the end is a signal net (u, T, K, D) its gate
+    still loads that net in silicon and in the extraction.
+    """
+    first, last = diffusions[0], diffusions[-1]
+    return (first, *gates, last), (first, *diffusions, last)
+
+
 # the inverters: output and input, in the order of the rows
 INVERTERS = [("ENB", "EN"), ("CLKB", "CLK"), ("a_b", "pa"), ("a_d", "a_b"), ("b_b", "pb"), ("b_d", "b_b"),
              ("R1", "T"), ("READY", "R1")]
@@ -98,7 +115,7 @@ def logic_n():
         # READY: T emptied while EN is low, then fed one step of Cu each period
         (("VSS", "T", "u"), ("ENB", "pb")),
     ]
-    return chain(*groups)
+    return ends(*chain(*groups))
 
 
 def logic_p():
@@ -112,7 +129,7 @@ def logic_p():
         # Cu charged to VDD in phase a, shared with T in phase b
         (("VDD", "u", "T"), ("a_b", "b_b")),
     ]
-    return chain(*groups)
+    return ends(*chain(*groups))
 
 
 def core_m2():
@@ -131,9 +148,9 @@ ROWS = [
     Row("m1", "n", 4.0, 1.0, ("VSS", "G", "G", "G", "ENB", "VSS"), ("VSS", "VSS", "G", "VSS", "K", "VSS", "VSS"),
         "M1, and the NMOS of the start-up NOR2"),
     # the NOR2's PMOS stack, long so that its current is a fraction of one finger of M1's
-    Row("startup_p", "p", 0.42, 20.0, ("ENB", "G", "G"), ("VDD", "k1", "k2", "K"), "the PMOS stack of the start-up NOR2"),
+    Row("startup_p", "p", 0.42, 20.0, *ends(("ENB", "G", "G"), ("VDD", "k1", "k2", "K")), "the PMOS stack of the start-up NOR2"),
     # the start-up pull-down of the PMOS gate line, long so that it lets the loop take over without a large overshoot
-    Row("startup_n", "n", 0.42, 4.0, ("K",), ("VSS", "D"), "the start-up pull-down"),
+    Row("startup_n", "n", 0.42, 4.0, *ends(("K",), ("VSS", "D")), "the start-up pull-down"),
     # M3 the diode, M4 into M1, MQ into the output diode at twice the current
     Row("mirror_p", "p", 2.0, 4.0, *dummies("VDD", ["D"] * 8, ["VDD", "D", "VDD", "G", "VDD", "Q", "VDD", "Q", "VDD"]),
         "M3 (diode), M4 and MQ"),
@@ -200,6 +217,102 @@ def schematic(name="bias"):
     return "\n".join(lines)
 
 
+def ring_net(row):
+    return "VSS" if row.kind == "n" else "VDD"
+
+
+def bused_nets():
+    """The ports, then every other net that more than one part reaches; a net of one row stays on its tracks."""
+    parts = [{*row.gates, *row.diffusions, ring_net(row)} for row in ROWS]
+    parts += [{part.plus, part.minus} for part in RESISTORS]
+    parts += [{part.top, part.bottom} for part in CAPACITORS]
+    counts = collections.Counter(net for part in parts for net in part)
+    return [*PORTS, *(net for net, count in counts.items() if count > 1 and net not in PORTS)]
+
+
+def capacitor_order(capacitors):
+    """The capacitors with those of one side spread apart, the most numerous side placed first at each step."""
+    left = list(capacitors)
+    order = []
+    while left:
+        sides = collections.Counter(part.side for part in left)
+        last = order[-1].side if order else None
+        side = max(sides, key=lambda value: (value != last, sides[value], value))
+        chosen = next(part for part in left if part.side == side)
+        order.append(chosen)
+        left.remove(chosen)
+    return order
+
+
+def draw(layout, name="bias"):
+    cell = layout.create_cell(name)
+    rows = [mosfet.draw(layout, f"{name}_{row.name}", row.kind, row.width, row.length, row.gates, row.diffusions,
+                        ring_net(row)) for row in ROWS]
+    resistors = [resistor.draw(layout, f"{name}_{part.name}", part.length) for part in RESISTORS]
+    capacitors = {part.name: mim_cap.draw(layout, f"{name}_{part.name}", part.side, part.side) for part in CAPACITORS}
+    for drawn, _ in resistors + list(capacitors.values()):
+        geo.strip_labels(drawn)
+
+    # rows and resistors with their right edges on x = 0, the capacitors held back from the buses
+    y = 0.0
+    shifts = []
+    for drawn in [row.cell for row in rows] + [drawn for drawn, _ in resistors]:
+        box = drawn.dbbox()
+        shifts.append(db.DVector(tech.snap(-box.right), tech.snap(y - box.top)))
+        geo.place(cell, drawn, shifts[-1].x, shifts[-1].y)
+        y -= box.height() + ROW_GAP
+    row_shifts, resistor_shifts = shifts[:len(rows)], shifts[len(rows):]
+
+    # Capacitors of one side are kept their side plus the pitch allowance apart, because the layout check takes
+    # closer ones for an array and wants a ring of dummies around them.
+    capacitor_shifts, lowest = {}, {}
+    for part in capacitor_order(CAPACITORS):
+        drawn = capacitors[part.name][0]
+        box = drawn.dbbox()
+        capm_top = y - tech.MET3_AROUND_CAPM
+        if part.side in lowest:
+            capm_top = min(capm_top, lowest[part.side] - part.side - tech.CAPM_PITCH_EXTRA - 1.0)
+        shift = db.DVector(tech.snap(-CAPM_CLEARANCE - box.right), tech.snap(capm_top + tech.MET3_AROUND_CAPM - box.top))
+        geo.place(cell, drawn, shift.x, shift.y)
+        capacitor_shifts[part.name] = shift
+        lowest[part.side] = shift.y + box.top - tech.MET3_AROUND_CAPM - part.side
+        y = shift.y + box.bottom - ROW_GAP
+
+    buses = route.Buses(cell, bused_nets(), 1.0)
+
+    # rows: every track of a bused net onto its bus
+    for row, shift in zip(rows, row_shifts):
+        for net, tracks in row.tracks.items():
+            if net not in buses.x:
+                continue
+            for track in tracks:
+                moved = track.moved(shift)
+                buses.tap(net, moved.center().y, moved.right - 0.1)
+
+    # resistor ends up and down on met1 to their own met2 heights
+    for part, (drawn, ports), shift in zip(RESISTORS, resistors, resistor_shifts):
+        box = drawn.dbbox().moved(shift)
+        for port, net, level in (("PLUS", part.plus, box.top + 0.4), ("MINUS", part.minus, box.bottom - 0.4)):
+            end = ports[port].moved(shift)
+            x = end.center().x
+            half = mosfet.STUB_WIDTH / 2
+            geo.box(cell, tech.MET1, x - half, min(level, end.bottom) - 0.2, x + half, max(level, end.top) + 0.2)
+            geo.via(cell, 1, x, level)
+            buses.tap(net, level, x)
+
+    # capacitors: bottom plate through met2 under the plate, top plate on a met4 stub
+    for part in CAPACITORS:
+        ports, shift = capacitors[part.name][1], capacitor_shifts[part.name]
+        bottom = ports["BOT"].moved(shift)
+        geo.via(cell, 2, bottom.center().x, bottom.center().y)
+        buses.tap(part.bottom, bottom.center().y, bottom.center().x)
+        top = ports["TOP"].moved(shift)
+        buses.tap(part.top, top.center().y, top.right - 0.5, metal=4)
+
+    buses.draw(PORTS)
+    return cell
+
+
 def schematic_file(out=ROOT / "cells" / "bias.spice"):
     header = f"* Generated by {COMMAND} --schematic cells/bias.spice from the description in veelay/blocks/bias.py; do not edit."
     return header + "\n" + schematic()
@@ -219,7 +332,6 @@ def main(argv=None):
         args.schematic.write_text(schematic_file(args.schematic))
         print(args.schematic)
     if args.gds:
-        from .. import geometry as geo
         layout = geo.new_layout()
         geo.save(layout, draw(layout), args.gds)
         print(args.gds)

@@ -1,6 +1,6 @@
 # veelay
 
-veelay is a Python library of SKY130 layout primitives and of the analog blocks built from them, at 1.2 V with `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`. Its first block is the switched-capacitor part of the smoothing filter of an oversampled audio DAC. This release holds the layout primitives (MOSFET rows, matched pair, current mirror, tap guard ring, transmission gate, common-centroid MIM array), the two-stage Miller OTA with its sizing in the filter's own loops, and the filter's capacitor ratios, capacitor plan and z-domain model (`veelay.filter`).
+veelay is a Python library of SKY130 layout primitives and of the analog blocks built from them, at 1.2 V with `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`. Its first block is the switched-capacitor part of the smoothing filter of an oversampled audio DAC. This release holds the layout primitives (MOSFET rows, matched pair, current mirror, tap guard ring, transmission gate, common-centroid MIM array), the two-stage Miller OTA with its sizing in the filter's own loops, the bias cell (a switched-capacitor PTAT reference with enable, start-up and four outputs, drawn and written from one description in `veelay.blocks.bias`), and the filter's capacitor ratios, capacitor plan and z-domain model (`veelay.filter`).
 
 ## Set-up
 
