@@ -61,7 +61,7 @@ def test_layout_check_passes(built):
 def test_a_row_without_its_guard_ring_fails_the_check():
     layout = geo.new_layout()
     cell = bias.draw(layout)
-    layout.cell("bias_startup_n").shapes(layout.layer(*tech.TAP)).clear()
+    layout.cell(f"bias_{bias.ROWS[0].name}").shapes(layout.layer(*tech.TAP)).clear()
     summary, problems = layout_check.check_cell(layout_check.flat_copy(cell))
     assert f"{len(bias.ROWS) - 1} in closed tap rings" in summary
     assert len(problems) == 1 and "has no closed tap ring" in problems[0]
