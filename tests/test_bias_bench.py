@@ -85,6 +85,8 @@ def made_up(run, stuck=False, ready_rises=True):
         ramp = np.clip((time - edge) / (1.0e-6 + 0.5e-6 * k), 0, 1)
         current = final * (ramp if run == "wake" else 1.0) * (0 if stuck or run in ("stopped", "off") else 1)
         values[f"i(vm_{name})"] = -current * (1 + 0.001 * np.sin(4 * math.pi * time / period))
+        if name in bias_bench.OTAS:
+            values[f"v.x{name}.vtail#branch"] = -4 * current * (1 + 0.0005 * np.sin(4 * math.pi * time / period))
     values["v(ready)"] = np.where((run == "wake") & ready_rises & (time > edge + 3e-6), 1.2, 0.0)
     values["i(vddb)"] = np.full_like(time, -5e-6 if run != "off" else -0.2e-6)
     return time, values
@@ -100,7 +102,8 @@ def test_figures_of_made_up_runs(tmp_path, monkeypatch):
     assert figures["vcmi_settle_us"] > figures["bias_settle_us"]
     assert figures["ready_us"] == pytest.approx(3.0, abs=0.01)
     assert figures["ready_margin_us"] == pytest.approx(figures["ready_us"] - figures["bias_settle_us"])
-    assert figures["ripple_pct"] == pytest.approx(0.2, rel=0.02)
+    assert figures["ripple_pct"] == pytest.approx(0.1, rel=0.02)
+    assert figures["pin_ripple_pct"] == pytest.approx(0.2, rel=0.02)
     assert figures["bias_idd_ua"] == pytest.approx(5.0) and figures["idd_off_ua"] == pytest.approx(0.2)
     assert figures["ready_stopped_v"] == 0.0
 
@@ -149,14 +152,15 @@ def capacitor(name, corner="nom"):
 def test_output_current_follows_the_switched_capacitor(running_tt):
     """The OTA output carries OUTPUT_WIDTHS / 2 x MQ / M3 = 4.935 times the reference, and the reference
     carries the charge of CA and CB once each period, each taken at the source voltage of M2 when it lets
-    go, which is the highest of the sawtooth on S."""
+    go, which is the highest of the sawtooth on S. The mirrors' drain voltages differ, which the hand figure
+    leaves out."""
     time, values = running_tt
     window = time >= time[-1] - bias_bench.RUNNING_PERIODS * bias_bench.PERIOD
     source = values["v(xb.S)"][window]
     output = wake.running_value(time, bias_bench.sink(values, "ota"), bias_bench.PERIOD, bias_bench.RUNNING_PERIODS)
     ratio = bias.OUTPUT_WIDTHS["ota"] / 2.0 * 2
     hand = ratio * (capacitor("CA") + capacitor("CB")) * source.max() / bias_bench.PERIOD
-    assert output / hand == pytest.approx(1.0, abs=0.1)
+    assert output / hand == pytest.approx(1.0, abs=0.2)
 
     # in weak inversion the source of M2 sits at kT/q ln 16; moderate inversion lifts it
     thermal = BOLTZMANN_OVER_CHARGE * (27 + 273.15)
@@ -189,3 +193,17 @@ def test_settling_against_the_time_constants_of_the_nodes(tmp_path):
     netlist.write_text(SCHEMATIC)
     figures = bias_bench.measure(header.read_text(), SCHEMATIC, tmp_path)
     assert 0.5 < figures["bias_settle_us"] * 1e-6 / hand < 2.0
+
+
+def test_each_load_has_a_meter_in_its_tail():
+    for name in bias_bench.OTAS:
+        text = bias_bench.load(name)
+        assert "\nXM5 tail_meter IBIAS VDD VDD " in text and "\nvtail tail_meter tail 0\n" in text
+
+
+def test_load_without_its_tail_device_fails(monkeypatch, tmp_path):
+    path = tmp_path / "ota.spice"
+    path.write_text(bias_bench.LOADS["ota"].read_text().replace("XM5 tail IBIAS", "XM5 tail2 IBIAS"))
+    monkeypatch.setitem(bias_bench.LOADS, "ota", path)
+    with pytest.raises(bias_bench.BenchError, match="tail devices"):
+        bias_bench.load("ota")

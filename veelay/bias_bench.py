@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from . import spice, wake
 from .blocks import bias
 
 ROOT = Path(__file__).resolve().parent.parent
-LOADS = [ROOT / "cells" / f"{name}.spice" for name in ("ota", "ota2", "ota_deglitcher")]
+LOADS = {name: ROOT / "cells" / f"{name}.spice" for name in ("ota", "ota2", "ota_deglitcher")}
 
 VDD = 1.2
 PERIOD = 1 / 5.6448e6
@@ -34,8 +35,10 @@ RIPPLE_PERIODS = 10
 # no start-up; the loop itself then finds its own point
 RUNNING_GUESS = {"D": 0.55, "G": 0.44, "S": 0.09, "Q": 0.45, "T": VDD}
 
-# wrdata columns after time
-COLUMNS = ["i(vm_ota)", "i(vm_ota2)", "i(vm_ota_deglitcher)", "i(vm_vcmi)", "v(ready)", "i(vddb)"]
+# wrdata columns after time: the current into each output, READY, the bias cell's supply and each OTA's tail
+COLUMNS = ["i(vm_ota)", "i(vm_ota2)", "i(vm_ota_deglitcher)", "i(vm_vcmi)", "v(ready)", "i(vddb)",
+           *(f"v.x{name}.vtail#branch" for name in OTAS)]
+TAIL = re.compile(r"(?m)^(XM5 )tail( IBIAS VDD VDD .*)$")
 
 
 class BenchError(RuntimeError):
@@ -54,7 +57,7 @@ def deck(header, netlist, run, title):
         run, f"ven en 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 1e-9:.4g} {VDD:g})")
     ports = {"VDD": "vddb", "VSS": "0", "EN": "en", "CLK": "clk", "READY": "ready"}
     ports.update({bias.OUTPUTS[name]: f"b_{name}" for name in DESIGNS})
-    lines = [title, header, netlist, *(load.read_text() for load in LOADS),
+    lines = [title, header, netlist, *(load(name) for name in OTAS),
              f"vdd vdd 0 {VDD:g}", f"vddb vddb 0 {VDD:g}", clock, enable,
              f"xb {' '.join(ports[port] for port in bias.PORTS)} bias",
              f"vcmi cmi 0 {VCMI_INPUT:g}", f"vref ref 0 {VREF:g}"]
@@ -71,6 +74,19 @@ def deck(header, netlist, run, title):
     lines += [".control", f"tran 0.5n {length:.4g}", "set wr_singlescale", f"wrdata {run}.txt {' '.join(COLUMNS)}",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def load(name):
+    """The schematic of an OTA with a meter in its tail, whose current is the OTA bias current that ripples."""
+    text, count = TAIL.subn(r"\1tail_meter\2\nvtail tail_meter tail 0", LOADS[name].read_text())
+    if count != 1:
+        raise BenchError(f"{LOADS[name]} has {count} tail devices XM5 from tail to VDD on IBIAS, not one")
+    return text
+
+
+def tail(values, name):
+    """The tail current of the OTA of a design, in A."""
+    return values[f"v.x{name}.vtail#branch"]
 
 
 def simulate(header, netlist, folder, run):
@@ -102,7 +118,10 @@ def measure(header, netlist, folder):
     currents, (time, values) = running_currents(header, netlist, folder)
     for name in DESIGNS:
         figures[f"ibias_{name}_ua"] = currents[name] * 1e6
-    figures["ripple_pct"] = 100 * max(wake.ripple(time, sink(values, name), PERIOD, RIPPLE_PERIODS) for name in OTAS)
+    # the tail of each OTA, behind its own bias diode, and the current into the cell's pin, whose edges carry the
+    # charge that the switching nets couple onto the output wires
+    figures["ripple_pct"] = 100 * max(wake.ripple(time, tail(values, name), PERIOD, RIPPLE_PERIODS) for name in OTAS)
+    figures["pin_ripple_pct"] = 100 * max(wake.ripple(time, sink(values, name), PERIOD, RIPPLE_PERIODS) for name in OTAS)
     figures["bias_idd_ua"] = -wake.running_value(time, values["i(vddb)"], PERIOD, RUNNING_PERIODS) * 1e6
 
     # from the rising edge of EN

@@ -98,22 +98,18 @@ def ends(gates, diffusions):
 
 
 # the inverters: output and input, in the order of the rows
-INVERTERS = [("ENB", "EN"), ("CLKB", "CLK"), ("a_b", "pa"), ("a_d", "a_b"), ("b_b", "pb"), ("b_d", "b_b"),
-             ("R1", "T"), ("READY", "R1")]
+INVERTERS = [("ENB", "EN"), ("a_b", "pa"), ("a_d", "a_b"), ("b_b", "pb"), ("b_d", "b_b")]
+READY_INVERTERS = [("R1", "T"), ("READY", "R1")]
 
 
 def logic_n():
     groups = [inverter("VSS", out, gate) for out, gate in INVERTERS]
     groups += [
+        # CLKB, a NAND of CLK and EN, so that CLK drives nothing inside while EN is low
+        (("VSS", "xc", "CLKB", "xc", "VSS"), ("EN", "CLK", "CLK", "EN")),
         # NOR3 of the phases, each input on its own finger, ENB on two
         (("VSS", "pa", "VSS", "pa", "VSS"), ("CLKB", "b_d", "ENB", "ENB")),
         (("VSS", "pb", "VSS", "pb", "VSS"), ("CLK", "a_d", "ENB", "ENB")),
-        # the zero-current state while EN is low
-        pulls("VSS", ("G", "S", "Q"), "ENB"),
-        # the switched capacitors CA and CB, one charged from S while the other is emptied
-        (("VSS", "sa", "S", "sb", "VSS"), ("pb", "pa", "pb", "pa")),
-        # READY: T emptied while EN is low, then fed one step of Cu each period
-        (("VSS", "T", "u"), ("ENB", "pb")),
     ]
     return ends(*chain(*groups))
 
@@ -121,14 +117,26 @@ def logic_n():
 def logic_p():
     groups = [inverter("VDD", out, gate) for out, gate in INVERTERS]
     groups += [
+        (("VDD", "CLKB", "VDD"), ("CLK", "EN")),
         # NOR3: two stacks of three in parallel
         (("VDD", "xa1", "xa2", "pa", "xa2", "xa1", "VDD"), ("CLKB", "b_d", "ENB", "ENB", "b_d", "CLKB")),
         (("VDD", "xb1", "xb2", "pb", "xb2", "xb1", "VDD"), ("CLK", "a_d", "ENB", "ENB", "a_d", "CLK")),
-        # the PMOS gate line at VDD while EN is low
-        pulls("VDD", ("D",), "EN"),
-        # Cu charged to VDD in phase a, shared with T in phase b
-        (("VDD", "u", "T"), ("a_b", "b_b")),
     ]
+    return ends(*chain(*groups))
+
+
+def ready_n():
+    groups = [inverter("VSS", out, gate) for out, gate in READY_INVERTERS]
+    # T emptied while EN is low, then fed one step of Cu in each phase b
+    groups.append((("VSS", "T", "u"), ("ENB", "pb")))
+    return ends(*chain(*groups))
+
+
+def ready_p():
+    groups = [inverter("VDD", out, gate) for out, gate in READY_INVERTERS]
+    # Cu charged to VDD in phase a until READY rises, and T then held at VDD, so that the counter stops
+    # switching next to the reference once it has counted
+    groups.append((("VDD", "u1", "u", "T", "VDD"), ("READY", "a_b", "b_b", "R1")))
     return ends(*chain(*groups))
 
 
@@ -141,16 +149,22 @@ def core_m2():
 
 
 ROWS = [
-    Row("logic_n", "n", 1.0, 0.35, *logic_n(), "inverters, the NOR3 phase generator, start-up pull-down, EN-low pulls, switches"),
-    Row("logic_p", "p", 1.0, 1.0, *logic_p(), "inverters, the NOR3 phase generator, EN-low pull-up, Cu switch"),
+    Row("logic_n", "n", 1.0, 0.35, *logic_n(), "inverters and the NOR3 phase generator"),
+    Row("logic_p", "p", 1.0, 1.0, *logic_p(), "inverters and the NOR3 phase generator"),
+    # the switched capacitors CA and CB, one charged from S while the other is emptied
+    Row("switches", "n", 1.0, 0.35, *ends(("pb", "pa", "pb", "pa"), ("VSS", "sa", "S", "sb", "VSS")),
+        "the switches of CA and CB"),
+    # the zero-current state while EN is low, in rows of their own to keep the gate lines away from the phases
+    Row("pulls_n", "n", 1.0, 0.35, *ends(*pulls("VSS", ("G", "S", "Q"), "ENB")[::-1]), "NMOS gate lines to VSS while EN is low"),
+    Row("pulls_p", "p", 1.0, 1.0, *ends(*pulls("VDD", ("D",), "EN")[::-1]), "the PMOS gate line to VDD while EN is low"),
     Row("m2", "n", 4.0, 1.0, *core_m2(), f"M2, {2 * RATIO} fingers from D to S"),
     # M1 (two fingers on G), then the NOR2 of the start-up: one finger on G matched to M1's, one on ENB
     Row("m1", "n", 4.0, 1.0, ("VSS", "G", "G", "G", "ENB", "VSS"), ("VSS", "VSS", "G", "VSS", "K", "VSS", "VSS"),
         "M1, and the NMOS of the start-up NOR2"),
     # the NOR2's PMOS stack, long so that its current is a fraction of one finger of M1's
-    Row("startup_p", "p", 0.42, 20.0, *ends(("ENB", "G", "G"), ("VDD", "k1", "k2", "K")), "the PMOS stack of the start-up NOR2"),
-    # the start-up pull-down of the PMOS gate line, long so that it lets the loop take over without a large overshoot
-    Row("startup_n", "n", 0.42, 4.0, *ends(("K",), ("VSS", "D")), "the start-up pull-down"),
+    Row("startup_p", "p", 0.42, 10.0, *ends(("ENB", "G", "G"), ("VDD", "k1", "k2", "K")), "the PMOS stack of the start-up NOR2"),
+    # the start-up pull-down of the PMOS gate line, narrow so that the loop takes over without a large overshoot
+    Row("startup_n", "n", 0.42, 1.0, *ends(("K",), ("VSS", "D")), "the start-up pull-down"),
     # M3 the diode, M4 into M1, MQ into the output diode at twice the current
     Row("mirror_p", "p", 2.0, 4.0, *dummies("VDD", ["D"] * 8, ["VDD", "D", "VDD", "G", "VDD", "Q", "VDD", "Q", "VDD"]),
         "M3 (diode), M4 and MQ"),
@@ -169,18 +183,23 @@ def output_row(name, net, width):
 OUTPUT_WIDTHS = {"ota": 4.935, "ota2": 4.545, "ota_deglitcher": 4.485}
 ROWS += [output_row(f"out_{design}", OUTPUTS[design], width) for design, width in OUTPUT_WIDTHS.items()]
 
+# the ready counter last, next to its capacitors, so that u and T stay short and away from the reference
+ROWS += [Row("ready_n", "n", 1.0, 0.35, *ready_n(), "the ready counter"),
+         Row("ready_p", "p", 1.0, 1.0, *ready_p(), "the ready counter")]
+COUNTER_CAPACITORS = ("CU", "CT")
+
 # no resistor: the output diode and its capacitor make the ripple filter's one pole
 RESISTORS = []
 
 CAPACITORS = [
-    Capacitor("CA", "sa", "VSS", 20.0, "switched capacitor of the reference, charged from S in phase a"),
-    Capacitor("CB", "sb", "VSS", 20.0, "switched capacitor of the reference, charged from S in phase b"),
+    Capacitor("CA", "sa", "VSS", 18.75, "switched capacitor of the reference, charged from S in phase a"),
+    Capacitor("CB", "sb", "VSS", 18.75, "switched capacitor of the reference, charged from S in phase b"),
     Capacitor("CS", "S", "VSS", 40.0, "reservoir at M2's source"),
     Capacitor("CG", "G", "VSS", 20.0, "holds the NMOS gate line of the reference against the switching"),
     Capacitor("CD", "D", "VDD", 20.0, "holds the PMOS gate line of the reference against the switching"),
-    Capacitor("CQ", "Q", "VSS", 44.0, "with the output diode, the pole of the ripple filter"),
+    Capacitor("CQ", "Q", "VSS", 30.0, "with the output diode, the pole of the ripple filter"),
     Capacitor("CU", "u", "VSS", 5.0, "the step of the ready counter"),
-    Capacitor("CT", "T", "VSS", 28.5, "the ready counter's integrating capacitor"),
+    Capacitor("CT", "T", "VSS", 37.0, "the ready counter's integrating capacitor"),
 ]
 
 
@@ -221,13 +240,22 @@ def ring_net(row):
     return "VSS" if row.kind == "n" else "VDD"
 
 
+# the reference's nodes and the outputs, whose buses sit together next to the parts, the supplies between them
+# and the switching nets
+QUIET = ["S", "G", "D", "Q", "IBIAS_VCMI", "IBIAS_DEG", "IBIAS_OTA2", "IBIAS_OTA"]
+
+
 def bused_nets():
-    """The ports, then every other net that more than one part reaches; a net of one row stays on its tracks."""
+    """Every port and every other net that more than one part reaches, in the order of their buses: the
+    quiet nets next to the parts, then VSS and VDD, then the switching nets; a net of one row stays on its
+    tracks."""
     parts = [{*row.gates, *row.diffusions, ring_net(row)} for row in ROWS]
     parts += [{part.plus, part.minus} for part in RESISTORS]
     parts += [{part.top, part.bottom} for part in CAPACITORS]
     counts = collections.Counter(net for part in parts for net in part)
-    return [*PORTS, *(net for net, count in counts.items() if count > 1 and net not in PORTS)]
+    nets = [*PORTS, *(net for net, count in counts.items() if count > 1 and net not in PORTS)]
+    switching = [net for net in nets if net not in QUIET and net not in ("VDD", "VSS")]
+    return [*(net for net in QUIET if net in nets), "VSS", "VDD", *switching]
 
 
 def capacitor_order(capacitors):
@@ -266,7 +294,8 @@ def draw(layout, name="bias"):
     # Capacitors of one side are kept their side plus the pitch allowance apart, because the layout check takes
     # closer ones for an array and wants a ring of dummies around them.
     capacitor_shifts, lowest = {}, {}
-    for part in capacitor_order(CAPACITORS):
+    counter = [part for part in CAPACITORS if part.name in COUNTER_CAPACITORS]
+    for part in counter + capacitor_order([part for part in CAPACITORS if part not in counter]):
         drawn = capacitors[part.name][0]
         box = drawn.dbbox()
         capm_top = y - tech.MET3_AROUND_CAPM
