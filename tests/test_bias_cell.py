@@ -68,3 +68,19 @@ def test_damaged_table_of_points_fails(tmp_path, damage):
         path.write_text(bias_points.table_text(table, "x") + ("[[[" if damage == "garbled" else ""))
     with pytest.raises(ValueError):
         bias_points.read_table(path)
+
+
+# the committed table, from the extracted cell
+
+def test_committed_table_holds_the_bias_budgets_at_every_point():
+    table = bias_points.read_table()
+    for point, figures in table.items():
+        assert figures["bias_idd_ua"] < bias_points.BUDGET_UA, point
+        assert figures["bias_settle_us"] < 5 and figures["ripple_pct"] < 0.5, point
+        assert figures["ready_margin_us"] > 0.2, point
+
+
+def test_committed_table_gives_the_outputs_their_ratios():
+    tt = bias_points.read_table()["tt"]
+    for design, width in bias.OUTPUT_WIDTHS.items():
+        assert tt[f"ibias_{design}_ua"] / tt["ibias_vcmi_ua"] == pytest.approx(width / 2.0, rel=0.03), design
