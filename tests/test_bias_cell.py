@@ -80,7 +80,11 @@ def test_committed_table_holds_the_bias_budgets_at_every_point():
         assert figures["ready_margin_us"] > 0.2, point
 
 
-def test_committed_table_gives_the_outputs_their_ratios():
+def test_committed_table_gives_the_otas_their_ratios():
+    # the 2 um fingers of the diode and the VCMI output fall in another bin of the kit's model than the OTAs'
+    # outputs, so only the OTAs' outputs go as their widths
     tt = bias_points.read_table()["tt"]
-    for design, width in bias.OUTPUT_WIDTHS.items():
-        assert tt[f"ibias_{design}_ua"] / tt["ibias_vcmi_ua"] == pytest.approx(width / 2.0, rel=0.03), design
+    widths = bias.OUTPUT_WIDTHS
+    for design in ("ota2", "ota_deglitcher"):
+        ratio = tt[f"ibias_{design}_ua"] / tt["ibias_ota_ua"]
+        assert ratio == pytest.approx(widths[design] / widths["ota"], rel=0.03), design
