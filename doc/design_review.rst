@@ -50,8 +50,16 @@ Findings
        nodesets at the running bias. A waveform that never enters the band
        fails and prints its window. The start-up trips well below the running
        gate voltage at every corner.
-     - Open. The start-up fault, and tests of the wake measurement with a
-       stuck, a never-settling and a garbled waveform.
+     - Partly. The wake bench of the bias cell (``python -m veelay.bias_bench``,
+       bench wake) takes its running value from a run started near the
+       running bias, not from an ``.op``, and a current still outside the
+       band in its last period reads the run's 8 us. With the fault
+       ``bias_no_startup`` the OTA currents stay at -0.15 nA to 31 pA and
+       bias_settle_us reads 8 us at tt, ss_cold and ff_hot, which fails the
+       project row bias_wake (doc/bias.rst, section Start-up fault).
+       ``tests/test_wake.py`` holds the measurement to stuck,
+       never-settling, missing and garbled waveforms. The locked row wake
+       waits for the top schematic.
    * - 3
      - The response bench starts with every integrator railed. A step at
        t = 0 in a 300 us window reads +25.5 dB at 20 kHz and +86 dB at
@@ -243,8 +251,11 @@ z-domain. The nominal cascade gives -63.1 dB at 200 kHz, which
        stopped until the bias and VCMI have settled, and the capacitors take
        their zero-signal charge from the live VCMI. The postfilter reports
        the error and settling time of VOUT after EN.
-     - Open. A VOUT figure of the wake bench, with the bias, clocks and
-       postfilter.
+     - Partly. The bias cell's READY rises 0.77 to 1.63 us after its last
+       OTA current has settled at every point of ``veelay/bias_points.toml``
+       (row bias_ready) and stays low with CLK stopped (row
+       bias_ready_stopped). The resets and phases that READY must hold, and
+       the VOUT figure, wait for the clocks and the postfilter.
    * - 2
      - ngspice leaves out the temperature coefficient of res_xhigh_po. One
        resistor (W = 0.35 um, L = 10 um, 1 V, tt) draws 13.60 uA at -40, 27
@@ -394,7 +405,13 @@ After the OTAs were sized, a third review weighed the first current law against 
      - A switched-capacitor reference driven from the filter's phases never starts, and an .op of it carries no current.
      - Breaks wake and the start-up fault.
      - The reference takes its own phases from CLK whenever EN is high, and the wake bench's running value is a period average.
-     - Open. The bias cell and the wake bench.
+     - The bias cell's reference makes its own phases from CLK gated by EN
+       only. The wake bench takes the running value as the average of 16
+       whole periods of a run started near the running bias, and the ripple
+       of each OTA's tail current is 0.10 to 0.20 percent peak to peak, with
+       bias_settle_us of 1.95 to 2.30 us at every point
+       (``python -m veelay.bias_points``, doc/bias.rst). The start-up fault
+       parks the currents at tens of pA and fails bias_wake.
    * - 23
      - The review held that the margin barely moves with IBIAS, since the tail and the second stage mirror one device. The runs show otherwise. OA1 needs 4.39 uA at ff_hot to hold 70 degrees against 3.01 uA to settle, and at ss_cold it keeps its rows only up to 5.51 uA. The deglitcher's margin at ss_cold is 54.0 degrees already at the 4.25 uA that settles it.
      - Wastes current and blocks deglitcher_pm.

@@ -40,7 +40,7 @@ Each OTA takes its IBIAS from one reference through a mirror of its own ratio. T
 
     IBIAS = I0 x C / C_nom x (1 + a x (T - 27 C))
 
-where C / C_nom is the area capacitance of ``cap_mim_m3_1`` at the passive corner over its nominal value (2.23 and 1.78 against 2.00 fF/um2) and I0 is the current of each design at tt, 27 C. The coefficient a and the three currents I0 are fitted by ``python -m veelay.bias_law --write`` to the least-current table and the mismatch below, and are kept in ``veelay/bias_law.toml``. The ota benches, the sizing's ``--check``, ``python -m veelay.ota_loops`` and ``python -m veelay.ota_check`` run each committed design at the law's I0. The sizes file keeps the ibias_ua with which its search ran, under the first law.
+where C / C_nom is the area capacitance of ``cap_mim_m3_1`` at the passive corner over its nominal value (2.23 and 1.78 against 2.00 fF/um2) and I0 is the current of each design at tt, 27 C. The coefficient a and the three currents I0 are fitted by ``python -m veelay.bias_law --write`` to the least-current table and the mismatch below, and are kept in ``veelay/bias_law.toml``. The sizing's ``--check``, ``python -m veelay.ota_loops`` and ``python -m veelay.ota_check`` run each committed design at the law's I0. The ota benches of the sign-off take IBIAS from the extracted bias cell instead, which follows C_mim x T (doc/bias.rst). The sizes file keeps the ibias_ua with which its search ran, under the first law.
 
 .. list-table::
    :header-rows: 1
@@ -799,7 +799,7 @@ At ss_cold the loop settles in 75.1 ns with XR1 on the schematic and in 75.9 ns 
 Testbench
 ---------
 
-The ota bench of signoff is the command ``python -m veelay.ota_bench``, which signoff runs on the extracted ``ota`` once for each corner at -40 and 125 C. The benches ota2 and ota_deglitcher are the same command with ``--design ota2`` and ``--design ota_deglitcher`` on their own extracted cells. IBIAS follows the bias law (section Bias), from the design's ibias_ua in ``veelay/ota_sizes.toml``. ngspice holds the body of ``res_xhigh_po`` at one value over temperature, so the body length of every ``res_xhigh_po`` in the netlist (Rz) is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature. The command then makes two sets of runs in its own folder under SIGNOFF_DIR, one ngspice run at a time. It exits non-zero when a variable of signoff is missing or garbled, when the resistor and capacitor corners differ, when the netlist holds no subcircuit of the design or no ``res_xhigh_po``, and when an ngspice run fails or leaves out a figure.
+The ota bench of signoff is the command ``python -m veelay.ota_bench``, which signoff runs on the extracted ``ota`` once for each corner at -40 and 125 C. The benches ota2 and ota_deglitcher are the same command with ``--design ota2`` and ``--design ota_deglitcher`` on their own extracted cells. IBIAS is the running output of the extracted bias cell for the design at the run's point, from a transient of ``build/extracted/bias.spice`` with its loads (``python -m veelay.bias_bench``, doc/bias.rst), which ``make bias-extract`` writes before the sign-off. The bench fails when that file is missing or the cell gives no current. ngspice holds the body of ``res_xhigh_po`` at one value over temperature, so the body length of every ``res_xhigh_po`` in the netlist (Rz) is multiplied by the factor that the kit's declared tc1 and tc2 give at the run's temperature. The command then makes two sets of runs in its own folder under SIGNOFF_DIR, one ngspice run at a time. It exits non-zero when a variable of signoff is missing or garbled, when the resistor and capacitor corners differ, when the netlist holds no subcircuit of the design or no ``res_xhigh_po``, and when an ngspice run fails or leaves out a figure.
 
 The first run is ``benches/ota.sp`` with the models of signoff and the scaled OTA, its ``.param ibias`` line set to the current of the bias law. The deck loads OUT with 1.5 pF and closes the loop from OUT to INN through a 0.3 V source, so that the inputs sit at 0.3 V while OUT sits at 0.6 V. A 1 GOhm resistor and a 1 F capacitor open this loop for ``.ac`` and ``.noise`` above a fraction of a hertz, and are shorted by ``alter`` for the step. Its phase margin is taken with INP driven and INN held, which is not where the filter's loops close, so it is printed as ol_pm_deg and no row reads it.
 

@@ -88,3 +88,16 @@ def test_committed_table_gives_the_otas_their_ratios():
     for design in ("ota2", "ota_deglitcher"):
         ratio = tt[f"ibias_{design}_ua"] / tt["ibias_ota_ua"]
         assert ratio == pytest.approx(widths[design] / widths["ota"], rel=0.03), design
+
+
+def test_bus_order_does_not_hang_on_string_hashing():
+    import os
+    import subprocess
+    import sys
+
+    orders = set()
+    for seed in ("1", "2", "3"):
+        done = subprocess.run([sys.executable, "-c", "from veelay.blocks import bias; print(bias.bused_nets())"],
+                              env=dict(os.environ, PYTHONHASHSEED=seed), capture_output=True, text=True, check=True)
+        orders.add(done.stdout)
+    assert len(orders) == 1

@@ -1,13 +1,13 @@
 """The wake bench of signoff: the bias cell with its OTA loads, from the running state, from EN, with CLK stopped and with EN low."""
 
 import argparse
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
 from . import spice, wake
+from .ota_bench import BenchError, lines, read, variable
 from .blocks import bias
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,10 +39,6 @@ RUNNING_GUESS = {"D": 0.55, "G": 0.44, "S": 0.09, "Q": 0.45, "T": VDD}
 COLUMNS = ["i(vm_ota)", "i(vm_ota2)", "i(vm_ota_deglitcher)", "i(vm_vcmi)", "v(ready)", "i(vddb)",
            *(f"v.x{name}.vtail#branch" for name in OTAS)]
 TAIL = re.compile(r"(?m)^(XM5 )tail( IBIAS VDD VDD .*)$")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def deck(header, netlist, run, title):
@@ -150,32 +146,6 @@ def measure(header, netlist, folder):
     time, values = simulate(header, netlist, folder, "off")
     figures["idd_off_ua"] = -wake.average(time, values["i(vddb)"], OFF_LENGTH / 4, PERIOD) * 1e6
     return figures
-
-
-def variable(variables, name):
-    value = variables.get(name, "").strip()
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def read(variables, name):
-    path = Path(variable(variables, name))
-    if not path.is_file():
-        raise BenchError(f"{name} names {path}, which does not exist")
-    text = path.read_text()
-    if not text.strip():
-        raise BenchError(f"{name} names {path}, which is empty")
-    return text
-
-
-def lines(figures):
-    out = []
-    for name, value in figures.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"{name} = {value!r} is not a number")
-        out.append(f"{name} = {value:.6g}")
-    return out
 
 
 def main(variables=None):

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import bias_bench, ota_loops, spice
+from . import ota_loops, spice
 from .blocks import ota
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -139,6 +139,8 @@ def bias_current(header, path, folder, name):
     netlist = path.read_text()
     if "\n.subckt bias " not in "\n" + netlist.lower():
         raise BenchError(f"{path} holds no subcircuit bias")
+    from . import bias_bench
+
     try:
         currents, _ = bias_bench.running_currents(header, netlist, folder)
     except (RuntimeError, ValueError) as error:

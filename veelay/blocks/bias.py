@@ -192,8 +192,8 @@ COUNTER_CAPACITORS = ("CU", "CT")
 RESISTORS = []
 
 CAPACITORS = [
-    Capacitor("CA", "sa", "VSS", 18.75, "switched capacitor of the reference, charged from S in phase a"),
-    Capacitor("CB", "sb", "VSS", 18.75, "switched capacitor of the reference, charged from S in phase b"),
+    Capacitor("CA", "sa", "VSS", 19.3, "switched capacitor of the reference, charged from S in phase a"),
+    Capacitor("CB", "sb", "VSS", 19.3, "switched capacitor of the reference, charged from S in phase b"),
     Capacitor("CS", "S", "VSS", 40.0, "reservoir at M2's source"),
     Capacitor("CG", "G", "VSS", 20.0, "holds the NMOS gate line of the reference against the switching"),
     Capacitor("CD", "D", "VDD", 20.0, "holds the PMOS gate line of the reference against the switching"),
@@ -240,22 +240,26 @@ def ring_net(row):
     return "VSS" if row.kind == "n" else "VDD"
 
 
-# the reference's nodes and the outputs, whose buses sit together next to the parts, the supplies between them
-# and the switching nets
+# the reference's nodes and the outputs, whose buses sit together next to the parts
 QUIET = ["S", "G", "D", "Q", "IBIAS_VCMI", "IBIAS_DEG", "IBIAS_OTA2", "IBIAS_OTA"]
 
 
 def bused_nets():
-    """Every port and every other net that more than one part reaches, in the order of their buses: the
-    quiet nets next to the parts, then VSS and VDD, then the switching nets; a net of one row stays on its
-    tracks."""
-    parts = [{*row.gates, *row.diffusions, ring_net(row)} for row in ROWS]
-    parts += [{part.plus, part.minus} for part in RESISTORS]
-    parts += [{part.top, part.bottom} for part in CAPACITORS]
+    """Every port and every other net that more than one part reaches, in the order of their buses.
+
+    The quiet nets sit next to the parts, then VSS, the switched node sa, VDD, the other switched node sb and
+    K, which is static while the cell runs, so that each switched node has a quiet neighbour on both sides,
+    then the other switching nets. The order follows the description, never the hashing of a set, so that
+    every build draws the same layout.
+    """
+    parts = [dict.fromkeys([*row.gates, *row.diffusions, ring_net(row)]) for row in ROWS]
+    parts += [dict.fromkeys([part.plus, part.minus]) for part in RESISTORS]
+    parts += [dict.fromkeys([part.top, part.bottom]) for part in CAPACITORS]
     counts = collections.Counter(net for part in parts for net in part)
     nets = [*PORTS, *(net for net, count in counts.items() if count > 1 and net not in PORTS)]
-    switching = [net for net in nets if net not in QUIET and net not in ("VDD", "VSS")]
-    return [*(net for net in QUIET if net in nets), "VSS", "VDD", *switching]
+    middle = ["VSS", "sa", "VDD", "sb", "K"]
+    rest = [net for net in nets if net not in QUIET and net not in middle]
+    return [*(net for net in QUIET if net in nets), *(net for net in middle if net in nets), *rest]
 
 
 def capacitor_order(capacitors):

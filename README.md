@@ -30,7 +30,11 @@ The OTAs take IBIAS from a law that follows the MIM capacitance and a temperatur
     python -m veelay.bias_mismatch --workers 2 --write # mismatch of each OTA's bias current, veelay/bias_mismatch.toml
     python -m veelay.bias_law --write                  # the law, veelay/bias_law.toml
 
-The mismatch run takes its currents from the law, so the last two are repeated until the law stops moving. The ota benches, `--check` of the sizing, `veelay.ota_loops` and `veelay.ota_check` run each committed design at the law's current.
+The mismatch run takes its currents from the law, so the last two are repeated until the law stops moving. `--check` of the sizing, `veelay.ota_loops` and `veelay.ota_check` run each committed design at the law's current.
+
+The bias cell (`cells/bias.spice`, written by `make bias-schematic` from the description in `veelay/blocks/bias.py`) gives the OTAs their current in the sign-off. `make bias-extract` extracts it to `build/extracted/bias.spice`, and the ota benches run each OTA at that cell's running output at their point. The wake bench (`python -m veelay.bias_bench`, run by signoff) prints the cell's output currents, ripple, settling from EN, READY and supply, and the command below runs it at every point of the OTA rows and crossings and writes `veelay/bias_points.toml`. doc/bias.rst describes the cell.
+
+    python -m veelay.bias_points --workers 7 --write
 
 Any loop's decks can be written at any point and run by hand with plain ngspice. The first command below extracts the design's layout and writes the decks that the sizing runs for it at that point to `build/decks/ota_deglitcher_ff_hot`, each in a folder of its own with the `.spiceinit` of the run, and prints a line like the second for each deck. `--schematic` puts the schematic in the loops in place of the extraction.
 
@@ -41,11 +45,11 @@ Any loop's decks can be written at any point and run by hand with plain ngspice.
 
 | path | holds |
 |---|---|
-| veelay/ | the Python package: tech rules and routing, primitives, blocks, layout check, the ngspice runner and model lines (`veelay.spice`), the OTA's loops (`veelay.ota_loops`), their measurements (`veelay.measurements`) and sizing (`veelay.ota_sizing`), OTA and switch hand calculations, the least bias current (`veelay.ota_current`), the bias mismatch and bias law, resistor temperature factors, filter equations and model |
+| veelay/ | the Python package: tech rules and routing, primitives, blocks, layout check, the ngspice runner and model lines (`veelay.spice`), the OTA's loops (`veelay.ota_loops`), their measurements (`veelay.measurements`) and sizing (`veelay.ota_sizing`), OTA and switch hand calculations, the least bias current (`veelay.ota_current`), the bias mismatch and bias law, the wake bench of the bias cell (`veelay.bias_bench`, with its measurements in `veelay.wake`), resistor temperature factors, filter equations and model |
 | cells/ | the schematics, as SPICE netlists |
 | benches/ | ngspice decks for `signoff` |
 | signoff/ | the sign-off configuration, the specification and the pending list |
-| doc/ | the OTA, switch, MIM array and filter design notes, the layout notes and the design-review table |
+| doc/ | the OTA, bias, switch, MIM array and filter design notes, the layout notes and the design-review table |
 | tests/ | pytest, and in tests/faults/ the patches that plant the project's faults |
 
-`make` writes every layout to `build/gds/`. `make test` runs the layout check (`python -m veelay.layout_check`) on every built GDS, the report of the MIM array (`make cap-report`: centroid error and extracted capacitance of each capacitor of `cap_array`), pytest and the sign-off. `make filter` prints the filter's capacitors beside the thesis's and rewrites the capacitor plan, `veelay/filter/cap_plan.toml`.
+`make` writes every layout to `build/gds/`. `make test` runs the layout check (`python -m veelay.layout_check`) on every built GDS, the report of the MIM array (`make cap-report`: centroid error and extracted capacitance of each capacitor of `cap_array`), the extraction of the bias cell that the ota benches read (`make bias-extract`), pytest and the sign-off. `make filter` prints the filter's capacitors beside the thesis's and rewrites the capacitor plan, `veelay/filter/cap_plan.toml`.
