@@ -134,7 +134,7 @@ The wake bench (``python -m veelay.bias_bench``, bench wake of ``signoff/postfil
 
 The ripple is the peak-to-peak of each OTA's tail current over the last 10 periods of the running run, against its average. The current into the cell's output pin also carries short edges of displacement current from the switching nets, about 1 percent peak to peak, which the OTA's own bias diode and gate capacitance filter. That figure is printed as pin_ripple_pct.
 
-The table below is ``veelay/bias_points.toml``, written by ``python -m veelay.bias_points --workers 7 --write`` from ``build/extracted/bias.spice`` of the committed layout.
+The table below is ``veelay/bias_points.toml``, written by ``python -m veelay.bias_points --workers 7 --write`` from ``build/extracted/bias.spice`` of the committed layout. The wake bench of the sign-off in ``.ci/run`` on a clean clone of main at 1a21eec gives the same figures at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ Second methods
 Start-up fault
 --------------
 
-``tests/faults/bias_no_startup.patch`` removes the start-up pull-down from the description and the schematic, so both lose it. Run in the wake bench (``python -m veelay.bias_bench`` at tt, ss_cold and ff_hot) on the extraction of a copy with the patch applied, the OTA currents stay at 11 to 31 pA at tt and ss_cold and at -0.15 nA at ff_hot, where leakage sets the sign, against 4 to 6 uA running. bias_settle_us reads the run's 8 us at all three corners. READY still rises, because the counter does not watch the currents. The fault is judged by the row bias_wake.
+``tests/faults/bias_no_startup.patch`` removes the start-up pull-down from the description and the schematic, so both lose it. Run in the wake bench (``python -m veelay.bias_bench`` at tt, ss_cold and ff_hot) on the extraction of a copy with the patch applied, the OTA output currents stay at 10 to 27 pA at tt and ss_cold and at -0.19 nA at ff_hot, where leakage sets the sign, against 4 to 6 uA running. OA1's tail then carries 0.02 to 0.11 nA at tt and ss_cold and 90 nA of leakage at ff_hot. bias_settle_us reads the run's 8 us at all three corners. READY still rises, because the counter does not watch the currents. The fault is judged by the row bias_wake.
 
 Limits
 ------

@@ -54,7 +54,7 @@ Findings
        bench wake) takes its running value from a run started near the
        running bias, not from an ``.op``, and a current still outside the
        band in its last period reads the run's 8 us. With the fault
-       ``bias_no_startup`` the OTA currents stay at -0.15 nA to 31 pA and
+       ``bias_no_startup`` the OTA output currents stay at -0.19 nA to 27 pA and
        bias_settle_us reads 8 us at tt, ss_cold and ff_hot, which fails the
        project row bias_wake (doc/bias.rst, section Start-up fault).
        ``tests/test_wake.py`` holds the measurement to stuck,

@@ -1108,6 +1108,8 @@ Every row of ``ota`` and ``ota2`` holds at the six points. OA1 settles in at mos
 Second methods
 --------------
 
+At the bias cell's currents, the sign-off in ``.ci/run`` on a clean clone of main at 1a21eec gives these worst figures at the six points (IBIAS from 3.63 to 7.05 uA, doc/bias.rst). OA1 settles in at most 66.4 ns (ss_cold, -40 C) with at least 73.9 degrees (ff_hot, 125 C), and OA2 in at most 67.4 ns with at least 72.8 degrees at the same points. The deglitcher settles in at most 72.2 ns at ss_cold, -40 C, where its margin is 60.5 degrees, and it holds 65.3 degrees at ff_hot, 125 C, so deglitcher_pm stays on signoff/pending. The cell's PTAT slope gives the loops 17 to 20 percent more current than the law at 125 C and 10 to 13 percent less at -40 C, which moves the settling times up at -40 C and the margins up at 125 C.
+
 ``python -m veelay.ota_check`` checks the loop figures of each design's loop at ff_hot, where the margins are least, on the schematic, at the law's current. It reads the loop gain by Tian's probe, runs a 1 mV step on the quiet input in the same loop (the difference of a step up and a step down), and compares three ways:
 
 .. list-table::

@@ -139,6 +139,7 @@ def bias_current(header, path, folder, name):
     netlist = path.read_text()
     if "\n.subckt bias " not in "\n" + netlist.lower():
         raise BenchError(f"{path} holds no subcircuit bias")
+    # imported here, since bias_bench takes its helpers from this module
     from . import bias_bench
 
     try:
