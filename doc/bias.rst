@@ -120,7 +120,7 @@ The output widths give the three OTAs 4.934, 4.543 and 4.484 uA at tt, the nomin
 Layout
 ------
 
-Each row of fingers has its own tap ring and an end dummy at each end. Every net that reaches more than one part runs on a vertical met3 bus. The buses of S, G, D, Q and the outputs sit next to the parts, then VSS and VDD, then the switching nets, so that no switching net runs beside a gate line. The pulls of EN, the switches of CA and CB and the counter are in rows of their own, and the counter's rows and capacitors are placed last, next to each other. The cell is 44,750 um2 (bias.area_um2 of the sign-off).
+Each row of fingers has its own tap ring and an end dummy at each end. Every net that reaches more than one part runs on a vertical met3 bus. The buses of S, G, D, Q and the outputs sit next to the parts, then VSS and VDD, then the switching nets, so that no switching net runs beside a gate line. The pulls of EN, the switches of CA and CB and the counter are in rows of their own, and the counter's rows and capacitors are placed last, next to each other. The cell is 44,750 um2 (bias.area_um2 of ``signoff run signoff/postfilter.toml``).
 
 Results
 -------
@@ -253,7 +253,7 @@ The cell draws at most 11.35 uA against the 25 uA of its budget. It holds no res
 Against the bias law
 --------------------
 
-The fitted law of ``veelay/bias_law.toml`` rises by 0.1 percent per K, while this reference rises by about 0.26 percent per K. The figures of this section come from ``veelay/bias_points.toml`` and, for the supply, from each OTA's supply over IBIAS in ``veelay/ota_current.toml``. Its OA1 output is 0.87 to 0.90 of the law at -40 C and 1.17 to 1.20 at 125 C, within 4 percent across process at each temperature. The outputs of OA1 and OA2 stay between the least current of the least-current table and the most current that keeps their rows at every point of the rows. The deglitcher's output at ss_cold is 3.98 uA, under the 4.25 uA that settles it within 69.9 ns, as under the law (3.88 uA), and at tt, -40 C it is 3.63 uA against the 3.80 uA up to which its rows hold. The ota benches take IBIAS from this cell. The cost is supply at 125 C. With each OTA's supply over IBIAS from the least-current table, the three OTAs draw up to 511.1 uA at ff, 125 C with passives high, against 414.1 uA under the law.
+The fitted law of ``veelay/bias_law.toml`` rises by 0.1 percent per K, while this reference rises by about 0.26 percent per K. The figures of this section come from ``veelay/bias_points.toml`` (``python -m veelay.bias_points``) and, for the supply, from each OTA's supply over IBIAS in ``veelay/ota_current.toml``. Its OA1 output is 0.87 to 0.90 of the law at -40 C and 1.17 to 1.20 at 125 C, within 4 percent across process at each temperature. The outputs of OA1 and OA2 stay between the least current of the least-current table and the most current that keeps their rows at every point of the rows. The deglitcher's output at ss_cold is 3.98 uA, under the 4.25 uA that settles it within 69.9 ns, as under the law (3.88 uA), and at tt, -40 C it is 3.63 uA against the 3.80 uA up to which its rows hold. The ota benches take IBIAS from this cell. The cost is supply at 125 C. With each OTA's supply over IBIAS from the least-current table, the three OTAs draw up to 511.1 uA at ff, 125 C with passives high, against 414.1 uA under the law.
 
 A reference with the law's coefficient needs a voltage with a smaller temperature coefficient across the switched capacitors. Two forms were tried in scratch runs of the reference core with ideal phases at the eleven points, which are not kept, and dropped:
 
@@ -275,4 +275,4 @@ Start-up fault
 Limits
 ------
 
-The locked row wake is about the postfilter, and signoff judges it only on a bench that holds the postfilter, so it stays on the pending list until the top schematic exists. The project rows bias_wake, bias_ripple, bias_ready, bias_ready_stopped and bias_supply hold the cell at the three corners. The mismatch allowance of the law was run for a pair of 4 x 2 / 8 um against each OTA's mirror, while the cell shares one diode of that size among its outputs, whose sinks are larger. The PMOS mirror MQ adds its own mismatch, which no run has measured. With CLK stopped the reference cannot reach its running current. The wake bench prints the OA1 output of that run as stopped_ibias_ua, 0.24 to 2.2 uA at the three corners, where the start-up keeps kicking the cell.
+The locked row wake is about the postfilter, and signoff judges it only on a bench that holds the postfilter, so it stays on the pending list until the top schematic exists. The project rows bias_wake, bias_ripple, bias_ready, bias_ready_stopped and bias_supply hold the cell at the three corners. The mismatch allowance of the law was run for a pair of 4 x 2 / 8 um against each OTA's mirror, while the cell shares one diode of that size among its outputs, whose sinks are larger. The PMOS mirror MQ adds its own mismatch, which no run has measured. With CLK stopped the reference cannot reach its running current. The wake bench (``python -m veelay.bias_bench`` in ``.ci/run`` at 1a21eec) prints the OA1 output of that run as stopped_ibias_ua, 0.24 to 2.2 uA at the three corners, where the start-up keeps kicking the cell.
