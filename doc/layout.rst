@@ -91,9 +91,11 @@ Each row keeps its tracks below and above the diffusion, inside its guard ring, 
 Bias cell
 ~~~~~~~~~
 
-The bias cell is drawn by ``veelay.blocks.bias.draw`` from the same description of rows, resistors and capacitors that ``python -m veelay.blocks.bias --schematic cells/bias.spice`` writes as the schematic, so a change of the description moves both. Each row is one ``mosfet.draw`` row with its guard ring on VSS for NMOS and on VDD for PMOS, each capacitor a ``mim_cap.draw`` and each resistor a ``resistor.draw``. The rows are stacked in the order of the description, with the resistors and then the capacitors below them, and are wired as the OTA is. A net gets a bus when it is a port or when more than one part reaches it. The inner nodes of the NOR3 stacks (xa1, xa2, xb1, xb2) and of the start-up stack (k1, k2) stay on their row's tracks.
+The bias cell is drawn by ``veelay.blocks.bias.draw`` from the same description of rows, resistors and capacitors that ``python -m veelay.blocks.bias --schematic cells/bias.spice`` writes as the schematic, so a change of the description moves both. Each row is one ``mosfet.draw`` row with its guard ring on VSS for NMOS and on VDD for PMOS, each capacitor a ``mim_cap.draw`` and each resistor a ``resistor.draw``. The rows are stacked in the order of the description, with the resistors and then the capacitors below them, and are wired as the OTA is. A net gets a bus when it is a port or when more than one part reaches it. The inner nodes of the NAND, the NOR3 stacks and the start-up stack stay on their row's tracks.
 
-Every row ends in a dummy finger whose gate and diffusions are on the net of the diffusion at that end, which is a rail for most rows. Four rows end on a signal net (logic_n on u, logic_p on T, startup_p on K and startup_n on D). These dummies are left out of the schematic and dropped by LVS, but their gates still load the net and appear in the extracted netlist. The largest is the 0.42 by 20 um PMOS on K, which adds 12 to 18 fF at tt against the 3 to 9 fF of the start-up pull-down's gate.
+The buses of the reference's nodes (S, G, D, Q) and of the outputs sit next to the parts, then VSS, the switched node sa, VDD, the switched node sb and K, then the switching nets. Their order is taken from the description and never from a set, because an order that followed string hashing drew a different layout on each build and moved the reference current by 8 percent between two extractions. The pulls of EN, the switches of CA and CB and the ready counter are in rows of their own, so that no gate line runs on the tracks of a row next to a phase. The counter's rows are the last rows and its capacitors the first capacitors, so that u and T stay short.
+
+Every row ends in a dummy finger whose gate and diffusions are on the net of the diffusion at that end, which is a rail for most rows. Three rows end on a signal net (startup_p on K, startup_n on D and ready_n on u). These dummies are left out of the schematic and dropped by LVS, but their gates still load the net and appear in the extracted netlist. The largest is the 0.42 by 10 um PMOS on K.
 
 Capacitors of one side are interleaved with the others and kept at least their side plus 1.48 um apart, because the layout check would otherwise read them as an array and ask for a ring of dummy units.
 
