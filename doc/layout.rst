@@ -91,7 +91,7 @@ Each row keeps its tracks below and above the diffusion, inside its guard ring, 
 Bias cell
 ~~~~~~~~~
 
-The bias cell is drawn by ``veelay.blocks.bias.draw`` from the same description of rows, resistors and capacitors that ``python -m veelay.blocks.bias --schematic cells/bias.spice`` writes as the schematic, so a change of the description moves both. Each row is one ``mosfet.draw`` row with its guard ring on VSS for NMOS and on VDD for PMOS, each capacitor a ``mim_cap.draw`` and each resistor a ``resistor.draw``. The rows are stacked in the order of the description, with the resistors and then the capacitors below them, and are wired as the OTA is. A net gets a bus when it is a port or when more than one part reaches it. The inner nodes of the NAND, the NOR3 stacks and the start-up stack stay on their row's tracks.
+The bias cell is drawn by ``veelay.blocks.bias.draw`` from the same description of rows and capacitors that ``python -m veelay.blocks.bias --schematic cells/bias.spice`` writes as the schematic, so a change of the description moves both. Each row is one ``mosfet.draw`` row with its guard ring on VSS for NMOS and on VDD for PMOS, and each capacitor a ``mim_cap.draw``. The rows are stacked in the order of the description, with the capacitors below them, and are wired as the OTA is. A net gets a bus when it is a port or when more than one part reaches it. The inner nodes of the NAND, the NOR3 stacks and the start-up stack stay on their row's tracks.
 
 The buses of the reference's nodes (S, G, D, Q) and of the outputs sit next to the parts, then VSS, the switched node sa, VDD, the switched node sb and K, then the switching nets. Their order is taken from the description and never from a set, because an order that followed string hashing drew a different layout on each build and moved the reference current by 8 percent between two extractions. The pulls of EN, the switches of CA and CB and the ready counter are in rows of their own, so that no gate line runs on the tracks of a row next to a phase. The counter's rows are the last rows and its capacitors the first capacitors, so that u and T stay short.
 

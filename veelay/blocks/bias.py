@@ -2,7 +2,7 @@
 
 The reference is a beta multiplier whose resistor is two MIM capacitors switched from CLK in turn, so its
 current follows C_mim x T. One description below gives both the schematic and the layout: rows of fingers
-on a shared diffusion, the poly resistors and the MIM capacitors, each with its nets.
+on a shared diffusion and the MIM capacitors, each with its nets.
 """
 
 import collections
@@ -14,7 +14,7 @@ import klayout.db as db
 from .. import geometry as geo
 from .. import route
 from .. import tech
-from ..primitives import mim_cap, mosfet, resistor
+from ..primitives import mim_cap, mosfet
 from .ota import CAPM_CLEARANCE, ROW_GAP
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -36,15 +36,6 @@ class Row:
     length: float
     gates: tuple
     diffusions: tuple
-    about: str
-
-
-@dataclasses.dataclass(frozen=True)
-class Resistor:
-    name: str
-    plus: str
-    minus: str
-    length: float
     about: str
 
 
@@ -188,8 +179,6 @@ ROWS += [Row("ready_n", "n", 1.0, 0.35, *ready_n(), "the ready counter"),
          Row("ready_p", "p", 1.0, 1.0, *ready_p(), "the ready counter")]
 COUNTER_CAPACITORS = ("CU", "CT")
 
-# no resistor: the output diode and its capacitor make the ripple filter's one pole
-RESISTORS = []
 
 CAPACITORS = [
     Capacitor("CA", "sa", "VSS", 19.3, "switched capacitor of the reference, charged from S in phase a"),
@@ -226,9 +215,6 @@ def schematic(name="bias"):
             count += 1
             lines.append(f"XM{count} {drain} {gate} {source} {bulk} sky130_fd_pr__{row.kind}fet_01v8_lvt "
                          f"L={row.length:g} W={row.width * fingers:g} nf={fingers}")
-    lines += ["", "* ripple filter"]
-    for resistor in RESISTORS:
-        lines.append(f"X{resistor.name} {resistor.plus} {resistor.minus} VSS sky130_fd_pr__res_xhigh_po W=0.35 L={resistor.length:g}")
     lines += ["", "* capacitors, top plate first"]
     for capacitor in CAPACITORS:
         lines.append(f"X{capacitor.name} {capacitor.top} {capacitor.bottom} {tech.MIM} W={capacitor.side:g} L={capacitor.side:g}")
@@ -253,7 +239,6 @@ def bused_nets():
     every build draws the same layout.
     """
     parts = [dict.fromkeys([*row.gates, *row.diffusions, ring_net(row)]) for row in ROWS]
-    parts += [dict.fromkeys([part.plus, part.minus]) for part in RESISTORS]
     parts += [dict.fromkeys([part.top, part.bottom]) for part in CAPACITORS]
     counts = collections.Counter(net for part in parts for net in part)
     nets = [*PORTS, *(net for net, count in counts.items() if count > 1 and net not in PORTS)]
@@ -280,20 +265,18 @@ def draw(layout, name="bias"):
     cell = layout.create_cell(name)
     rows = [mosfet.draw(layout, f"{name}_{row.name}", row.kind, row.width, row.length, row.gates, row.diffusions,
                         ring_net(row)) for row in ROWS]
-    resistors = [resistor.draw(layout, f"{name}_{part.name}", part.length) for part in RESISTORS]
     capacitors = {part.name: mim_cap.draw(layout, f"{name}_{part.name}", part.side, part.side) for part in CAPACITORS}
-    for drawn, _ in resistors + list(capacitors.values()):
+    for drawn, _ in capacitors.values():
         geo.strip_labels(drawn)
 
-    # rows and resistors with their right edges on x = 0, the capacitors held back from the buses
+    # rows with their right edges on x = 0, the capacitors below them held back from the buses
     y = 0.0
-    shifts = []
-    for drawn in [row.cell for row in rows] + [drawn for drawn, _ in resistors]:
-        box = drawn.dbbox()
-        shifts.append(db.DVector(tech.snap(-box.right), tech.snap(y - box.top)))
-        geo.place(cell, drawn, shifts[-1].x, shifts[-1].y)
+    row_shifts = []
+    for row in rows:
+        box = row.cell.dbbox()
+        row_shifts.append(db.DVector(tech.snap(-box.right), tech.snap(y - box.top)))
+        geo.place(cell, row.cell, row_shifts[-1].x, row_shifts[-1].y)
         y -= box.height() + ROW_GAP
-    row_shifts, resistor_shifts = shifts[:len(rows)], shifts[len(rows):]
 
     # Capacitors of one side are kept their side plus the pitch allowance apart, because the layout check takes
     # closer ones for an array and wants a ring of dummies around them.
@@ -321,17 +304,6 @@ def draw(layout, name="bias"):
             for track in tracks:
                 moved = track.moved(shift)
                 buses.tap(net, moved.center().y, moved.right - 0.1)
-
-    # resistor ends up and down on met1 to their own met2 heights
-    for part, (drawn, ports), shift in zip(RESISTORS, resistors, resistor_shifts):
-        box = drawn.dbbox().moved(shift)
-        for port, net, level in (("PLUS", part.plus, box.top + 0.4), ("MINUS", part.minus, box.bottom - 0.4)):
-            end = ports[port].moved(shift)
-            x = end.center().x
-            half = mosfet.STUB_WIDTH / 2
-            geo.box(cell, tech.MET1, x - half, min(level, end.bottom) - 0.2, x + half, max(level, end.top) + 0.2)
-            geo.via(cell, 1, x, level)
-            buses.tap(net, level, x)
 
     # capacitors: bottom plate through met2 under the plate, top plate on a met4 stub
     for part in CAPACITORS:
