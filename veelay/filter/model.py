@@ -152,15 +152,19 @@ NOISE_BAND = (10.0, F_BAND)
 
 def response_figures(circuit, node="vout"):
     """passband_dev_db, atten_224k_db and notch_khz of one output, as the response bench names them."""
-    reference = circuit.transfer([F_REFERENCE], node)[0]
-    low, high = passband_range(PASSBAND_POINTS, circuit.transfer(PASSBAND_POINTS, node), reference)
-    notch = notch_frequency(NOTCH_POINTS, circuit.transfer(NOTCH_POINTS, node),
-                            refine=lambda f: abs(circuit.transfer([f], node)[0]))
+    return transfer_figures(lambda freqs: circuit.transfer(freqs, node))
+
+
+def transfer_figures(transfer):
+    """The figures of response_figures from any transfer(freqs), which returns the complex gain at each."""
+    reference = transfer([F_REFERENCE])[0]
+    low, high = passband_range(PASSBAND_POINTS, transfer(PASSBAND_POINTS), reference)
+    notch = notch_frequency(NOTCH_POINTS, transfer(NOTCH_POINTS), refine=lambda f: abs(transfer([f])[0]))
     return {
         "passband_dev_db": max(-low, high),
         "passband_low_db": low,
         "passband_high_db": high,
-        "atten_224k_db": attenuation(circuit.transfer([F_NOTCH], node)[0], reference),
+        "atten_224k_db": attenuation(transfer([F_NOTCH])[0], reference),
         "notch_khz": notch / 1e3,
     }
 
