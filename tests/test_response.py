@@ -38,7 +38,7 @@ def record(outputs, name="synthetic"):
     period, eighth = grid // 8, grid % 8
     previous = np.vstack([np.zeros((1, 3)), outputs[:-1]])
     values = np.where((eighth >= 4)[:, None], outputs[period], 0.5 * (previous[period] + outputs[period]) + 0.003)
-    columns = {name: VREF + values[:, i] for i, name in enumerate(("v1", "v2", "vout"))}
+    columns = {node: VREF + values[:, i] for i, node in enumerate(("v1", "v2", "vout"))}
     return response.Record(name, grid * response.STEP, columns, 0)
 
 
@@ -50,14 +50,18 @@ def write(path, table, names=("time", "v(vout)", "v(v1)", "v(v2)")):
     return path
 
 
-def measured(circuit, model_circuit=CIRCUIT, **options):
-    h = response.impulse_response(record(stepped(circuit)), STEP_PERIOD, AMPLITUDE, **options)
-    return response.response_figures(h, model_circuit)
+def measured_outputs(outputs, **options):
+    h = response.impulse_response(record(outputs), STEP_PERIOD, AMPLITUDE, **options)
+    return response.response_figures(h, CIRCUIT)
+
+
+def measured(circuit):
+    return measured_outputs(stepped(circuit))
 
 
 def missed_rows(found):
-    return {line.split(":")[0] for line in figures.judge(found, {row: spec for row, spec in ROWS.items()
-                                                                   if row != "notch_mc"})}
+    rows = {row: spec for row, spec in ROWS.items() if row != "notch_mc"}
+    return {line.split(":")[0] for line in figures.judge(found, rows)}
 
 
 # figures read from the samples
@@ -215,11 +219,6 @@ def test_a_residue_at_the_drift_bound_moves_the_figures_as_stated():
         worst_notch = max(worst_notch, abs(found["notch_khz"] - base["notch_khz"]))
     assert 0.005 < worst_error < 0.012
     assert worst_notch < 0.040
-
-
-def measured_outputs(outputs, **options):
-    h = response.impulse_response(record(outputs), STEP_PERIOD, AMPLITUDE, **options)
-    return response.response_figures(h, CIRCUIT)
 
 
 def test_reference_run_takes_out_an_unsettled_start():
@@ -404,7 +403,7 @@ def test_netlist_units_are_counted(cap, corner):
 def test_netlist_coupling_is_found_and_others_are_noted():
     found = response.netlist_model(netlist())
     assert found.coupling == pytest.approx({("vin", "vg2"): 0.25e-15, ("v1", "vg2"): 1e-16})
-    assert found.note.startswith("1 other capacitor elements (2.000 fF) and 1 shorted MIM units")
+    assert found.note == "left out of the model: 1 other capacitor element (2.000 fF in all) and 1 shorted MIM unit"
     circuit = found.circuit()
     assert circuit.coupling == found.coupling
     assert found.drawn_circuit().caps == found.drawn
@@ -477,6 +476,12 @@ def test_notch_bench_recovers_the_depth_past_a_decaying_mode():
     assert abs(depth - notch_expected(circuit)) > 0.1
 
 
+def test_notch_bench_takes_a_model_whose_poles_are_off():
+    real = model.Circuit(scaled(CA=1.02, CB=0.98, C14=1.02))
+    found = response.notch_attenuation(held(real, 0.1, 0.1, response.NOTCH_FREQUENCY), CIRCUIT)
+    assert found["atten_224k_db"] == pytest.approx(notch_expected(real), abs=0.3)
+
+
 @pytest.mark.parametrize("target, misses", [(60.05, False), (59.95, True)])
 def test_notch_bench_just_inside_and_just_past_60_db(target, misses):
     make = FAMILIES["atten_60"][0]
@@ -535,3 +540,42 @@ def test_fit_takes_either_member_of_a_pair():
         fitted = response.fit_tone(values, 0.7 * response.FC / (2 * np.pi), natural)
         assert fitted.offset == pytest.approx(0.6, abs=1e-12)
         assert fitted.amplitude == pytest.approx(0.01, abs=1e-12)
+
+
+def drawn_netlist():
+    """The biquad and deglitcher with the plan's units, and no coupling."""
+    sides = {name: entry["side_um"] for entry in plan.read().values() for name in entry["counts"]}
+    counts = {name: count for entry in plan.read().values() for name, count in entry["counts"].items()}
+    plates = {name: pair for cell in response.MIM_PLATES.values() for pair, name in cell.items()}
+    lines = []
+    for cell, names in (("biquad", ("CA", "C11", "C12", "CB", "C1pp", "C13", "C14")), ("deglitcher", ("C21", "C22"))):
+        lines.append(f".subckt {cell} VIN V1 V2 VOUT")
+        for name in names:
+            lines += units(name, *plates[name], counts[name], sides[name])
+        lines.append(f".ends {cell}")
+    return "\n".join(lines)
+
+
+def test_benches_read_their_files(tmp_path):
+    text = drawn_netlist()
+    found, models = response.response_bench(write(tmp_path / "response.txt", record(stepped(CIRCUIT))), text, "typ",
+                                            STEP_PERIOD, AMPLITUDE)
+    assert found["model_error_db"] < 0.005
+    assert models.units == models.drawn_units
+    found, _ = response.notch_bench(write(tmp_path / "notch.txt", held(CIRCUIT, 0.1, 0.1, response.NOTCH_FREQUENCY)),
+                                    text, "typ")
+    assert found["atten_224k_db"] > 80
+
+    # a model of another filter fails the record of this one
+    found, _ = response.response_bench(tmp_path / "response.txt", netlist(), "typ", STEP_PERIOD, AMPLITUDE)
+    assert found["model_error_db"] > 20 * math.log10(8 / 9 * 3 / 2) - 0.01
+
+
+def test_response_bench_subtracts_its_reference_file(tmp_path):
+    left = 1e-3 * AMPLITUDE * residue(0.5)
+    table = write(tmp_path / "response.txt", record(stepped(CIRCUIT) + left))
+    reference = write(tmp_path / "reference.txt", record(left))
+    with pytest.raises(EvaluationError, match="VOUT moves by"):
+        response.response_bench(table, drawn_netlist(), "typ", STEP_PERIOD, AMPLITUDE)
+    found, _ = response.response_bench(table, drawn_netlist(), "typ", STEP_PERIOD, AMPLITUDE, reference)
+    assert found["passband_dev_db"] == pytest.approx(model.response_figures(CIRCUIT)["passband_dev_db"], abs=1e-4)

@@ -117,7 +117,7 @@ def impulse_response(record, step_period, amplitude, reference=None):
     """h[n] of VOUT, n >= 0, from a step of amplitude volts at VIN in the period step_period."""
     if not (isinstance(amplitude, (int, float)) and math.isfinite(amplitude) and amplitude != 0):
         raise EvaluationError(f"the step must have a nonzero amplitude in volts, not {amplitude!r}")
-    if not isinstance(step_period, int) or isinstance(step_period, bool):
+    if not isinstance(step_period, (int, np.integer)) or isinstance(step_period, bool):
         raise EvaluationError(f"the step's period must be a whole number, not {step_period!r}")
     first, vout = stepped(record, reference)
     if step_period - SETTLE_PERIODS < first:
@@ -232,7 +232,7 @@ def fit_tone(values, frequency, natural=(), first=0, fc=FC):
 
 def record_tone(record, frequency, circuit, periods):
     """The tone fitted to the last periods samples of VOUT, with the circuit's natural modes."""
-    if not isinstance(periods, int) or periods < 1:
+    if not isinstance(periods, (int, np.integer)) or isinstance(periods, bool) or periods < 1:
         raise EvaluationError(f"the window must be a whole number of periods, not {periods!r}")
     first, vout = record.samples("vout")
     if len(vout) < periods:
@@ -391,7 +391,7 @@ def netlist_model(text, cap="typ", plan_path=plan.PLAN):
             element = tokens[0]
             if element.startswith("x"):
                 nodes = [token for token in tokens[1:] if "=" not in token]
-                if nodes[-1] != tech.MIM.lower():
+                if not nodes or nodes[-1] != tech.MIM.lower():
                     continue
                 if len(nodes) != 3:
                     raise ValueError(f"{element} of {subcircuit} has {len(nodes) - 1} plates, not 2")
@@ -432,6 +432,25 @@ def netlist_model(text, cap="typ", plan_path=plan.PLAN):
     drawn_units = {name: count for entry in drawn_plan.values() for name, count in entry["counts"].items()}
     caps = {name: caps[name] for name in drawn_units}
     units = {name: units[name] for name in drawn_units}
-    note = (f"{ignored} other capacitor elements ({ignored_farad * 1e15:.3f} fF) and {dummies} shorted MIM units "
-            "were left out of the model")
+    note = (f"left out of the model: {ignored} other capacitor element{'s' * (ignored != 1)} "
+            f"({ignored_farad * 1e15:.3f} fF in all) and {dummies} shorted MIM unit{'s' * (dummies != 1)}")
     return NetlistModel(corner, caps, units, coupling, plan.capacitances(drawn_plan, corner), drawn_units, note)
+
+
+# the benches
+
+def response_bench(table, netlist, cap, step_period, amplitude, reference=None):
+    """(figures, NetlistModel) of one run of the response bench, from its table and signoff's netlist.
+
+    reference names the table of the same run with a step of 0 V, whose VOUT is subtracted.
+    """
+    models = netlist_model(netlist, cap)
+    base = read_record(reference) if reference is not None else None
+    response = impulse_response(read_record(table), step_period, amplitude, base)
+    return response_figures(response, models.circuit()), models
+
+
+def notch_bench(table, netlist, cap, **options):
+    """(figures, NetlistModel) of one run of the notch bench; options go to notch_attenuation."""
+    models = netlist_model(netlist, cap)
+    return notch_attenuation(read_record(table), models.circuit(), **options), models
