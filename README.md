@@ -45,7 +45,7 @@ Any loop's decks can be written at any point and run by hand with plain ngspice.
 
 | path | holds |
 |---|---|
-| veelay/ | the Python package: tech rules and routing, primitives, blocks, layout check, the ngspice runner and model lines (`veelay.spice`), the OTA's loops (`veelay.ota_loops`), their measurements (`veelay.measurements`), the measurements of the response and notch benches (`veelay.response`) and sizing (`veelay.ota_sizing`), OTA and switch hand calculations, the least bias current (`veelay.ota_current`), the bias mismatch and bias law, the wake bench of the bias cell (`veelay.bias_bench`, with its measurements in `veelay.wake`), resistor temperature factors, filter equations and model |
+| veelay/ | the Python package: tech rules and routing, primitives, blocks, layout check, the ngspice runner and model lines (`veelay.spice`), the OTA's loops (`veelay.ota_loops`), their measurements (`veelay.measurements`) and sizing (`veelay.ota_sizing`), the measurements of the response and notch benches (`veelay.response`), OTA and switch hand calculations, the least bias current (`veelay.ota_current`), the bias mismatch and bias law, the wake bench of the bias cell (`veelay.bias_bench`, with its measurements in `veelay.wake`), resistor temperature factors, filter equations and model |
 | cells/ | the schematics, as SPICE netlists |
 | benches/ | ngspice decks for `signoff` |
 | signoff/ | the sign-off configuration, the specification and the pending list |
