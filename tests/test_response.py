@@ -422,6 +422,11 @@ def test_netlist_refuses_an_unknown_mim_or_value(extra, message):
         response.netlist_model(netlist(extra=extra))
 
 
+def test_netlist_names_the_first_five_unknown_units():
+    with pytest.raises(ValueError, match=r"xflip_4 \(v1, vg1\) and 2 more$"):
+        response.netlist_model(netlist(extra=units("flip", "V1", "vg1", 7)))
+
+
 def test_netlist_refuses_a_missing_capacitor():
     with pytest.raises(ValueError, match="no MIM units of C14"):
         response.netlist_model(netlist(skip=("C14",)))

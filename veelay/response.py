@@ -423,7 +423,8 @@ def netlist_model(text, cap="typ", plan_path=plan.PLAN):
                     ignored += 1
                     ignored_farad += value or 0.0
     if unknown:
-        raise ValueError(f"MIM units that are no capacitor of the model: {', '.join(unknown)}")
+        more = f" and {len(unknown) - 5} more" if len(unknown) > 5 else ""
+        raise ValueError(f"MIM units that are no capacitor of the model: {', '.join(unknown[:5])}{more}")
     missing = [name for subcircuit in MIM_PLATES.values() for name in subcircuit.values() if name not in caps]
     if missing:
         raise ValueError(f"the netlist has no MIM units of {', '.join(missing)}")
