@@ -584,3 +584,11 @@ def test_response_bench_subtracts_its_reference_file(tmp_path):
         response.response_bench(table, drawn_netlist(), "typ", STEP_PERIOD, AMPLITUDE)
     found, _ = response.response_bench(table, drawn_netlist(), "typ", STEP_PERIOD, AMPLITUDE, reference)
     assert found["passband_dev_db"] == pytest.approx(model.response_figures(CIRCUIT)["passband_dev_db"], abs=1e-4)
+
+
+def test_netlist_takes_a_subcell_written_twice_alike_and_refuses_two_unlike():
+    cell = ".subckt tgate a b ck ckb vdd vss\nxm1 a ck b vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=36\n.ends tgate\n"
+    assert response.netlist_model(cell + netlist() + "\n" + cell, "typ").units["C11"] == COUNTS["C11"]
+    other = cell.replace("w=36", "w=18")
+    with pytest.raises(ValueError, match="tgate twice"):
+        response.netlist_model(cell + netlist() + "\n" + other, "typ")

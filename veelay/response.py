@@ -338,8 +338,9 @@ def subcircuits(text):
             if not open_:
                 raise ValueError("the netlist has an .ends without a .subckt")
             name, body = open_.pop()
-            if name in found:
-                raise ValueError(f"the netlist defines the subcircuit {name} twice")
+            # signoff writes a subcell once for each cell of the bench that uses it
+            if name in found and found[name] != body:
+                raise ValueError(f"the netlist defines the subcircuit {name} twice, in two ways")
             found[name] = body
         elif open_:
             open_[-1][1].append(tokens)
