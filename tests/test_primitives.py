@@ -149,6 +149,17 @@ def test_label_refuses_a_net_without_a_track(layout):
         mosfet.label_tracks(row, ["G", "Q"])
 
 
+def test_mirror_takes_a_gate_net_per_branch(layout):
+    row = mirror.draw(layout, "mirror", "p", 1.0, 0.5, {"A": 2, "B": 4}, {"A": "A", "B": "G"})
+    assert row.fingers == {"A": 2, "G": 4}
+
+
+@pytest.mark.parametrize("gate", [{"A": "A"}, {"A": "A", "B": "G", "C": "C"}, {"A": "G", "B": "G"}])
+def test_mirror_refuses_gate_nets_off_its_branches_or_without_a_reference(gate, layout):
+    with pytest.raises(ValueError):
+        mirror.draw(layout, "mirror", "p", 1.0, 0.5, {"A": 2, "B": 2}, gate)
+
+
 def test_mirror_pattern_refuses_an_empty_branch():
     with pytest.raises(ValueError):
         mirror.pattern({"A": 2, "B": 0})
