@@ -7,7 +7,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref ibias vss {ibias}
 vinp inp 0 dc {vcm} ac 1 pulse({vcm-0.1} {vcm+0.1} 20n 1n 1n 300n 600n)
-xdut inp inn out ibias vdd vss ota
+* HOLD is tied low, so that the second stage runs
+xdut inp inn out ibias vss vdd vss ota
 cload out 0 1.5p
 
 * The loop is closed through vshift so that the inputs sit near vcm while OUT sits

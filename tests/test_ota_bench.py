@@ -11,7 +11,7 @@ SCHEMATIC = (Path(__file__).parent.parent / "cells" / "ota.spice").read_text()
 
 # a few lines in the form Magic writes them, with fingers of XM1 and XM5 in both orientations
 EXTRACTED = """* ota, extracted by Magic
-.subckt ota INP INN OUT IBIAS VDD VSS
+.subckt ota INP INN OUT IBIAS HOLD VDD VSS
 X0 VDD IBIAS tail VDD sky130_fd_pr__pfet_01v8_lvt ad=0.56 pd=4.28 as=0.56 ps=4.28 w=4 l=2
 X1 tail INN n1 VDD sky130_fd_pr__pfet_01v8_lvt ad=1.75 pd=12.78 as=1.75 ps=12.78 w=12.5 l=2
 X2 n1 INN tail VDD sky130_fd_pr__pfet_01v8_lvt ad=1.75 pd=12.78 as=1.75 ps=12.78 w=12.5 l=2
@@ -122,7 +122,7 @@ def test_deck_is_title_header_netlist_then_body():
 def test_deglitcher_subcircuit_is_run_as_ota():
     text = SCHEMATIC.replace(".subckt ota ", ".subckt ota_deglitcher ").replace(".ends ota", ".ends ota_deglitcher")
     renamed = ota_bench.as_ota(text, "ota_deglitcher")
-    assert re.search(r"(?m)^\.subckt ota INP INN OUT IBIAS VDD VSS", renamed)
+    assert re.search(r"(?m)^\.subckt ota INP INN OUT IBIAS HOLD VDD VSS", renamed)
     assert re.search(r"(?m)^\.ends ota$", renamed)
 
 

@@ -37,16 +37,16 @@ def test_committed_deglitcher_schematic_is_the_one_written_from_the_sizes_file()
     out = ROOT / "cells" / "ota_deglitcher.spice"
     text = ota.schematic_file(design="ota_deglitcher", out=out)
     assert out.read_text() == text, "make ota-schematic rewrites it"
-    assert re.search(r"(?m)^\.subckt ota_deglitcher INP INN OUT IBIAS VDD VSS$", text)
+    assert re.search(r"(?m)^\.subckt ota_deglitcher INP INN OUT IBIAS HOLD VDD VSS$", text)
 
 
 def test_schematic_says_it_is_generated_and_keeps_its_ports_and_names():
     text = ota.schematic_file()
     assert text.splitlines()[0] == ("* Generated from veelay/ota_sizes.toml by python -m veelay.blocks.ota "
                                     "--schematic cells/ota.spice; do not edit.")
-    assert re.search(r"(?m)^\.subckt ota INP INN OUT IBIAS VDD VSS$", text)
+    assert re.search(r"(?m)^\.subckt ota INP INN OUT IBIAS HOLD VDD VSS$", text)
     names = re.findall(r"(?m)^(X\w+) ", text)
-    assert sorted(names) == sorted([f"XM{k}" for k in range(1, 9)] + ["XR1", "XC1"])
+    assert sorted(names) == sorted([f"XM{k}" for k in range(1, 15)] + ["XR1", "XC1"])
     assert " m=" not in text.lower()
 
 
@@ -198,8 +198,69 @@ def test_edge_variant_draws_every_finger_and_passes_the_layout_check(drawn):
     # each of the four rows has a dummy at both ends
     fingers = (sum(design["bias"]["fingers"].values()) + 2 * design["pair"]["fingers"]
                + 2 * design["load"]["fingers"] + design["second"]["fingers"])
-    assert gates.count() == fingers + 4 * 2
+    hold = sum(len(gates) for _, _, _, gates, _ in ota.HOLD_ROWS.values())
+    assert gates.count() == fingers + 4 * 2 + hold
     found, problems = layout_check.check_cell(layout)
     assert problems == [], found
-    assert "4 in closed tap rings, 4 with end dummies" in found
+    assert "7 in closed tap rings, 7 with end dummies" in found
     assert "1 single MIM unit" in found
+
+
+# hold input
+
+def schematic_devices(text):
+    """{instance: (drain, gate, source, bulk, model)} of the MOSFET lines of a schematic."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("XM"):
+            found[fields[0]] = tuple(fields[1:6])
+    return found
+
+
+@pytest.mark.parametrize("name", ["ota", "ota2", "ota_deglitcher"])
+def test_hold_devices_are_in_every_schematic_with_their_nets(name):
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    assert re.search(rf"(?m)^\.subckt {name} INP INN OUT IBIAS HOLD VDD VSS$", text)
+    devices = schematic_devices(text)
+    nfet, pfet = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
+    assert devices["XM7"] == ("OUT", "nb", "VDD", "VDD", pfet)
+    assert devices["XM9"] == ("n2", "HOLD", "VSS", "VSS", nfet)
+    assert devices["XM10"] == ("nb", "holdb", "VDD", "VDD", pfet)
+    assert devices["XM11"] == ("nb", "holdb", "IBIAS", "VSS", nfet)
+    assert devices["XM12"] == ("nb", "HOLD", "IBIAS", "VDD", pfet)
+    assert devices["XM13"] == ("holdb", "HOLD", "VSS", "VSS", nfet)
+    assert devices["XM14"] == ("holdb", "HOLD", "VDD", "VDD", pfet)
+    # the bias diode and the tail stay on IBIAS
+    assert devices["XM8"][:2] == ("IBIAS", "IBIAS") and devices["XM5"][:2] == ("tail", "IBIAS")
+
+
+def test_hold_devices_take_the_fingers_and_sizes_of_their_rows():
+    lines = {line.split()[0]: line for line in ota.schematic_file().splitlines() if line.startswith("XM")}
+    assert "L=0.35 W=0.84 nf=2 " in lines["XM9"]
+    assert "L=1 W=0.42 nf=1 " in lines["XM10"]
+    assert "L=0.35 W=2 nf=2 " in lines["XM11"]
+    assert "L=1 W=0.84 nf=2 " in lines["XM12"]
+    assert ota.hold_fingers() == {"XM9": ("hold_n", 2), "XM10": ("hold_p", 1), "XM11": ("hold_pass", 2),
+                                  "XM12": ("hold_p", 2), "XM13": ("hold_n", 2), "XM14": ("hold_p", 2)}
+
+
+@pytest.mark.parametrize("row, gates, diffusions, says", [
+    ("hold_n", ["VSS", "HOLD", "VDD", "VSS"], ["VSS", "VSS", "n2", "holdb", "VSS"], "which is no hold device"),
+    ("hold_pass", ["VSS", "HOLD", "n2"], ["VSS", "VSS", "n2", "n2"], "drawn in rows"),
+    ("hold_pass", ["IBIAS", "IBIAS"], ["IBIAS", "IBIAS", "IBIAS"], "no finger of XM11"),
+])
+def test_hold_rows_refuse_a_stray_a_doubled_or_a_missing_device(row, gates, diffusions, says):
+    rows = dict(ota.HOLD_ROWS)
+    kind, width, length, _, _ = rows[row]
+    rows[row] = (kind, width, length, gates, diffusions)
+    with pytest.raises(ValueError, match=says):
+        ota.hold_fingers(rows)
+
+
+def test_xm7_fingers_take_nb_in_the_bias_row():
+    layout = geo.new_layout()
+    row = ota.mirror.draw(layout, "bias", **ota.SIZES["bias"])
+    fingers = ota.read_sizes()["bias"]["fingers"]
+    assert row.fingers == {"IBIAS": fingers["IBIAS"] + fingers["tail"], "nb": fingers["OUT"]}
+    assert "nb" in row.tracks

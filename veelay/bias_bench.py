@@ -62,7 +62,7 @@ def deck(header, netlist, run, title):
     for name in DESIGNS:
         lines.append(f"vm_{name} i_{name} b_{name} 0")
     for name in OTAS:
-        lines.append(f"x{name} cmi cmi ref i_{name} vdd 0 {name}")
+        lines.append(f"x{name} cmi cmi ref i_{name} 0 vdd 0 {name}")
     lines.append("xvcmi i_vcmi i_vcmi vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2")
 
     if run == "running":

@@ -148,7 +148,7 @@ def loop_circuit(loop, suffix, caps):
     """
     x = suffix
     out, vg = f"out{x}", f"vg{x}"
-    lines = [f"xota{x} quiet inn{x} {out} ibias{x} vdd vss ota", f"iref{x} ibias{x} vss {{ibias}}"]
+    lines = [f"xota{x} quiet inn{x} {out} ibias{x} vss vdd vss ota", f"iref{x} ibias{x} vss {{ibias}}"]
 
     # DC path that sets OUT near VREF while the feedback capacitor holds the loop for the transient
     lines += [f"vshift{x} {out} fb{x} {VREF - VCMI:g}", f"rdc{x} fb{x} {vg} 1e10"]
@@ -261,7 +261,7 @@ def open_loop_deck(netlist, model, ibias, probes=True):
             x = f"_ol{load}{n}"
             levels.append(x)
             lines += [f"vdd{x} vdd{x} 0 {VDD}", f"iref{x} ibias{x} vss {{ibias}}",
-                      f"xota{x} inp{x} inn{x} out{x} ibias{x} vdd{x} vss ota",
+                      f"xota{x} inp{x} inn{x} out{x} ibias{x} vss vdd{x} vss ota",
                       f"vinp{x} inp{x} 0 dc {VCMI} ac 1",
                       f"vshift{x} out{x} fb{x} {level - VCMI:g}", f"rfb{x} fb{x} inn{x} 1g", f"cfb{x} inn{x} 0 1"]
             if load:

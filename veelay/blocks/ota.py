@@ -1,4 +1,5 @@
-"""Two-stage Miller OTA: PMOS pair, NMOS mirror load, NMOS second stage, PMOS bias mirror, Cc with Rz."""
+"""Two-stage Miller OTA: PMOS pair, NMOS mirror load, NMOS second stage, PMOS bias mirror, Cc with Rz, and a
+hold input that turns the second stage off."""
 
 import tomllib
 from pathlib import Path
@@ -10,8 +11,10 @@ from .. import route
 from .. import tech
 from ..primitives import mim_cap, mirror, mosfet, pair, resistor
 
-PORTS = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
-INTERNAL = ["tail", "n1", "n2", "nz"]
+PORTS = ["INP", "INN", "OUT", "IBIAS", "HOLD", "VDD", "VSS"]
+INTERNAL = ["tail", "n1", "n2", "nz", "nb", "holdb"]
+# buses left to right; the hold nets come last, so that the buses of the amplifier keep their places
+BUSES = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS", "tail", "n1", "n2", "nz", "HOLD", "holdb", "nb"]
 ROW_GAP = 1.5
 # Magic keeps unrelated met3 1.34 um from capm.
 CAPM_CLEARANCE = 2.0
@@ -34,6 +37,33 @@ PARTS = {
     "cc": ("side",),
 }
 BIAS_BRANCHES = ("IBIAS", "tail", "OUT")
+# XM7 takes its gate from nb, which the hold devices join to IBIAS or pull to VDD
+BIAS_GATES = {"IBIAS": "IBIAS", "tail": "IBIAS", "OUT": "nb"}
+
+# hold devices: instance, drain, gate, source and kind
+HOLD_DEVICES = (
+    ("XM9", "n2", "HOLD", "VSS", "n"),
+    ("XM10", "nb", "holdb", "VDD", "p"),
+    ("XM11", "nb", "holdb", "IBIAS", "n"),
+    ("XM12", "nb", "HOLD", "IBIAS", "p"),
+    ("XM13", "holdb", "HOLD", "VSS", "n"),
+    ("XM14", "holdb", "HOLD", "VDD", "p"),
+)
+
+# The hold rows are the same in every design: kind, width and length per finger in um, then gates
+# and diffusions as mosfet.draw takes them, with a dummy finger at each end. They carry no running
+# current, so they are drawn narrow, which keeps the drain that XM9 adds to n2 small. An LVT PMOS of
+# 0.35 um leaks about 0.8 uA per um with its gate on its source at ff, 125 C, and XM10 leaks into nb
+# while HOLD is low (XM12 into IBIAS while it is high), so the PMOS row is long and XM10 has one
+# finger. The NMOS of the pass gate has a row of its own, since neither of its terminals is a rail.
+HOLD_ROWS = {
+    "hold_n": ("n", tech.W_MIN, tech.L_MIN, ["VSS", "HOLD", "HOLD", "HOLD", "HOLD", "VSS"],
+               ["VSS", "VSS", "n2", "VSS", "holdb", "VSS", "VSS"]),
+    "hold_p": ("p", tech.W_MIN, 1.0, ["VDD", "HOLD", "HOLD", "holdb", "HOLD", "HOLD", "nb"],
+               ["VDD", "VDD", "holdb", "VDD", "nb", "IBIAS", "nb", "nb"]),
+    "hold_pass": ("n", 1.0, tech.L_MIN, ["IBIAS", "holdb", "holdb", "IBIAS"],
+                  ["IBIAS", "IBIAS", "nb", "IBIAS", "IBIAS"]),
+}
 
 
 def check_design(design, where="the design"):
@@ -113,12 +143,36 @@ def read_sizes(path=SIZES_FILE, design="ota"):
     return tables[design]
 
 
+def hold_fingers(rows=HOLD_ROWS):
+    """{instance of HOLD_DEVICES: (row, fingers)} of the hold rows.
+
+    A finger that is neither a dummy nor a hold device fails, as does a device drawn in two rows or in none.
+    """
+    devices = {(kind, gate, frozenset((drain, source))): instance for instance, drain, gate, source, kind in HOLD_DEVICES}
+    found = {}
+    for row, (kind, _, _, gates, diffusions) in rows.items():
+        for gate, left, right in zip(gates, diffusions, diffusions[1:]):
+            if gate == left == right:
+                continue
+            instance = devices.get((kind, gate, frozenset((left, right))))
+            if instance is None:
+                raise ValueError(f"row {row} has a finger of gate {gate} between {left} and {right}, which is no hold device")
+            if found.get(instance, (row,))[0] != row:
+                raise ValueError(f"{instance} is drawn in rows {found[instance][0]} and {row}")
+            found[instance] = (row, found.get(instance, (row, 0))[1] + 1)
+    missing = [device[0] for device in HOLD_DEVICES if device[0] not in found]
+    if missing:
+        raise ValueError(f"the hold rows draw no finger of {', '.join(missing)}")
+    return found
+
+
 def layout_sizes(design):
     """The arguments of draw for each part, from a table of the sizes file."""
     check_design(design)
     bias, pair, load, second = (design[part] for part in ("bias", "pair", "load", "second"))
     return {
-        "bias": dict(kind="p", width=bias["width"], length=bias["length"], branches=dict(bias["fingers"]), gate="IBIAS"),
+        "bias": dict(kind="p", width=bias["width"], length=bias["length"], branches=dict(bias["fingers"]),
+                     gate=dict(BIAS_GATES)),
         "pair": dict(kind="p", width=pair["width"], length=pair["length"], fingers=pair["fingers"],
                      nets=("n1", "n2", "INN", "INP", "tail")),
         "load": dict(kind="n", width=load["width"], length=load["length"],
@@ -136,6 +190,7 @@ def schematic(design, name="ota"):
     """The subcircuit of one design of the sizes file; W is the total of the fingers."""
     bias, pair, load, second = (design[part] for part in ("bias", "pair", "load", "second"))
     fingers = bias["fingers"]
+    hold = hold_fingers()
 
     def device(instance, drain, gate, source, bulk, kind, part, count):
         # drain and source areas of the drawn row, where each strip between two gates is shared by two fingers
@@ -148,7 +203,7 @@ def schematic(design, name="ota"):
     return "\n".join([
         "* two-stage Miller OTA, PMOS input",
         "",
-        f".subckt {name} INP INN OUT IBIAS VDD VSS",
+        f".subckt {name} {' '.join(PORTS)}",
         "",
         "* input pair",
         device("XM1", "n1", "INN", "tail", "VDD", "p", pair, pair["fingers"]),
@@ -164,7 +219,12 @@ def schematic(design, name="ota"):
         "",
         "* second stage",
         device("XM6", "OUT", "n2", "VSS", "VSS", "n", second, second["fingers"]),
-        device("XM7", "OUT", "IBIAS", "VDD", "VDD", "p", bias, fingers["OUT"]),
+        device("XM7", "OUT", "nb", "VDD", "VDD", "p", bias, fingers["OUT"]),
+        "",
+        "* hold: XM9 pulls n2 to VSS, XM10 pulls nb to VDD, XM11 and XM12 pass IBIAS to nb while HOLD is low",
+        *(device(instance, drain, gate, source, "VSS" if kind == "n" else "VDD", kind,
+                 dict(zip(("width", "length"), HOLD_ROWS[hold[instance][0]][1:3])), hold[instance][1])
+          for instance, drain, gate, source, kind in HOLD_DEVICES),
         "",
         "* compensation",
         f"XR1 n2 nz VSS sky130_fd_pr__res_xhigh_po W={RZ_WIDTH:g} L={design['rz']['length']:g}",
@@ -197,31 +257,46 @@ def stack(cell, parts, ends):
     return shifts
 
 
+def hold_row(layout, name, row):
+    kind, width, length, gates, diffusions = HOLD_ROWS[row]
+    rail = "VSS" if kind == "n" else "VDD"
+    return mosfet.draw(layout, f"{name}_{row}", kind, width, length, gates, diffusions, rail)
+
+
 def draw(layout, name="ota", sizes=SIZES):
     cell = layout.create_cell(name)
-    rows = [
-        mirror.draw(layout, f"{name}_bias", **sizes["bias"]),
-        pair.draw(layout, f"{name}_pair", **sizes["pair"]),
-        mirror.draw(layout, f"{name}_load", **sizes["load"]),
-        second_stage(layout, f"{name}_second", **sizes["second"]),
-    ]
+    hold_fingers()
+    rows = {
+        "bias": mirror.draw(layout, f"{name}_bias", **sizes["bias"]),
+        "pair": pair.draw(layout, f"{name}_pair", **sizes["pair"]),
+        "load": mirror.draw(layout, f"{name}_load", **sizes["load"]),
+        "second": second_stage(layout, f"{name}_second", **sizes["second"]),
+        **{row: hold_row(layout, name, row) for row in HOLD_ROWS},
+    }
     rz, rz_ports = resistor.draw(layout, f"{name}_rz", **sizes["rz"])
     cc, cc_ports = mim_cap.draw(layout, f"{name}_cc", **sizes["cc"])
     for part in (rz, cc):
         geo.strip_labels(part)
-    # right edges aligned next to the buses, the capacitor held back from them
-    shifts = stack(cell, [row.cell for row in rows] + [rz, cc], [0.0] * 5 + [-CAPM_CLEARANCE])
-    buses = route.Buses(cell, [*PORTS, *INTERNAL], 1.0)
-    for row, shift in zip(rows, shifts):
+
+    # The hold row on n2 sits under the second stage, so that the n2 bus grows only by one row;
+    # the other hold rows go under the capacitor. Right edges are aligned next to the buses, the
+    # capacitor held back from them.
+    order = ["bias", "pair", "load", "second", "hold_n", "rz", "cc", "hold_p", "hold_pass"]
+    parts = {**{row: drawn.cell for row, drawn in rows.items()}, "rz": rz, "cc": cc}
+    shifts = dict(zip(order, stack(cell, [parts[part] for part in order],
+                                   [-CAPM_CLEARANCE if part == "cc" else 0.0 for part in order])))
+    buses = route.Buses(cell, BUSES, 1.0)
+    for part, row in rows.items():
+        shift = shifts[part]
         for net, tracks in row.tracks.items():
             for track in tracks:
                 moved = track.moved(shift)
                 buses.tap(net, moved.center().y, moved.right - 0.1)
 
     # Rz ends: PLUS up and MINUS down to their own met2 heights
-    rz_box = rz.dbbox().moved(shifts[-2])
+    rz_box = rz.dbbox().moved(shifts["rz"])
     for port, net, y in (("PLUS", "n2", rz_box.top + 0.4), ("MINUS", "nz", rz_box.bottom - 0.4)):
-        end = rz_ports[port].moved(shifts[-2])
+        end = rz_ports[port].moved(shifts["rz"])
         x = end.center().x
         half = mosfet.STUB_WIDTH / 2
         geo.box(cell, tech.MET1, x - half, min(y, end.bottom) - 0.2, x + half, max(y, end.top) + 0.2)
@@ -229,11 +304,11 @@ def draw(layout, name="ota", sizes=SIZES):
         buses.tap(net, y, x)
 
     # Cc: bottom plate to OUT through met2 under the plate, top plate to nz on met4
-    bottom = cc_ports["BOT"].moved(shifts[-1])
+    bottom = cc_ports["BOT"].moved(shifts["cc"])
     y = bottom.center().y
     geo.via(cell, 2, bottom.center().x, y)
     buses.tap("OUT", y, bottom.center().x)
-    top = cc_ports["TOP"].moved(shifts[-1])
+    top = cc_ports["TOP"].moved(shifts["cc"])
     buses.tap("nz", top.center().y, top.right - 0.5, metal=4)
 
     buses.draw(PORTS)
