@@ -35,7 +35,7 @@ def test_each_run_sets_en_and_clk(run, enable, clock):
     assert ("\n.ic v(xb.D)=" in text) == (run == "running")
     assert "xb vddb 0 en clk b_ota b_ota2 b_ota_deglitcher b_vcmi ready bias" in text
     for name in ("ota", "ota2", "ota_deglitcher"):
-        assert f"x{name} cmi cmi ref i_{name} vdd 0 {name}\n" in text
+        assert f"x{name} cmi cmi ref i_{name} 0 vdd 0 {name}\n" in text
 
 
 def test_unknown_run_fails():

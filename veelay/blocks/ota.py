@@ -53,9 +53,9 @@ HOLD_DEVICES = (
 # The hold rows are the same in every design: kind, width and length per finger in um, then gates
 # and diffusions as mosfet.draw takes them, with a dummy finger at each end. They carry no running
 # current, so they are drawn narrow, which keeps the drain that XM9 adds to n2 small. An LVT PMOS of
-# 0.35 um leaks about 0.8 uA per um with its gate on its source at ff, 125 C, and XM10 leaks into nb
-# while HOLD is low (XM12 into IBIAS while it is high), so the PMOS row is long and XM10 has one
-# finger. The NMOS of the pass gate has a row of its own, since neither of its terminals is a rail.
+# 0.35 um leaks strongly with its gate on its source at ff, 125 C, and XM10 leaks into nb while HOLD
+# is low (XM12 into IBIAS while it is high), so the PMOS row is long and XM10 has one finger. The
+# NMOS of the pass gate has a row of its own, since neither of its terminals is a rail.
 HOLD_ROWS = {
     "hold_n": ("n", tech.W_MIN, tech.L_MIN, ["VSS", "HOLD", "HOLD", "HOLD", "HOLD", "VSS"],
                ["VSS", "VSS", "n2", "VSS", "holdb", "VSS", "VSS"]),
