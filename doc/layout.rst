@@ -23,8 +23,8 @@ Each diffusion strip is contacted along its whole width and taken down on met1 t
      - a differential pair in two-finger units in ABBA order, a dummy at each end
      - a multiple of 4 fingers per side, so that the order is common-centroid
    * - ``mirror.draw``
-     - a mirror whose branches share the reference's gate, units spread evenly, a dummy at each end
-     - an even number of fingers per branch
+     - a mirror whose branches share the reference's gate, or take a gate net each, units spread evenly, a dummy at each end
+     - an even number of fingers per branch, and one branch with its gate on its own drain
    * - ``tgate.draw``
      - a transmission gate (an NMOS row over a PMOS row) or an NMOS switch, each main switch with a dummy of half its width on each terminal gated by the other phase, and a finger held off at one end of each row, wired to met3 buses
      - a whole number of units of four fingers per row, at least one, and the row rules above
@@ -49,6 +49,8 @@ Blocks
 A block stacks its rows with their right edges aligned and runs one vertical met3 bus for each net to the right of them. Every track of every row is extended on met2 to its net's bus and dropped onto it with via2. The ports are labelled on met3 at the tops of their buses. Subcells are placed without their own labels, so that Magic names no net of the block after a subcell's port. The buses are drawn by ``veelay.route``, which sits beside ``veelay.geometry`` below the primitives, because the transmission gate and the MIM array are wired the same way.
 
 The capacitor is held 2 um back from the buses, because Magic keeps unrelated met3 1.34 um away from capm. Its bottom plate is on the OTA's output, which is driven hard and can carry the plate's capacitance to the substrate, and its top plate is on the node between Cc and Rz.
+
+The OTA's bias mirror keeps XM8, XM5 and XM7 interleaved in one row, with the gates of XM7's fingers on nb instead of IBIAS, so the row gains one gate track. The hold devices are drawn in three rows of their own at the same sizes in every design. The NMOS row of XM9 and XM13 sits under the second stage, so that the n2 bus grows by one row only, and the PMOS row (XM10, XM12 and XM14) and the row of the pass NMOS XM11 sit under the capacitor. Each ends in dummy fingers, on VSS and VDD for the first two, on nb at the right end of the PMOS row and on IBIAS for the pass row, whose terminals are both signals. The buses of HOLD, holdb and nb are the last three to the right, so that the buses of the amplifier keep their places.
 
 The OTAs' sizes are read from the tables ``[ota]``, ``[ota2]`` and ``[ota_deglitcher]`` of ``veelay/ota_sizes.toml`` by the layout generator (``veelay.blocks.ota.draw``), which draws each as a cell of the table's name, and by the schematic generator. ``make ota-schematic`` runs ``python -m veelay.blocks.ota --schematic cells/ota.spice`` and the same with ``--design ota2`` and ``--design ota_deglitcher``, which rewrite the committed schematics, and tests hold those files to what the generator writes. A sizes file is refused, with the key named, when it is missing or is not TOML, when a table or key is missing or unknown, when a size is off the 5 nm grid or below the rules of the rows, the resistor or the capacitor, and when a finger count is odd or the pair's is not a multiple of 4 per side. ``--sizes FILE --design TABLE --gds PATH`` draws another design as the cell ``ota``.
 

@@ -26,6 +26,9 @@ Ports
    * - IBIAS
      - bias
      - current drawn out of the pin to VSS, from the bias law below
+   * - HOLD
+     - input
+     - 1.2 V CMOS, high holds the second stage off (section Hold input)
    * - VDD
      - supply
      - 1.2 V
@@ -574,7 +577,7 @@ Earlier searches on the way (one design for OA1 and OA2, the schematic without w
 Devices
 -------
 
-Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share the gate IBIAS, the finger width and L, so the ratios are set by the finger counts, with 2 fingers for XM8. The bulk of every PMOS, the input pair included, is VDD in one n-well. Sizes are per finger, in um, from ``veelay/ota_sizes.toml``.
+Every transistor is a row of equal fingers with one L. XM5, XM7 and XM8 share the finger width and L, so the ratios are set by the finger counts, with 2 fingers for XM8. XM5 and XM8 have their gates on IBIAS and XM7 on nb, which the pass gate of the hold input joins to IBIAS while HOLD is low. The bulk of every PMOS, the input pair included, is VDD in one n-well. Sizes are per finger, in um, from ``veelay/ota_sizes.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -1192,6 +1195,177 @@ Closed-form check
      - 0.923
 
 With Rz near its shortest body, the zero lies above gm1 / (2 pi Cc) at every corner, and the crossing follows gm1 / (2 pi Cc) less the lag of the mirror pole. OA1's mirror pole, held low by the gate area that its flicker noise needs, is the nearest pole to the crossing at every corner.
+
+Hold input
+----------
+
+While HOLD is high the second stage carries no current, so the OTA does not drive against the switches that hold the filter's capacitors, while the first stage and the bias diode XM8 stay biased and the bias can settle. XM9 pulls n2, the gate of XM6, to VSS. The gate of XM7 is its own net nb, which the pass gate XM11 and XM12 joins to IBIAS while HOLD is low and which XM10 pulls to VDD while HOLD is high. The inverter XM13 and XM14 gives holdb. Every hold device has L of 0.35 um except the PMOS, which are 1 um long. An LVT PMOS of 0.35 um leaks strongly at ff, 125 C with its gate on its source, and XM10 leaks into nb while HOLD is low, so the leakage sets a drop across the pass gate that lowers XM7's current. XM10 has one finger for the same reason. The pass gate carries no DC current and only has to be on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - Gate
+     - Fingers x W / L (um)
+   * - XM9
+     - pulls n2 to VSS
+     - HOLD
+     - 2 x 0.42 / 0.35
+   * - XM10
+     - pulls nb to VDD
+     - holdb
+     - 1 x 0.42 / 1
+   * - XM11
+     - NMOS of the pass gate from IBIAS to nb
+     - holdb
+     - 2 x 1 / 0.35
+   * - XM12
+     - PMOS of the pass gate from IBIAS to nb
+     - HOLD
+     - 2 x 0.42 / 1
+   * - XM13, XM14
+     - inverter from HOLD to holdb
+     - HOLD
+     - 2 x 0.42 / 0.35 and 2 x 0.42 / 1
+
+``python -m veelay.ota_hold`` runs each design's schematic at tt, ss_cold and ff_hot at the bias law's current, with INP at 0.3 V and OUT held at 0.6 V by a source. A servo sets INN at the operating point so that this source carries no current, which gives XM6 and XM7 the same running current, and a 1 F capacitor holds INN through the transient. HOLD rises at 0.5 us and falls 3 us later. The held currents are averages over the last 0.5 us of the hold, and the tail is given against its running value. The return is the time from HOLD falling until the current of the device stays within 1 percent of its running value, read on windows of 10 ns. The pass gate's resistance is 1 / (gds11 + gds12) at the operating point, beside 1 / gm8 of the bias diode, and nb - IBIAS is the drop that the leakage of XM10 sets across it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - IBIAS (uA)
+     - Running XM6, XM7 (uA)
+     - Tail (uA)
+     - Held XM6 (nA)
+     - Held XM7 (nA)
+     - Held tail (%)
+     - Return XM6 (us)
+     - Return XM7 (us)
+     - Pass gate (kOhm)
+     - 1 / gm8 (kOhm)
+     - nb - IBIAS (uV)
+   * - ``ota``
+     - tt
+     - 4.89
+     - 92.4
+     - 23.6
+     - 0.12
+     - 0.262
+     - 100.1
+     - 1.10
+     - 0.47
+     - 14.7
+     - 25.6
+     - 0.0649
+   * - ``ota``
+     - ss_cold
+     - 5.08
+     - 95.6
+     - 22.0
+     - below 0.01
+     - below 0.01
+     - 100.7
+     - 1.28
+     - 0.31
+     - 3.5
+     - 20.2
+     - 0.00487
+   * - ``ota``
+     - ff_hot
+     - 4.78
+     - 91.4
+     - 24.1
+     - 21.3
+     - 333
+     - 100.0
+     - 0.65
+     - 0.62
+     - 43.6
+     - 32.1
+     - 257
+   * - ``ota2``
+     - tt
+     - 4.50
+     - 76.1
+     - 21.8
+     - 0.153
+     - 0.235
+     - 100.1
+     - 1.31
+     - 0.45
+     - 17.1
+     - 27.0
+     - 0.075
+   * - ``ota2``
+     - ss_cold
+     - 4.68
+     - 78.8
+     - 20.6
+     - below 0.01
+     - below 0.01
+     - 100.5
+     - 1.44
+     - 0.30
+     - 3.8
+     - 21.3
+     - 0.00509
+   * - ``ota2``
+     - ff_hot
+     - 4.40
+     - 75.4
+     - 22.2
+     - 27.3
+     - 298
+     - 99.9
+     - 0.88
+     - 0.57
+     - 44.3
+     - 33.9
+     - 260
+   * - ``ota_deglitcher``
+     - tt
+     - 3.73
+     - 81.9
+     - 18.1
+     - 0.148
+     - 0.304
+     - 100.1
+     - 1.25
+     - 0.67
+     - 24.7
+     - 30.5
+     - 0.105
+   * - ``ota_deglitcher``
+     - ss_cold
+     - 3.88
+     - 84.7
+     - 17.3
+     - below 0.01
+     - below 0.01
+     - 100.7
+     - 1.39
+     - 0.42
+     - 4.4
+     - 24.1
+     - 0.00569
+   * - ``ota_deglitcher``
+     - ff_hot
+     - 3.65
+     - 81.2
+     - 18.5
+     - 27.3
+     - 386
+     - 99.9
+     - 0.84
+     - 0.74
+     - 44.3
+     - 38.2
+     - 257
+
+With HOLD low, ``signoff sim signoff/postfilter.toml BENCH --corner CORNER`` of the benches ota, ota2 and ota_deglitcher at tt, ss_cold and ff_hot on the layouts of d6c8e6e, against the same runs at 5c671f9, gave the same dc_gain_db within 0.02 dB and idd_ua within 0.23 percent (lower at 125 C, by the drop across the pass gate), ugbw_mhz within 1.2 percent and pm_deg lower by 0.14 to 0.96 degrees. The deglitcher's loop at ss_cold, -40 C went from 60.5 to 59.6 degrees. settle_ns moved by -3.2 to +2.2 ns. It is the last exit from the 0.05 percent band, and where the ringing of the step passes close to the band's edge a small change of damping moves that exit by a few ns (the deglitcher at ff_hot, 125 C went from 29.8 to 26.6 ns).
 
 Limits of this sizing
 ---------------------
