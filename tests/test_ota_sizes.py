@@ -264,24 +264,3 @@ def test_xm7_fingers_take_nb_in_the_bias_row():
     fingers = ota.read_sizes()["bias"]["fingers"]
     assert row.fingers == {"IBIAS": fingers["IBIAS"] + fingers["tail"], "nb": fingers["OUT"]}
     assert "nb" in row.tracks
-
-
-def instance_boxes(cell):
-    return {instance.cell.name.split("_", 1)[1]: instance.dbbox() for instance in cell.each_inst()}
-
-
-@pytest.mark.parametrize("name", ["ota", "smallest", "largest"])
-def test_tracks_of_the_hold_rows_beside_the_capacitor_cross_no_other_part(name):
-    design = ota.read_sizes() if name == "ota" else ota.read_sizes(EDGES, name)
-    layout = geo.new_layout()
-    boxes = instance_boxes(ota.draw(layout, "cell", ota.layout_sizes(design)))
-    cc = boxes.pop("cc")
-    beside = design["cc"]["side"] > 12
-    for row in ("hold_p", "hold_pass"):
-        box = boxes.pop(row)
-        # the tracks run right from the row at the heights of its box
-        assert (box.right < cc.left) == beside
-        for part, other in boxes.items():
-            assert other.top < box.bottom or other.bottom > box.top, (row, part)
-        if beside:
-            assert cc.bottom <= box.bottom and box.top <= cc.top

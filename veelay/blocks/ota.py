@@ -16,8 +16,6 @@ INTERNAL = ["tail", "n1", "n2", "nz", "nb", "holdb"]
 # buses left to right; the hold nets come last, so that the buses of the amplifier keep their places
 BUSES = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS", "tail", "n1", "n2", "nz", "HOLD", "holdb", "nb"]
 ROW_GAP = 1.5
-# from the capacitor's bottom-plate tap to the hold rows beside the capacitor
-BESIDE_GAP = 1.0
 # Magic keeps unrelated met3 1.34 um from capm.
 CAPM_CLEARANCE = 2.0
 
@@ -280,29 +278,13 @@ def draw(layout, name="ota", sizes=SIZES):
     for part in (rz, cc):
         geo.strip_labels(part)
 
-    # The hold row on n2 sits under the second stage, so that the n2 bus grows only by one row.
-    # Right edges are aligned next to the buses, the capacitor held back from them.
-    order = ["bias", "pair", "load", "second", "hold_n", "rz", "cc"]
+    # The hold row on n2 sits under the second stage, so that the n2 bus grows only by one row;
+    # the other hold rows go under the capacitor. Right edges are aligned next to the buses, the
+    # capacitor held back from them.
+    order = ["bias", "pair", "load", "second", "hold_n", "rz", "cc", "hold_p", "hold_pass"]
     parts = {**{row: drawn.cell for row, drawn in rows.items()}, "rz": rz, "cc": cc}
     shifts = dict(zip(order, stack(cell, [parts[part] for part in order],
                                    [-CAPM_CLEARANCE if part == "cc" else 0.0 for part in order])))
-
-    # The other hold rows sit left of the capacitor, one above and one below the height of its
-    # bottom plate's tap, and their tracks run under the plate to the buses. Beside a capacitor too
-    # small for the upper row, their tracks would cross the rows above, so both go under it.
-    box = cc.dbbox().moved(shifts["cc"])
-    tap = cc_ports["BOT"].moved(shifts["cc"]).center().y
-    upper, lower = rows["hold_p"].cell.dbbox(), rows["hold_pass"].cell.dbbox()
-    if tap + BESIDE_GAP + upper.height() <= box.top:
-        x = box.left - CAPM_CLEARANCE
-        places = {"hold_p": (x - upper.right, tap + BESIDE_GAP - upper.bottom),
-                  "hold_pass": (x - lower.right, tap - BESIDE_GAP - lower.top)}
-    else:
-        y = box.bottom - ROW_GAP - upper.top
-        places = {"hold_p": (-upper.right, y), "hold_pass": (-lower.right, y + upper.bottom - ROW_GAP - lower.top)}
-    for row, (x, y) in places.items():
-        shifts[row] = db.DVector(tech.snap(x), tech.snap(y))
-        geo.place(cell, rows[row].cell, shifts[row].x, shifts[row].y)
     buses = route.Buses(cell, BUSES, 1.0)
     for part, row in rows.items():
         shift = shifts[part]
