@@ -50,7 +50,7 @@ A block stacks its rows with their right edges aligned and runs one vertical met
 
 The capacitor is held 2 um back from the buses, because Magic keeps unrelated met3 1.34 um away from capm. Its bottom plate is on the OTA's output, which is driven hard and can carry the plate's capacitance to the substrate, and its top plate is on the node between Cc and Rz.
 
-The OTA's bias mirror keeps XM8, XM5 and XM7 interleaved in one row, with the gates of XM7's fingers on nb instead of IBIAS, so the row gains one gate track. The hold devices are drawn in three rows of their own at the same sizes in every design. The NMOS row of XM9 and XM13 sits under the second stage, so that the n2 bus grows by one row only, and the PMOS row (XM10, XM12 and XM14) and the row of the pass NMOS XM11 sit under the capacitor. Each ends in dummy fingers, on VSS and VDD for the first two, on nb at the right end of the PMOS row and on IBIAS for the pass row, whose terminals are both signals. The buses of HOLD, holdb and nb are the last three to the right, so that the buses of the amplifier keep their places.
+The OTA's bias mirror keeps XM8, XM5 and XM7 interleaved in one row, with the gates of XM7's fingers on nb instead of IBIAS, so the row gains one gate track. The hold devices are drawn in three rows of their own at the same sizes in every design. The NMOS row of XM9 and XM13 sits under the second stage, so that the n2 bus grows by one row only, and the PMOS row (XM10, XM12 and XM14) and the row of the pass NMOS XM11 sit under the capacitor. Under it they make the cell of ``ota`` 14949 um2 in ``signoff run signoff/postfilter.toml --only drc,lvs,pex`` (at d6c8e6e). Beside it (at ec68215) the cell was 12568 um2, but their tracks ran under the bottom plate, which added 4 to 5 fF from OUT to nb and to IBIAS in the extraction and cost the OTA rows up to 0.5 degrees more phase margin. Each ends in dummy fingers, on VSS and VDD for the first two, on nb at the right end of the PMOS row and on IBIAS for the pass row, whose terminals are both signals. The buses of HOLD, holdb and nb are the last three to the right, so that the buses of the amplifier keep their places.
 
 The OTAs' sizes are read from the tables ``[ota]``, ``[ota2]`` and ``[ota_deglitcher]`` of ``veelay/ota_sizes.toml`` by the layout generator (``veelay.blocks.ota.draw``), which draws each as a cell of the table's name, and by the schematic generator. ``make ota-schematic`` runs ``python -m veelay.blocks.ota --schematic cells/ota.spice`` and the same with ``--design ota2`` and ``--design ota_deglitcher``, which rewrite the committed schematics, and tests hold those files to what the generator writes. A sizes file is refused, with the key named, when it is missing or is not TOML, when a table or key is missing or unknown, when a size is off the 5 nm grid or below the rules of the rows, the resistor or the capacitor, and when a finger count is odd or the pair's is not a multiple of 4 per side. ``--sizes FILE --design TABLE --gds PATH`` draws another design as the cell ``ota``.
 
