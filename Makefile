@@ -3,7 +3,7 @@ CELLS := guard_ring pair mirror ota ota2 ota_deglitcher tgate cap_array bias
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard veelay/*.py veelay/primitives/*.py veelay/blocks/*.py) veelay/filter/cap_plan.toml veelay/ota_sizes.toml
 
-.PHONY: all gds filter ota-schematic bias-schematic cap-report bias-extract test layout-check pytest signoff clean
+.PHONY: all gds filter ota-schematic bias-schematic vcmi-schematic cap-report bias-extract test layout-check pytest signoff clean
 
 all: gds
 
@@ -25,6 +25,10 @@ ota-schematic:
 # rewrites the committed schematic of the bias cell from its description, which a test holds to what the generator gives
 bias-schematic:
 	$(PYTHON) -m veelay.blocks.bias --schematic cells/bias.spice
+
+# rewrites the committed schematic of the VCMI buffer from its description, which a test holds to what the generator gives
+vcmi-schematic:
+	$(PYTHON) -m veelay.blocks.vcmi --schematic cells/vcmi.spice
 
 # the OTA benches take IBIAS from this extraction of the bias cell
 bias-extract: build/gds/bias.gds
