@@ -1,0 +1,229 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from veelay import bias_points, spice, vcmi_bench
+from veelay.blocks import vcmi
+
+ROOT = Path(__file__).parent.parent
+SCHEMATIC = (ROOT / "cells" / "vcmi.spice").read_text()
+HEADER = "* tt temp=27\n.include models.spice\n.temp 27\n"
+
+# the rows of the sign-off
+ZOUT_LIMIT = 300.0
+NOISE_LIMIT = 8e-6
+SUPPLY_LIMIT = 40.0
+
+
+def variables(tmp_path, netlist=SCHEMATIC):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(netlist)
+    return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+
+
+# output impedance
+
+FREQUENCY = np.logspace(1, 8, 351)
+
+
+def test_impedance_just_past_the_limit_is_not_lost():
+    magnitude = np.full(FREQUENCY.shape, 100.0)
+    magnitude[200] = ZOUT_LIMIT + 0.3
+    assert vcmi_bench.largest_impedance(FREQUENCY, magnitude) > ZOUT_LIMIT
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_largest_impedance_in_either_order(rising):
+    magnitude = np.linspace(120.0, 80.0, len(FREQUENCY)) if not rising else np.linspace(80.0, 120.0, len(FREQUENCY))
+    inside = magnitude[FREQUENCY <= vcmi_bench.RATE]
+    expected = inside.max() if not rising else vcmi_bench.at(FREQUENCY, magnitude, vcmi_bench.RATE)
+    assert vcmi_bench.largest_impedance(FREQUENCY, magnitude) == pytest.approx(expected)
+    assert expected > inside.min() + 1
+
+
+def test_impedance_above_the_rate_is_left_out():
+    magnitude = np.where(FREQUENCY > 2 * vcmi_bench.RATE, 1e4, 100.0)
+    assert vcmi_bench.largest_impedance(FREQUENCY, magnitude) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("damage", ["short sweep", "nan", "negative", "lengths", "falling"])
+def test_damaged_impedance_fails(damage):
+    frequency, magnitude = FREQUENCY.copy(), np.full(FREQUENCY.shape, 100.0)
+    if damage == "short sweep":
+        frequency, magnitude = frequency[:200], magnitude[:200]
+    elif damage == "nan":
+        magnitude[5] = math.nan
+    elif damage == "negative":
+        magnitude[5] = -1.0
+    elif damage == "lengths":
+        magnitude = magnitude[:-1]
+    else:
+        frequency = frequency[::-1]
+    with pytest.raises(vcmi_bench.BenchError):
+        vcmi_bench.largest_impedance(frequency, magnitude)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(ValueError):
+        vcmi_bench.table(tmp_path / "zout.txt", 1)
+
+
+# noise
+
+NOISE_FREQUENCY = np.logspace(1, 10, 2001)
+CORNER = 1e7
+
+
+def noise_density(level):
+    """A flat density up to CORNER, falling as 1/f^2 in V/sqrt(Hz) above it, and its figure worked by hand."""
+    density = level * np.minimum(1.0, (CORNER / NOISE_FREQUENCY) ** 2)
+    inside = level ** 2 * (vcmi_bench.BAND - vcmi_bench.BOTTOM)
+    above = level ** 2 * ((CORNER - vcmi_bench.BAND) + CORNER / 3 * (1 - (CORNER / NOISE_FREQUENCY[-1]) ** 3))
+    return density, math.sqrt(inside + above * vcmi_bench.FOLD)
+
+
+def test_noise_figure_is_the_band_plus_the_folded_rest():
+    density, expected = noise_density(5e-9)
+    total, inside, folded = vcmi_bench.noise_figures(NOISE_FREQUENCY, density)
+    assert total == pytest.approx(expected, rel=2e-3)
+    assert total == pytest.approx(math.hypot(inside, folded))
+    assert inside == pytest.approx(5e-9 * math.sqrt(vcmi_bench.BAND - vcmi_bench.BOTTOM), rel=1e-6)
+
+
+def test_noise_just_past_the_limit_is_not_lost():
+    _, unit = noise_density(1.0)
+    density, expected = noise_density(NOISE_LIMIT * 1.003 / unit)
+    assert expected > NOISE_LIMIT
+    assert vcmi_bench.noise_figures(NOISE_FREQUENCY, density)[0] > NOISE_LIMIT
+
+
+def test_band_edge_is_interpolated():
+    density = np.where(NOISE_FREQUENCY < 3e4, 1e-8, 1e-10) * np.minimum(1.0, (CORNER / NOISE_FREQUENCY) ** 2)
+    inside = vcmi_bench.noise_figures(NOISE_FREQUENCY, density)[1]
+    assert inside == pytest.approx(1e-8 * math.sqrt(vcmi_bench.BAND - vcmi_bench.BOTTOM), rel=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("flat to the end", "has not fallen away"),
+    ("ends at 100 MHz", "below"),
+    ("nan", "not a number"),
+    ("zero", "not positive"),
+    ("starts at 100 Hz", "does not cover"),
+])
+def test_damaged_noise_fails(damage, message):
+    frequency = NOISE_FREQUENCY.copy()
+    density, _ = noise_density(5e-9)
+    if damage == "flat to the end":
+        density = np.full(frequency.shape, 5e-9)
+    elif damage == "ends at 100 MHz":
+        keep = frequency <= 1e8
+        frequency, density = frequency[keep], density[keep]
+    elif damage == "nan":
+        density[100] = math.nan
+    elif damage == "zero":
+        density[100] = 0.0
+    else:
+        keep = frequency >= 100
+        frequency, density = frequency[keep], density[keep]
+    with pytest.raises(vcmi_bench.BenchError, match=message):
+        vcmi_bench.noise_figures(frequency, density)
+
+
+# supply
+
+def test_supply_just_past_the_limit_is_not_lost():
+    assert vcmi_bench.supply(40.1e-6) > SUPPLY_LIMIT
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-6, math.nan, "20u", None])
+def test_damaged_supply_fails(current):
+    with pytest.raises(vcmi_bench.BenchError):
+        vcmi_bench.supply(current)
+
+
+# kick
+
+def kick_wave(deviations, reference=0.3):
+    """VCMI over len(deviations) periods, at reference but for each phase's deviation from KICK_DELAY after
+    its start on (the first phase's in the first column, the second's in the second)."""
+    period = vcmi_bench.PERIOD
+    time = np.arange(0, len(deviations) * period, 0.5e-9)
+    voltage = np.full(time.shape, reference)
+    for count, pair in enumerate(deviations):
+        for start, deviation in zip(vcmi_bench.phases(), pair):
+            moment = count * period + start + vcmi_bench.KICK_DELAY
+            voltage[np.abs(time - moment) < 2e-9] += deviation
+    return time, voltage
+
+
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_kick_error_is_the_largest_in_either_order(larger_first):
+    deviations = [(1e-4, -2e-4)] * 25 + [(3e-4, -5e-4) if larger_first else (-5e-4, 3e-4)] + [(1e-4, -2e-4)] * 4
+    time, voltage = kick_wave(deviations)
+    assert vcmi_bench.kick_error(time, voltage, 0.3, vcmi_bench.phases()) == pytest.approx(5e-4)
+
+
+def test_kick_error_leaves_out_the_start_of_the_run():
+    time, voltage = kick_wave([(5e-3, 5e-3)] * 5 + [(1e-4, 1e-4)] * 25)
+    assert vcmi_bench.kick_error(time, voltage, 0.3, vcmi_bench.phases()) == pytest.approx(1e-4)
+
+
+def test_short_kick_run_fails():
+    time, voltage = kick_wave([(1e-4, 1e-4)] * 5)
+    with pytest.raises(vcmi_bench.BenchError, match="phases start"):
+        vcmi_bench.kick_error(time, voltage, 0.3, vcmi_bench.phases())
+
+
+# the bench's inputs
+
+@pytest.mark.parametrize("damage, message", [
+    ("no netlist variable", "SIGNOFF_NETLIST is not set"),
+    ("no netlist file", "does not exist"),
+    ("no vcmi", "no subcircuit vcmi"),
+    ("garbled supply", "SIGNOFF_VDD"),
+    ("other supply", "built for 1.2 V"),
+    ("no bias file", "does not exist"),
+])
+def test_damaged_inputs_fail(tmp_path, damage, message, capsys):
+    found = variables(tmp_path, SCHEMATIC if damage != "no vcmi" else SCHEMATIC.replace("subckt vcmi", "subckt other"))
+    if damage == "no netlist variable":
+        del found["SIGNOFF_NETLIST"]
+    elif damage == "no netlist file":
+        found["SIGNOFF_NETLIST"] = str(tmp_path / "none.spice")
+    elif damage == "garbled supply":
+        found["SIGNOFF_VDD"] = "one point two"
+    elif damage == "other supply":
+        found["SIGNOFF_VDD"] = "1.8"
+    assert vcmi_bench.main(found, ["--bias", str(tmp_path / "bias.spice")]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_decks_feed_the_buffer_from_the_bias_current():
+    small = vcmi_bench.small_deck(HEADER, SCHEMATIC, 1.5e-6)
+    kick = vcmi_bench.kick_deck(HEADER, SCHEMATIC, 1.5e-6)
+    for text in (small, kick):
+        assert "\nib ib 0 1.5e-06\n" in text and "\nxv vcmi vcmq ib vddb 0 vcmi\n" in text
+        assert text.count("\nxpair_") == 3
+    assert "xpair_ota pair vcmq pair vdd sky130_fd_pr__pfet_01v8_lvt L=0.95 W=124 nf=8" in small
+    with pytest.raises(vcmi_bench.BenchError):
+        vcmi_bench.small_deck(HEADER, SCHEMATIC, 0.0)
+
+
+# a second method: the hand calculation of the follower's impedance at tt
+
+def test_hand_impedance_matches_the_simulation_at_tt(tmp_path):
+    point = bias_points.read_table()["tt"]
+    header = spice.header("tt", 27, "nom")
+    log = spice.run(tmp_path, "small", vcmi_bench.small_deck(header, SCHEMATIC, point["ibias_vcmi_ua"] * 1e-6,
+                                                             probes=True, lead=vcmi.device("RL")))
+    found = {name: spice.figure(log, name) for name in [*vcmi_bench.PROBES, "r_lead"]}
+    output = sum(vcmi.capacitance(device) for device in vcmi.DEVICES if device.nets == ("VCMI", "VSS"))
+    hand = vcmi_bench.hand_impedance(
+        vcmi_bench.RATE, found["gm1"], found["gm2"], found["gds1"] + found["gds_source"],
+        found["cgg2"] + found["cdd1"] + found["cdd_source"], output, found["r_lead"],
+        vcmi.capacitance(vcmi.device("CL")))
+    simulated = vcmi_bench.largest_impedance(*vcmi_bench.table(tmp_path / "zout.txt", 1))
+    assert 0.5 < hand / simulated < 2, (hand, simulated)
