@@ -21,7 +21,8 @@ def variables(tmp_path, netlist=SCHEMATIC):
     (tmp_path / "header.spice").write_text(HEADER)
     (tmp_path / "cells.spice").write_text(netlist)
     return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27",
+            "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ"}
 
 
 # output impedance
@@ -185,6 +186,7 @@ def test_short_kick_run_fails():
     ("no vcmi", "no subcircuit vcmi"),
     ("garbled supply", "SIGNOFF_VDD"),
     ("other supply", "built for 1.2 V"),
+    ("garbled temperature", "SIGNOFF_TEMP"),
     ("no bias file", "does not exist"),
 ])
 def test_damaged_inputs_fail(tmp_path, damage, message, capsys):
@@ -197,6 +199,8 @@ def test_damaged_inputs_fail(tmp_path, damage, message, capsys):
         found["SIGNOFF_VDD"] = "one point two"
     elif damage == "other supply":
         found["SIGNOFF_VDD"] = "1.8"
+    elif damage == "garbled temperature":
+        found["SIGNOFF_TEMP"] = "hot"
     assert vcmi_bench.main(found, ["--bias", str(tmp_path / "bias.spice")]) == 1
     assert message in capsys.readouterr().err
 
@@ -210,6 +214,12 @@ def test_decks_feed_the_buffer_from_the_bias_current():
     assert "xpair_ota pair vcmq pair vdd sky130_fd_pr__pfet_01v8_lvt L=0.95 W=124 nf=8" in small
     with pytest.raises(vcmi_bench.BenchError):
         vcmi_bench.small_deck(HEADER, SCHEMATIC, 0.0)
+
+
+def test_netlist_without_a_resistor_fails(tmp_path):
+    netlist = "\n".join(line for line in SCHEMATIC.splitlines() if "res_xhigh_po" not in line)
+    with pytest.raises(vcmi_bench.BenchError, match="no res_xhigh_po"):
+        vcmi_bench.run(HEADER, netlist, 1.5e-6, tmp_path, 1.0)
 
 
 # a second method: the hand calculation of the follower's impedance at tt

@@ -17,12 +17,11 @@ def test_input_diode_is_the_wake_bench_load():
     assert "XMPIN IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2\n" in SCHEMATIC
 
 
-def test_level_shift_runs_at_the_follower_current_density():
-    shift, follower = vcmi.device("MNS"), vcmi.device("MN1")
-    shift_source, follower_source = vcmi.device("MPS"), vcmi.device("MPF")
-    assert shift.length == follower.length
-    assert (shift.width * shift.fingers) / (follower.width * follower.fingers) == pytest.approx(
-        shift_source.fingers / follower_source.fingers)
+def test_level_shift_and_follower_are_fed_from_one_mirror():
+    for name in ("MPIN", "MPF", "MPS"):
+        device = vcmi.device(name)
+        assert (device.nets[1], device.nets[2], device.width, device.length) == ("IBIAS", "VDD", 4.0, 2.0), name
+    assert vcmi.device("MPF").fingers == 10 * vcmi.device("MPIN").fingers
 
 
 @pytest.mark.parametrize("damage, message", [

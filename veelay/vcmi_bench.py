@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice, wake
-from .ota_bench import BenchError, bias_current, lines, number, read, variable
+from . import ota_loops, spice, wake
+from .ota_bench import BenchError, bias_current, lines, number, point, read, variable
 from .blocks import ota
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
 RATE = 5.6448e6
 PERIOD = 1 / RATE
@@ -199,6 +200,7 @@ def measure(variables, bias=None):
     vdd = number(variables, "SIGNOFF_VDD")
     if abs(vdd - VDD) > 1e-9:
         raise BenchError(f"SIGNOFF_VDD = {vdd:g} V, but the bench is built for {VDD:g} V")
+    _, temperature, passives = point(variables)
     folder = Path(variable(variables, "SIGNOFF_DIR"))
     if not folder.is_dir():
         raise BenchError(f"SIGNOFF_DIR names {folder}, which is not a folder")
@@ -209,11 +211,17 @@ def measure(variables, bias=None):
     if bias is None:
         raise BenchError("no extracted bias cell is named")
     current = bias_current(header, bias, folder / "bias", "vcmi")
-    return run(header, netlist, current, folder)
+    return run(header, netlist, current, folder, ota_loops.resistor_factor(passives, temperature))
 
 
-def run(header, netlist, current, folder):
-    figures = {}
+def run(header, netlist, current, folder, factor):
+    """The figures of the buffer in netlist fed from current in A, every res_xhigh_po body scaled by factor,
+    which gives the kit's coefficient that ngspice leaves out."""
+    try:
+        netlist = ota_loops.scale_resistors(netlist, factor)
+    except RuntimeError as error:
+        raise BenchError(str(error)) from error
+    figures = {"resistor_factor": factor}
     small = Path(folder) / "small"
     try:
         log = spice.run(small, "small", small_deck(header, netlist, current))
@@ -243,10 +251,41 @@ def run(header, netlist, current, folder):
     return figures
 
 
+POINT_FIGURES = ("ibias_ua", "resistor_factor", "vcmi_v", "zout_ohm", "noise_uvrms", "vcmq_noise_uvrms", "idd_ua", "kick_mv")
+
+
+def points(folder, netlist_path=ROOT / "cells" / "vcmi.spice"):
+    """Every point of the bias cell's table, at the IBIAS_VCMI current that it records there, as printed lines."""
+    from . import bias_points
+
+    netlist = Path(netlist_path).read_text()
+    out = ["point " + " ".join(POINT_FIGURES)]
+    print(out[0], flush=True)
+    for name, values in bias_points.read_table().items():
+        header = spice.header(values["process"], values["temperature"], values["passives"])
+        factor = ota_loops.resistor_factor(values["passives"], values["temperature"])
+        figures = run(header, netlist, values["ibias_vcmi_ua"] * 1e-6, Path(folder) / name, factor)
+        out.append(name + " " + " ".join(f"{figures[figure]:.4g}" for figure in POINT_FIGURES))
+        print(out[-1], flush=True)
+    return out
+
+
 def main(variables=None, argv=None):
     parser = argparse.ArgumentParser(prog="python -m veelay.vcmi_bench", description="the vcmi bench; signoff sets its variables")
-    parser.add_argument("--bias", type=Path, required=True, help="the extracted bias cell, whose output sets IBIAS")
+    parser.add_argument("--bias", type=Path, help="the extracted bias cell, whose output sets IBIAS")
+    parser.add_argument("--points", type=Path, metavar="FOLDER",
+                        help="runs the schematic at every point of veelay/bias_points.toml in FOLDER instead")
     args = parser.parse_args(argv if argv is not None or variables is None else [])
+    if args.points:
+        args.points.mkdir(parents=True, exist_ok=True)
+        try:
+            points(args.points)
+        except (RuntimeError, ValueError, OSError) as error:
+            print(f"vcmi_bench: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if args.bias is None:
+        parser.error("--bias is needed")
     variables = os.environ if variables is None else variables
     try:
         printed = lines(measure(variables, args.bias))

@@ -1,7 +1,7 @@
 """VCMI buffer: a flipped voltage follower from a divider of VDD, and VCMQ, its quiet copy through an RC filter.
 
-The follower MN1 and MN2 drive VCMI. Its gate comes from the divider's tap through MNS, a diode at MN1's current
-density, so that VCMI sits near the tap (VDD / 5 plus the drop of MNS's current in the divider) at every corner.
+The follower MN1 and MN2 drive VCMI. Its gate comes from the divider's tap through MNS, a diode whose drop
+cancels most of MN1's, so that VCMI sits near the tap (VDD / 5 plus the drop of MNS's current in the divider).
 VCMQ follows VCMI through RQ and CQ, so that noise of the buffer and divider in band is common to both. One
 description below gives the schematic; no layout is drawn yet.
 """
@@ -43,8 +43,9 @@ DEVICES = [
     Device("MPF", "p", ("drive", "IBIAS", "VDD"), 4.0, 2.0, 20, "the follower's current, ten times IBIAS"),
     Device("MPS", "p", ("gate", "IBIAS", "VDD"), 4.0, 2.0, 1, "the level shift's current, half of IBIAS"),
 
-    # level shift at MN1's current density, so that its gate-source drop cancels MN1's
-    Device("MNS", "n", ("gate", "gate", "tap"), 2.0, 0.5, 1, "level shift diode"),
+    # The level shift's drop cancels most of MN1's. It is long and wide for its flicker noise, which VCMQ
+    # carries in band with VCMI, and at 3 um its lower threshold puts VCMI near the tap.
+    Device("MNS", "n", ("gate", "gate", "tap"), 4.0, 3.0, 1, "level shift diode"),
 
     # the flipped voltage follower
     Device("MN1", "n", ("drive", "gate", "VCMI"), 8.0, 0.5, 5, "follower"),
