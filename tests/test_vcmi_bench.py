@@ -178,6 +178,44 @@ def test_short_kick_run_fails():
         vcmi_bench.kick_error(time, voltage, 0.3, vcmi_bench.phases())
 
 
+# wake
+
+WAKE_TIME = np.linspace(0, 15e-6, 3001)
+
+
+def wake_wave(settle):
+    """VCMI rising from zero at WAKE_START to 0.3 V, with a 5 mV step that ends settle after the start."""
+    voltage = np.where(WAKE_TIME < vcmi_bench.WAKE_START, 0.0, 0.3)
+    voltage = voltage + np.where((WAKE_TIME >= vcmi_bench.WAKE_START) & (WAKE_TIME < vcmi_bench.WAKE_START + settle), 5e-3, 0)
+    return WAKE_TIME, voltage
+
+
+def test_wake_time_is_the_last_time_outside_the_band():
+    time, voltage = wake_wave(2e-6)
+    assert vcmi_bench.wake_time(time, voltage, 0.3) == pytest.approx(2e-6, abs=1e-8)
+
+
+@pytest.mark.parametrize("settle", [1e-6, 3e-6])
+def test_wake_time_follows_the_wave(settle):
+    assert vcmi_bench.wake_time(*wake_wave(settle), 0.3) == pytest.approx(settle, abs=1e-8)
+
+
+def test_wake_that_never_reaches_the_operating_point_fails():
+    time, voltage = wake_wave(2e-6)
+    with pytest.raises(vcmi_bench.BenchError, match="ends"):
+        vcmi_bench.wake_time(time, voltage, 0.31)
+
+
+def test_wake_run_without_its_start_fails():
+    with pytest.raises(vcmi_bench.BenchError, match="does not hold"):
+        vcmi_bench.wake_time(WAKE_TIME[WAKE_TIME > 1e-6], np.full((WAKE_TIME > 1e-6).sum(), 0.3), 0.3)
+
+
+def test_wake_deck_steps_the_bias():
+    text = vcmi_bench.wake_deck(HEADER, SCHEMATIC, 1.5e-6)
+    assert "\nib ib 0 pwl(0 0 1e-07 0 1.1e-07 1.5e-06)\n" in text and "\nib ib 0 1.5e-06\n" not in text
+
+
 # the bench's inputs
 
 @pytest.mark.parametrize("damage, message", [
@@ -214,6 +252,41 @@ def test_decks_feed_the_buffer_from_the_bias_current():
     assert "xpair_ota pair vcmq pair vdd sky130_fd_pr__pfet_01v8_lvt L=0.95 W=124 nf=8" in small
     with pytest.raises(vcmi_bench.BenchError):
         vcmi_bench.small_deck(HEADER, SCHEMATIC, 0.0)
+
+
+# the resistors of the noise runs
+
+def test_each_resistor_becomes_a_linear_resistor_of_its_value():
+    kinds = vcmi_bench.resistor_kinds(SCHEMATIC)
+    assert ("sky130_fd_pr__res_xhigh_po", "W=0.35 L=10") in kinds and len(kinds) == 3
+    values = {kind: 1000.0 * index for index, kind in enumerate(kinds, start=1)}
+    text = vcmi_bench.linear_resistors(SCHEMATIC, values)
+    assert "res_xhigh_po" not in text
+    lead = kinds.index(("sky130_fd_pr__res_xhigh_po", "W=0.35 L=8")) + 1
+    assert f"\nrRL drive lead {1000 * lead}\n" in text
+    assert text.count("\nrRD") == 5
+
+
+def test_resistor_deck_prints_each_value():
+    text = vcmi_bench.resistor_deck(HEADER, vcmi_bench.resistor_kinds(SCHEMATIC))
+    assert "xr1 r1 0 0 sky130_fd_pr__res_xhigh_po " in text and "let r3 = -0.1 / i(vr3)" in text
+
+
+@pytest.mark.parametrize("damage", ["missing value", "zero value"])
+def test_resistor_without_a_value_fails(damage):
+    kinds = vcmi_bench.resistor_kinds(SCHEMATIC)
+    values = {kind: 1e3 for kind in kinds}
+    if damage == "missing value":
+        del values[kinds[0]]
+    else:
+        values[kinds[0]] = 0.0
+    with pytest.raises(vcmi_bench.BenchError, match="no value"):
+        vcmi_bench.linear_resistors(SCHEMATIC, values)
+
+
+def test_resistor_without_a_length_fails():
+    with pytest.raises(vcmi_bench.BenchError, match="no width or length"):
+        vcmi_bench.resistor_kinds("XR1 a b VSS sky130_fd_pr__res_xhigh_po W=0.35\n")
 
 
 def test_netlist_without_a_resistor_fails(tmp_path):

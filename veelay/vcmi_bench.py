@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -38,6 +39,11 @@ KICK_DELAY = 70e-9
 KICK_PERIODS = 30
 KICK_WINDOW = 10
 
+# IBIAS steps on at WAKE_START, and VCMI must then stay within WAKE_BAND of its operating point
+WAKE_START = 100e-9
+WAKE_LENGTH = 15e-6
+WAKE_BAND = 1e-3
+
 # the devices whose operating point the hand calculation takes, on the schematic
 PROBES = {"gm1": ("mn1", "n", "gm"), "gm2": ("mn2", "n", "gm"), "gds1": ("mn1", "n", "gds"),
           "gds_source": ("mpf", "p", "gds"), "cgg2": ("mn2", "n", "cgg"), "cdd1": ("mn1", "n", "cdd"),
@@ -63,7 +69,7 @@ def circuit(header, netlist, current):
 
 
 def small_deck(header, netlist, current, probes=False, lead=None):
-    """Operating point, output impedance and the two noise runs; probes prints the hand calculation's inputs."""
+    """Operating point and output impedance; probes prints the hand calculation's inputs."""
     body = ["vcmi buffer, small signal", *circuit(header, netlist, current), "iz 0 vcmi dc 0 ac 1"]
     if probes:
         body += [f"xprobe probe 0 0 sky130_fd_pr__res_xhigh_po W={lead.width:g} L={lead.length:g}", "vprobe probe 0 1"]
@@ -74,9 +80,54 @@ def small_deck(header, netlist, current, probes=False, lead=None):
             body.append(f"let {name} = @m.xv.x{device}.msky130_fd_pr__{kind}fet_01v8_lvt[{parameter}]")
         body += ["let r_lead = -1 / i(vprobe)", f"print {' '.join(PROBES)} r_lead"]
     body += ["set wr_singlescale", "set wr_vecnames", f"ac dec 50 {BOTTOM:g} 1e8", "let zmag = mag(v(vcmi))", "wrdata zout.txt zmag",
-             f"noise v(vcmi,vcmq) iz dec 50 {BOTTOM:g} {NOISE_TOP:g}", "setplot noise1", "wrdata noise.txt onoise_spectrum",
-             f"noise v(vcmq) iz dec 50 {BOTTOM:g} 1e5", "setplot noise3", "wrdata quiet.txt onoise_spectrum",
              ".endc", ".end", ""]
+    return "\n".join(body)
+
+
+# The kit's res_xhigh_po body is a resistor whose value depends on its own voltage, which ngspice turns into a
+# noiseless source, so the noise runs take each one as a linear resistor of its value at the point.
+XHIGH_PO = re.compile(r"(?im)^(x\S*)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__res_xhigh_po\w*)\s+(.*?)\s*$")
+PROBE_VOLTAGE = 0.1
+
+
+def resistor_kinds(netlist):
+    """The distinct (model, parameters) of the res_xhigh_po instances of a netlist, which must hold one."""
+    kinds = list(dict.fromkeys((found[4], found[5]) for found in XHIGH_PO.finditer(netlist)))
+    if not kinds:
+        raise BenchError("the netlist has no res_xhigh_po")
+    for model, parameters in kinds:
+        if not re.search(r"(?i)\bl\s*=", parameters) or not re.search(r"(?i)\bw\s*=", parameters):
+            raise BenchError(f"a {model} has no width or length: {parameters!r}")
+    return kinds
+
+
+def resistor_deck(header, kinds):
+    """Each kind of resistor alone with PROBE_VOLTAGE across it, printing its value as r1, r2 and so on."""
+    body = ["vcmi buffer, resistor values", header]
+    for index, (model, parameters) in enumerate(kinds, start=1):
+        body += [f"xr{index} r{index} 0 0 {model} {parameters}", f"vr{index} r{index} 0 {PROBE_VOLTAGE:g}"]
+    body += [".control", "op", *(f"let r{index} = -{PROBE_VOLTAGE:g} / i(vr{index})" for index in range(1, len(kinds) + 1)),
+             f"print {' '.join(f'r{index}' for index in range(1, len(kinds) + 1))}", ".endc", ".end", ""]
+    return "\n".join(body)
+
+
+def linear_resistors(netlist, values):
+    """The netlist with every res_xhigh_po as a linear resistor of its value in values, keyed by (model, parameters)."""
+    def replace(found):
+        key = (found[4], found[5])
+        if key not in values or not values[key] > 0:
+            raise BenchError(f"no value for a {found[4]} with {found[5]!r}")
+        return f"r{found[1][1:]} {found[2]} {found[3]} {values[key]:.6g}"
+    return XHIGH_PO.sub(replace, netlist)
+
+
+def noise_deck(header, netlist, current):
+    """The two noise runs: VCMI against VCMQ up to NOISE_TOP, and VCMQ alone over the band."""
+    body = ["vcmi buffer, noise", *circuit(header, netlist, current), "iz 0 vcmi dc 0 ac 1",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"noise v(vcmi,vcmq) iz dec 50 {BOTTOM:g} {NOISE_TOP:g}", "setplot noise1", "wrdata noise.txt onoise_spectrum",
+            f"noise v(vcmq) iz dec 50 {BOTTOM:g} 1e5", "setplot noise3", "wrdata quiet.txt onoise_spectrum",
+            ".endc", ".end", ""]
     return "\n".join(body)
 
 
@@ -98,6 +149,18 @@ def kick_deck(header, netlist, current):
             "sb_out vcmi kb p2 0 kickswitch", "sb_in kb ref p1 0 kickswitch", f"cb kb 0 {KICK_CAPACITANCE:g}",
             ".control", f"tran 0.1n {KICK_PERIODS * PERIOD:.6g}", "set wr_singlescale", "set wr_vecnames", "wrdata kick.txt v(vcmi)",
             ".endc", ".end", ""]
+    return "\n".join(body)
+
+
+def wake_deck(header, netlist, current):
+    """The buffer with IBIAS stepping from zero to current in A at WAKE_START."""
+    body = ["vcmi buffer, wake from IBIAS", *circuit(header, netlist, current)]
+    step = f"ib ib 0 {current:.6g}"
+    if body.count(step) != 1:
+        raise BenchError("the circuit has no single bias source to step")
+    body[body.index(step)] = f"ib ib 0 pwl(0 0 {WAKE_START:.6g} 0 {WAKE_START + 10e-9:.6g} {current:.6g})"
+    body += [".control", f"tran 5n {WAKE_LENGTH:.6g}", "set wr_singlescale", "set wr_vecnames", "wrdata wake.txt v(vcmi)",
+             ".endc", ".end", ""]
     return "\n".join(body)
 
 
@@ -172,6 +235,18 @@ def kick_error(time, voltage, reference, starts, period=PERIOD, delay=KICK_DELAY
     return max(abs(float(np.interp(moment + delay, time, voltage)) - reference) for moment in moments)
 
 
+def wake_time(time, voltage, reference, start=WAKE_START, band=WAKE_BAND):
+    """The time in s from start until voltage stays within band of reference, which the run must reach."""
+    time, voltage = series(time, voltage, "wake", positive=False)
+    if not (time[0] <= start < time[-1]):
+        raise BenchError(f"wake: the run from {time[0]:g} to {time[-1]:g} s does not hold the start at {start:g} s")
+    outside = np.abs(voltage - reference) > band
+    if outside[-1]:
+        raise BenchError(f"wake: VCMI ends {voltage[-1] - reference:+.3g} V from its operating point at {time[-1]:g} s")
+    late = time[outside & (time >= start)]
+    return float(late[-1] - start) if len(late) else 0.0
+
+
 def supply(current):
     """The supply current in uA from the current in A that the buffer draws, which must be positive."""
     if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current) or current <= 0:
@@ -231,11 +306,20 @@ def run(header, netlist, current, folder, factor):
         raise BenchError(f"the small-signal run in {small}: {error}") from error
 
     figures["zout_ohm"] = largest_impedance(*table(small / "zout.txt", 1))
-    total, inside, folded = noise_figures(*table(small / "noise.txt", 1))
+
+    noise = Path(folder) / "noise"
+    kinds = resistor_kinds(netlist)
+    try:
+        log = spice.run(noise / "resistors", "resistors", resistor_deck(header, kinds))
+        values = {kind: spice.figure(log, f"r{index}") for index, kind in enumerate(kinds, start=1)}
+        spice.run(noise, "noise", noise_deck(header, linear_resistors(netlist, values), current))
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"the noise run in {noise}: {error}") from error
+    total, inside, folded = noise_figures(*table(noise / "noise.txt", 1))
     figures["noise_uvrms"] = total * 1e6
     figures["noise_band_uvrms"] = inside * 1e6
     figures["noise_folded_uvrms"] = folded * 1e6
-    frequency, density = series(*table(small / "quiet.txt", 1), "VCMQ noise")
+    frequency, density = series(*table(noise / "quiet.txt", 1), "VCMQ noise")
     figures["vcmq_noise_uvrms"] = math.sqrt(power(frequency, density, BOTTOM, BAND)) * 1e6
     figures["offset_mv"] = (figures["vcmi_v"] - figures["vcmq_v"]) * 1e3
     figures["idd_ua"] = supply(figures.pop("idd_a"))
@@ -248,10 +332,17 @@ def run(header, netlist, current, folder, factor):
         raise BenchError(f"the kick run in {kick}: {error}") from error
     time, voltage = table(kick / "kick.txt", 1)
     figures["kick_mv"] = kick_error(time, voltage, figures["vcmi_v"], phases()) * 1e3
+
+    wake = Path(folder) / "wake"
+    try:
+        spice.run(wake, "wake", wake_deck(header, netlist, current))
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"the wake run in {wake}: {error}") from error
+    figures["wake_us"] = wake_time(*table(wake / "wake.txt", 1), figures["vcmi_v"]) * 1e6
     return figures
 
 
-POINT_FIGURES = ("ibias_ua", "resistor_factor", "vcmi_v", "zout_ohm", "noise_uvrms", "vcmq_noise_uvrms", "idd_ua", "kick_mv")
+POINT_FIGURES = ("ibias_ua", "resistor_factor", "vcmi_v", "zout_ohm", "noise_uvrms", "vcmq_noise_uvrms", "idd_ua", "kick_mv", "wake_us")
 
 
 def points(folder, netlist_path=ROOT / "cells" / "vcmi.spice"):

@@ -57,13 +57,13 @@ DEVICES = [
     Device("CL", "c", ("lead", "VSS"), 12.0, 12.0, 1, "lead of the follower's loop"),
 
     # decoupling
-    Device("CB", "c", ("IBIAS", "VDD"), 40.0, 40.0, 1, "filters the noise of the input diode ahead of the mirrors"),
-    Device("CG", "c", ("gate", "VSS"), 50.0, 50.0, 1, "filters the divider and the level shift"),
+    # MPS charges CG at start-up, so a larger CG delays VCMI after IBIAS appears
+    Device("CG", "c", ("gate", "VSS"), 40.0, 40.0, 1, "filters the divider and the level shift"),
     *(Device(f"CO{index}", "c", ("VCMI", "VSS"), 50.0, 50.0, 1, "the follower's output pole and its noise bandwidth")
       for index in range(1, 5)),
 
     # the quiet copy
-    Device("RQ", "r", ("VCMI", "VCMQ"), 0.35, 1.4, 1, "quiet copy filter"),
+    Device("RQ", "r", ("VCMI", "VCMQ"), 0.35, 0.7, 1, "quiet copy filter"),
     Device("CQ", "c", ("VCMQ", "VSS"), 50.0, 50.0, 1, "quiet copy filter, against the pairs' kick-back"),
 ] + divider(5, "tap", 10.0)
 
