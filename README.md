@@ -41,6 +41,10 @@ Any loop's decks can be written at any point and run by hand with plain ngspice.
     python -m veelay.ota_loops --design ota_deglitcher --point ff_hot
     cd build/decks/ota_deglitcher_ff_hot/deglitcher_loop && ngspice -b loop.sp
 
+## VCMI buffer
+
+The VCMI buffer (`cells/vcmi.spice`, written by `make vcmi-schematic` from the description in `veelay/blocks/vcmi.py`) drives VCMI from a flipped voltage follower and gives the OTAs' non-inverting inputs a filtered copy, VCMQ. Its bench (`python -m veelay.vcmi_bench --bias build/extracted/bias.spice`, run by signoff) prints the output impedance, the noise of VCMI against VCMQ, the levels, the supply, the kick of the switched capacitors and the time to settle after IBIAS appears, at the running output of the extracted bias cell. `python -m veelay.vcmi_bench --points build/vcmi_points` runs the schematic at every point of `veelay/bias_points.toml`. doc/vcmi.rst describes the cell.
+
 ## Layout
 
 | path | holds |
