@@ -6,9 +6,9 @@ The VCMI buffer drives VCMI, the level to which the biquad and the deglitcher re
 Follower
 --------
 
-MN1 is a source follower from the node gate to VCMI, fed with ten times IBIAS by MPF. MN2 sinks VCMI with its gate on MN1's drain, so that a rise of VCMI cuts MN1's current and lifts the drain until MN2 takes the charge. At low frequency the output impedance is 1 / (gm1 gm2 rd), where rd is the resistance of the drain node, and it rises above the drain node's pole like an inductor. With VCMI decoupled by the CO capacitors the two poles form a loop that rings, and its bandwidth also sets how much of the follower's noise reaches VCMI. RL and CL put a zero in the loop below its crossing, so that the loop crosses on one pole near gm1 gm2 RL / CO. In that region the output impedance is about 1 / (gm1 gm2 RL), which is what the largest impedance up to 5.6448 MHz reads. The impedance peaks above the band, at 17 to 23 MHz, where the loop crosses.
+MN1 is a source follower from the node gate to VCMI, fed with ten times IBIAS by MPF. MN2 sinks VCMI with its gate on MN1's drain, so that a rise of VCMI cuts MN1's current and lifts the drain until MN2 takes the charge. At low frequency the output impedance is 1 / (gm1 gm2 rd), where rd is the resistance of the drain node, and it rises above the drain node's pole like an inductor. With VCMI decoupled by the CO capacitors the two poles form a loop that rings, and its bandwidth also sets how much of the follower's noise reaches VCMI. RL and CL put a zero in the loop below its crossing, so that the loop crosses on one pole near gm1 gm2 RL / CO. In that region the output impedance is about 1 / (gm1 gm2 RL), which is what the largest impedance up to 5.6448 MHz reads. The impedance peaks above the band, at 16 to 21 MHz, where the loop crosses.
 
-The divider gives VDD / 5 at its tap, and MNS carries half of IBIAS from MPS into the tap, which lifts the tap by that current times the divider's resistance (about 50 mV at tt). MNS's gate-source voltage cancels most of MN1's, so VCMI sits near the tap, at 0.26 to 0.32 V over the eleven points of the bias table. MNS is 3 um long for its flicker noise, which VCMQ carries in band together with VCMI. CG filters the divider's and the level shift's noise before MN1.
+The divider gives VDD / 5 at its tap, and MNS carries half of IBIAS from MPS into the tap, which lifts the tap by that current times the divider's resistance (about 50 mV at tt). MNS's gate-source voltage cancels most of MN1's, so VCMI sits near the tap, at 0.26 to 0.32 V over the eleven points of the bias table. MNS is 3 um long for its flicker noise, which VCMQ carries in band together with VCMI. CG filters the divider's and the level shift's noise before MN1. MPS charges CG when IBIAS appears, so CG is kept small to let VCMI settle within a few microseconds.
 
 Quiet copy
 ----------
@@ -84,7 +84,7 @@ The MOS devices are LVT. Resistors are ``res_xhigh_po`` of 0.35 um width with th
      - 50 x 50 um each (20.1 pF in all)
    * - CG
      - decoupling of the follower's gate
-     - 40 x 40 um (3.2 pF)
+     - 30 x 30 um (1.8 pF)
    * - RQ, CQ
      - quiet copy
      - 0.7 um (4.9 kOhm), 50 x 50 um (5.0 pF)
@@ -92,7 +92,7 @@ The MOS devices are LVT. Resistors are ``res_xhigh_po`` of 0.35 um width with th
      - divider, tap between RD4 and RD5
      - 10 um each (73.5 kOhm)
 
-The capacitors take 14,244 um2 of MIM.
+The capacitors take 13,544 um2 of MIM.
 
 Bench
 -----
@@ -143,32 +143,32 @@ The table is printed by ``python -m veelay.vcmi_bench --points build/vcmi_points
    * - tt
      - 1.828
      - 0.288
-     - 161.3
-     - 5.66
+     - 171.7
+     - 5.80
      - 15.2
      - 24.1
-     - 0.091
-     - 3.42
+     - 0.118
+     - 2.02
    * - ss_cold
      - 1.564
      - 0.286
-     - 155.8
-     - 5.23
+     - 164.5
+     - 5.35
      - 16.0
      - 20.0
-     - 0.117
-     - 4.58
+     - 0.140
+     - 2.71
    * - ff_hot
      - 2.155
      - 0.292
-     - 175.6
-     - 6.09
+     - 188.8
+     - 6.26
      - 15.1
      - 30.0
-     - 0.038
-     - 2.08
+     - 0.069
+     - 1.23
 
-Over the eleven points the largest impedance is 140 to 196 Ohm (highest at ss, -40 C with passives low), the noise 5.09 to 6.15 uVrms (highest at ss, 125 C with passives low), the supply 17.3 to 35.0 uA (highest at ff, 125 C with passives high, where IBIAS is 2.69 uA) and VCMI 0.260 to 0.321 V. Above the band the impedance peaks at 177 to 322 Ohm, over 300 Ohm at ss with passives low at -40 and 125 C.
+Over the eleven points the largest impedance is 149 to 209 Ohm (highest at ss, -40 C with passives low), the noise 5.21 to 6.30 uVrms (highest at ss, 125 C with passives low), the supply 17.3 to 35.0 uA (highest at ff, 125 C with passives high, where IBIAS is 2.69 uA), VCMI 0.260 to 0.321 V and wake_us 1.23 to 2.71 us. Above the band the impedance peaks at 184 to 330 Ohm, over 300 Ohm at ff_hot and at ss with passives low at -40 and 125 C.
 
 Second method
 -------------
@@ -182,5 +182,5 @@ Limits
 - VCMQ is loaded by gate devices of the pairs' sizes, not by the OTAs, so the pairs' kick-back onto VCMQ is not run.
 - IBIAS is an ideal sink in the bench, so the noise of the bias cell's output is left out. In band it is common to VCMI and VCMQ.
 - VCMQ carries 13.2 to 17.0 uVrms in band with VCMI, mostly the flicker noise of MNS and MPS. That noise is common to both outputs and is not in noise_uvrms.
-- VCMI settles within 1 mV 2.1 to 4.6 us after IBIAS steps on, most slowly at ss_cold, where MPS charges CG. The bias cell's own settling after EN comes on top of that.
-- The output impedance peaks at 17 to 23 MHz, above the band of the row, and reaches 322 Ohm there at ss, 125 C with passives low. The kick runs leave at most 0.12 mV on VCMI 70 ns after each kick.
+- VCMI settles within 1 mV 1.2 to 2.7 us after IBIAS steps on, most slowly at ss_cold, where MPS charges CG. The bias cell's own settling after EN comes on top of that, and no run has the two together.
+- The output impedance peaks at 16 to 21 MHz, above the band of the row, and reaches 330 Ohm there at ss, 125 C with passives low. The kick runs leave at most 0.14 mV on VCMI 70 ns after each kick.

@@ -58,7 +58,7 @@ DEVICES = [
 
     # decoupling
     # MPS charges CG at start-up, so a larger CG delays VCMI after IBIAS appears
-    Device("CG", "c", ("gate", "VSS"), 40.0, 40.0, 1, "filters the divider and the level shift"),
+    Device("CG", "c", ("gate", "VSS"), 30.0, 30.0, 1, "filters the divider and the level shift"),
     *(Device(f"CO{index}", "c", ("VCMI", "VSS"), 50.0, 50.0, 1, "the follower's output pole and its noise bandwidth")
       for index in range(1, 5)),
 
