@@ -13,7 +13,7 @@ The divider gives VDD / 5 at its tap, and MNS carries half of IBIAS from MPS int
 Quiet copy
 ----------
 
-VCMQ is VCMI through RQ (4.9 kOhm at tt) into CQ (5.0 pF), which puts the corner of the copy at 6.4 MHz before the pairs' gates load it. In band VCMQ follows VCMI, so the noise of the follower, the divider and the level shift is common to both and cancels in the stray-insensitive integrators. Above the corner VCMQ holds still while VCMI carries the switched charge and the follower's wideband noise. No current flows through RQ at DC, so VCMQ equals VCMI without an offset, whatever the mismatch.
+VCMQ is VCMI through RQ (4.9 kOhm at tt) into CQ (5.0 pF), which puts the corner of the copy at 6.4 MHz before the pairs' gates load it. In band VCMQ follows VCMI, so the noise of the follower, the divider and the level shift is common to both and largely cancels in the stray-insensitive integrators. Above the corner VCMQ holds still while VCMI carries the switched charge and the follower's wideband noise. No current flows through RQ at DC, so VCMQ equals VCMI without an offset, whatever the mismatch.
 
 Noise of VCMI against VCMQ reaches the filter output with a gain of about 2.89, and the switched capacitors sample it, so that its wideband part folds into the band by 2 x 22.05 kHz / 5.6448 MHz. Most of the figure is that folded part. In band the thermal noise of RQ remains, 1.3 uVrms at tt. A smaller RQ lowers both parts but lets more of the switched charge through to VCMQ.
 
@@ -181,6 +181,6 @@ Limits
 - The kick is run with ideal switches and capacitors, not with the biquad's own switches and plan.
 - VCMQ is loaded by gate devices of the pairs' sizes, not by the OTAs, so the pairs' kick-back onto VCMQ is not run.
 - IBIAS is an ideal sink in the bench, so the noise of the bias cell's output is left out. In band it is common to VCMI and VCMQ.
-- VCMQ carries 13.2 to 17.0 uVrms in band with VCMI, mostly the flicker noise of MNS and MPS. That noise is common to both outputs and is not in noise_uvrms.
+- VCMQ carries 13.2 to 17.0 uVrms in band with VCMI, mostly the flicker and thermal noise of MNS and MPS in about equal parts. That noise is common to both outputs and is not in noise_uvrms.
 - VCMI settles within 1 mV 1.2 to 2.7 us after IBIAS steps on, most slowly at ss_cold, where MPS charges CG. The bias cell's own settling after EN comes on top of that, and no run has the two together.
 - The output impedance peaks at 16 to 21 MHz, above the band of the row, and reaches 330 Ohm there at ss, 125 C with passives low. The kick runs leave at most 0.14 mV on VCMI 70 ns after each kick.
