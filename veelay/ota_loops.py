@@ -15,6 +15,7 @@ from .measurements import EvaluationError, NotSettled
 
 ROOT = Path(__file__).resolve().parent.parent
 TGATE = ROOT / "cells" / "tgate.spice"
+NSWITCH = ROOT / "cells" / "nswitch.spice"
 
 VDD = 1.2
 VREF = 0.6
@@ -48,13 +49,6 @@ POINTS = {
 # its mirror can be small and fast
 DESIGNS = {"ota": ("oa1",), "ota2": ("oa2",), "ota_deglitcher": ("deglitcher",)}
 
-NSWITCH = """* NMOS virtual-ground switch, half-size dummies on both terminals
-.subckt nswitch A B CK CKB VSS
-XMN1 A CK B VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=5 nf=2
-XMN2 A CKB A VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2.5 nf=1
-XMN3 B CKB B VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2.5 nf=1
-.ends nswitch
-"""
 
 
 # passives
@@ -220,7 +214,7 @@ def clocks(transient):
 def settle_deck(loop, netlist, model, caps, ibias, sign=1):
     """Transient of one loop: the output waveform is written to settle.txt."""
     lines = [f"{loop} loop, step in the settling phase", model, f".param ibias={ibias:.6g}", netlist,
-             TGATE.read_text(), NSWITCH]
+             TGATE.read_text(), NSWITCH.read_text()]
     lines += sources(loop, sign) + clocks(True) + loop_circuit(loop, "", caps) + ["vclose inn vg 0"]
     stop = PREVIOUS + GAP + WINDOW
     lines += [".options reltol=1e-5 abstol=1e-12 vntol=1e-8 chgtol=1e-16 method=gear",
@@ -234,7 +228,7 @@ def loop_gain_deck(loop, netlist, model, caps, ibias):
 
     The first run injects 1 V in series at the probe, the second 1 A into the OTA's side of it.
     """
-    lines = [f"loop gain of {loop}", model, f".param ibias={ibias:.6g}", netlist, TGATE.read_text(), NSWITCH]
+    lines = [f"loop gain of {loop}", model, f".param ibias={ibias:.6g}", netlist, TGATE.read_text(), NSWITCH.read_text()]
     lines += sources("oa1")[:7] + [f"vvin vin 0 {VREF}", f"vv1 v1 0 {VREF}", f"vv2 v2 0 {VREF}"] + clocks(False)
     lines += loop_circuit(loop, "", caps)
     lines += ["vprobe vg inn dc 0 ac 1", "iprobe 0 inn dc 0 ac 0"]
