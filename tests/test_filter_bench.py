@@ -139,10 +139,16 @@ def table(tmp_path, offset_of):
 
 
 @pytest.mark.parametrize("column", ["vout", "v1", "v2"])
-@pytest.mark.parametrize("sample", bench.RELEASE_SAMPLES)
-def test_release_error_finds_any_output_at_either_sample(tmp_path, column, sample):
+def test_release_error_finds_any_output_just_past_the_hold_row(tmp_path, column):
+    sample = bench.RELEASE_SAMPLES[0]
     path = table(tmp_path, lambda name, k: 5.1e-3 if (name, k) == (column, sample) else 1e-3)
     assert bench.release_error(path) == pytest.approx(5.1, abs=1e-5)
+
+
+def test_release_error_reads_the_held_sample_apart(tmp_path):
+    path = table(tmp_path, lambda name, k: 0.066 if (name, k) == ("v2", bench.HELD_SAMPLES[0]) else 1e-3)
+    assert bench.release_error(path) == pytest.approx(1.0, abs=1e-5)
+    assert bench.release_error(path, bench.HELD_SAMPLES) == pytest.approx(66.0, abs=1e-5)
 
 
 def test_release_error_just_inside_the_hold_row(tmp_path):

@@ -158,8 +158,10 @@ STEP_PERIOD = RELEASE_PERIOD + START_DELAY + response.SETTLE_PERIODS + 4
 STEP = 0.2
 RESPONSE_LENGTH = STEP_PERIOD + response.RESPONSE_PERIODS + 4
 CHANGES = {"early": 8e-9, "late": 30e-9}
-# samples one and two periods after the release: before the phases start and after their first period
-RELEASE_SAMPLES = (RELEASE_PERIOD + 1, RELEASE_PERIOD + START_DELAY + 1)
+# the sample a period after the phases start, which the hold row reads, and the one a period after the release,
+# while phase 1 is still held and the OTAs' second stages come back
+RELEASE_SAMPLES = (RELEASE_PERIOD + START_DELAY + 1,)
+HELD_SAMPLES = (RELEASE_PERIOD + 1,)
 
 
 def response_runs(header, netlist, bias, late):
@@ -173,13 +175,13 @@ def response_runs(header, netlist, bias, late):
     return runs
 
 
-def release_error(table):
-    """Largest distance in mV of V1, V2 and VOUT from VREF at the samples after the release."""
+def release_error(table, samples=RELEASE_SAMPLES):
+    """Largest distance in mV of V1, V2 and VOUT from VREF at the given samples after the release."""
     record = response.read_record(table)
     worst = 0.0
     for column in ("v1", "v2", "vout"):
         first, values = record.samples(column)
-        for k in RELEASE_SAMPLES:
+        for k in samples:
             if not first <= k < first + len(values):
                 raise EvaluationError(f"{record.name} has no sample at period {k}")
             worst = max(worst, abs(values[k - first] - VREF))
@@ -203,6 +205,8 @@ def worse(early, late):
 
 
 def measure_response(variables, bias_path, late_corners):
+    """The figures of the response bench. The release and the cost are printed even where the impulse
+    response is refused, whose figures are then left out, so that their rows fail as unmeasured."""
     corner = variable(variables, "SIGNOFF_CORNER")
     folder = Path(variable(variables, "SIGNOFF_DIR"))
     header, netlist = read(variables, "SIGNOFF_HEADER"), read(variables, "SIGNOFF_NETLIST")
@@ -211,27 +215,34 @@ def measure_response(variables, bias_path, late_corners):
     bias = bias_currents(header, bias_path, folder / "bias")
     late = corner in late_corners
     done = run_all(folder, response_runs(header, netlist, bias, late))
-
-    figures = {}
-    timings = ("early", "late") if late else ("early",)
-    found = {}
-    for name in timings:
-        found[name], models = response.response_bench(done[name][0], netlist, cap, STEP_PERIOD, STEP, done["still"][0])
+    figures = {"release_error_mv": release_error(done["still"][0]),
+               "release_held_mv": release_error(done["still"][0], HELD_SAMPLES),
+               "ibias_ota_ua": bias.ota * 1e6, "ibias_vcmi_ua": bias.vcmi * 1e6,
+               "cpu_s_per_us": done["early"][1] / (RESPONSE_LENGTH * PERIOD * 1e6)}
+    models = response.netlist_model(netlist, cap)
     print("\n".join(models.lines()), file=sys.stderr)
-    figures.update(worse(found["early"], found["late"]) if late else
-                   {name: value for name, value in found["early"].items() if name in WORSE})
-    for name in timings:
-        figures.update({f"{name}_{key}": value for key, value in found[name].items()})
 
-    # the model of the drawn unit counts beside the one of the netlist
-    early = response.impulse_response(response.read_record(done["early"][0]), STEP_PERIOD, STEP,
-                                      response.read_record(done["still"][0]))
-    drawn, _ = response.model_error(lambda f: response.transfer(early, f), models.drawn_circuit())
-    figures["drawn_model_error_db"] = drawn
-    figures["sine_point_gain_db"] = 20 * math.log10(abs(response.transfer(early, [SINE_FREQUENCY])[0]))
-    figures["release_error_mv"] = release_error(done["still"][0])
-    figures["ibias_ota_ua"], figures["ibias_vcmi_ua"] = bias.ota * 1e6, bias.vcmi * 1e6
-    figures["cpu_s_per_us"] = done["early"][1] / (RESPONSE_LENGTH * PERIOD * 1e6)
+    found = {}
+    for name in ("early", "late") if late else ("early",):
+        try:
+            found[name], _ = response.response_bench(done[name][0], netlist, cap, STEP_PERIOD, STEP, done["still"][0])
+        except EvaluationError as error:
+            print(f"filter_bench: the {name} step at {corner}: {error}", file=sys.stderr)
+            continue
+        figures.update({f"{name}_{key}": value for key, value in found[name].items()})
+    if len(found) == 2:
+        figures.update(worse(found["early"], found["late"]))
+    elif "early" in found and not late:
+        figures.update({name: value for name, value in found["early"].items() if name in WORSE})
+
+    # the model of the drawn unit counts beside the one of the netlist, and the impulse response's gain where
+    # the sine bench measures
+    if "early" in found:
+        early = response.impulse_response(response.read_record(done["early"][0]), STEP_PERIOD, STEP,
+                                          response.read_record(done["still"][0]))
+        figures["drawn_model_error_db"], _ = response.model_error(lambda f: response.transfer(early, f),
+                                                                  models.drawn_circuit())
+        figures["sine_point_gain_db"] = 20 * math.log10(abs(response.transfer(early, [SINE_FREQUENCY])[0]))
     return figures
 
 

@@ -41,6 +41,16 @@ Any loop's decks can be written at any point and run by hand with plain ngspice.
     python -m veelay.ota_loops --design ota_deglitcher --point ff_hot
     cd build/decks/ota_deglitcher_ff_hot/deglitcher_loop && ngspice -b loop.sp
 
+## Biquad and deglitcher
+
+The biquad and the deglitcher (`cells/biquad.spice` and `cells/deglitcher.spice`, written by `make filter-schematics` from the wiring table of the z-domain model and the capacitor plan) are transistor-level schematics of the project's OTAs, transmission gates (`cells/tgate.spice`), NMOS switches (`cells/nswitch.spice`) and MIM units. No layout is drawn yet, so signoff simulates their schematics. The benches below drive the phases, the hold and the bias currents from sources, with the bias currents at the running output of the extracted bias cell at each corner, and are run by signoff:
+
+    python -m veelay.filter_bench response --bias build/extracted/bias.spice --late tt   # step response, H(z) and the model
+    python -m veelay.filter_bench notch --bias build/extracted/bias.spice                # held 224 kHz tone on a DC level
+    python -m veelay.filter_bench sine --bias build/extracted/bias.spice                 # held sine, the second method
+
+The sine bench has no row, so only `signoff sim signoff/postfilter.toml sine --schematic` runs it. doc/biquad.rst describes the circuit, its hold and the benches, and doc/verification.rst gives their cost.
+
 ## VCMI buffer
 
 The VCMI buffer (`cells/vcmi.spice`, written by `make vcmi-schematic` from the description in `veelay/blocks/vcmi.py`) drives VCMI from a flipped voltage follower and gives the OTAs' non-inverting inputs a filtered copy, VCMQ. Its bench (`python -m veelay.vcmi_bench --bias build/extracted/bias.spice`, run by signoff) prints the output impedance, the noise of VCMI against VCMQ, the levels, the supply, the kick of the switched capacitors and the time to settle after IBIAS appears, at the running output of the extracted bias cell. `python -m veelay.vcmi_bench --points build/vcmi_points` runs the schematic at every point of `veelay/bias_points.toml`. doc/vcmi.rst describes the cell.
@@ -49,7 +59,7 @@ The VCMI buffer (`cells/vcmi.spice`, written by `make vcmi-schematic` from the d
 
 | path | holds |
 |---|---|
-| veelay/ | the Python package: tech rules and routing, primitives, blocks, layout check, the ngspice runner and model lines (`veelay.spice`), the OTA's loops (`veelay.ota_loops`), their measurements (`veelay.measurements`) and sizing (`veelay.ota_sizing`), the measurements of the response and notch benches (`veelay.response`), OTA and switch hand calculations, the least bias current (`veelay.ota_current`), the bias mismatch and bias law, the wake bench of the bias cell (`veelay.bias_bench`, with its measurements in `veelay.wake`), resistor temperature factors, filter equations and model |
+| veelay/ | the Python package: tech rules and routing, primitives, blocks, layout check, the ngspice runner and model lines (`veelay.spice`), the OTA's loops (`veelay.ota_loops`), their measurements (`veelay.measurements`) and sizing (`veelay.ota_sizing`), the response, notch and sine benches of the filter (`veelay.filter_bench`, with their measurements in `veelay.response`), OTA and switch hand calculations, the least bias current (`veelay.ota_current`), the bias mismatch and bias law, the wake bench of the bias cell (`veelay.bias_bench`, with its measurements in `veelay.wake`), resistor temperature factors, filter equations and model |
 | cells/ | the schematics, as SPICE netlists |
 | benches/ | ngspice decks for `signoff` |
 | signoff/ | the sign-off configuration, the specification and the pending list |
