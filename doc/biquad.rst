@@ -17,7 +17,7 @@ Hold
 
 While HOLD is high, the filter is held at its zero-signal charge. A transmission gate holds each OTA output (V1, V2 and VOUT) at VREF, an NMOS switch holds each virtual ground (vg1, vg2 and vg3) at VCMI, and the OTA's HOLD input pulls the gates of both output devices to their off rails, so that no OTA drives against the hold. CA, CB and C22 then carry 0.3 V each, as they do at rest. The phases must be held in phase 1 while HOLD is high. Phase 1 puts C11 and C12 in their reset connection (VREF against VCMI), and C13, C14 and C21 between a held output and a held virtual ground, so that every switched capacitor is at its zero-signal charge too.
 
-HOLD falls at a rising edge of CLK, and the phases must stay in phase 1 until the falling edge one whole period later. The OTAs' second stages take about half a period to come back from their off rails, because the gate of the PMOS output device charges from the IBIAS line, which pulls up the bias of the first stage for a while. When phase 1 ended half a period after the release, C13 and C14 took their charge while OA2 was still recovering, and V2 was left 7 mV from VREF. With the extra period, V1, V2 and VOUT stand within the figures of the hold row one period after the release.
+HOLD falls at a rising edge of CLK, and the phases must stay in phase 1 until the falling edge one whole period later. The OTAs' second stages need most of a period to come back from their off rails, because the gate of the PMOS output device charges from the IBIAS line, which pulls up the bias of the first stage for a while, and n2 has to climb from VSS. A phase that ended while an OTA was still coming back would hand the error to C13, C14 or C21 for good, so the first switch opens only after that extra period. The hold and the phases are therefore released on two edges a period apart, not on one (misses:biquad:release_edge).
 
 Ports
 -----
@@ -60,3 +60,35 @@ Ports
      - 1.2 V and ground
 
 The deglitcher has the same phase, hold, reference and supply ports, and V2 (input), VOUT (output) and IBIAS (the IBIAS of its OTA).
+
+Sizes
+-----
+
+.. list-table:: capacitors, in units of each group (``veelay/filter/cap_plan.toml``)
+   :header-rows: 1
+
+   * - Group
+     - Unit side
+     - Capacitors
+   * - OA1
+     - 3.71 um
+     - C11 8, C12 9, CA 362
+   * - OA2
+     - 2.38 um
+     - C1'' 5, C13 14, C14 11, CB 345
+   * - deglitcher
+     - 10.96 um
+     - C21 1, C22 25
+
+Every transmission gate is the ``tgate`` cell (NMOS and PMOS of 4 x 9/0.35 um, dummies of half size), and every NMOS switch is the ``nswitch`` cell (2 x 2.5/0.35 um, dummies of 2.5/0.35 um). The hold uses the same two cells. OA1 is the OTA design ``ota``, OA2 ``ota2`` and the deglitcher's OTA ``ota_deglitcher`` (doc/ota.rst).
+
+Benches
+-------
+
+The benches run the schematics of the biquad, the deglitcher and the VCMI buffer together, with the OTAs' IBIAS and the buffer's IBIAS drawn by ideal sinks at the running output of the extracted bias cell at the corner, as the ota benches take it. VREF is 0.6 V through 100 Ohm, and VOUT is loaded with 2 pF to VSS and 100 kOhm to VREF. CLK rises at each whole period, and pulse sources give the phases. The early phase of the phase that ends opens 1 ns after the edge of CLK, its main phase 2 ns after it, and the next phase closes 4 ns after it, which leaves 2 ns of non-overlap. HOLD is released 1 ns after the rising edge of period 23, about when the bias cell raises READY, and the phases start at the falling edge of period 24. VIN is held for a period and changes 8 ns after the rising edge of CLK. Every bench samples VOUT once per period, T/8 before each rising edge, where phase 2 holds it.
+
+The response bench (``python -m veelay.filter_bench response``) runs three transients of 1,052 periods. The first keeps VIN at VREF. The second steps VIN by 0.2 V in period 48, 8 ns after the edge, and the third does the same 30 ns after the edge, at the corners that ``--late`` names (tt in the sign-off). The first run is subtracted from the others, so that what the release leaves of the biquad's slow mode does not enter the impulse response. The impulse response is the difference of successive samples over the step, and H(z) is its transform at any frequency. model_error_db compares it with the z-domain model built from the MIM units of the netlist under test, and drawn_model_error_db with the model of the capacitor plan. The row figures are the worse of the two VIN timings where both run. The run without the step also gives release_error_mv, the largest distance of V1, V2 and VOUT from VREF one period after the phases start, and release_held_mv, the same one period after the release.
+
+The notch bench (``python -m veelay.filter_bench notch``) holds VIN at VREF + 0.1 V and adds a held 224 kHz tone of 0.1 V from the release on. It fits a DC level, the tone and the natural modes of the model to the last 126 periods, which hold exactly five cycles, and prints the DC gain over the tone's gain as atten_224k_db. The output's offset enters the DC gain, so the figure carries about 0.2 dB for each 2 mV of offset. notch_mc runs this bench in 30 mismatch samples at tt.
+
+The sine bench (``python -m veelay.filter_bench sine``) is the second method of model_error_db. It holds a 0.2 V sine of 179.2 kHz at VIN and fits it in the same window as the notch bench. No row reads it.

@@ -69,8 +69,15 @@ Findings
      - The integrators are held at their zero-signal charge while EN is low.
        The step of 0.1 to 0.25 V comes 20 us after EN, vntol is reduced and
        the run lasts 220 us.
-     - Open. The response bench, and a test that a railed start fails the
-       measurement.
+     - The response bench (``python -m veelay.filter_bench response``, run
+       by ``signoff run signoff/postfilter.toml``) holds the biquad and the
+       deglitcher at their zero-signal charge, releases them, steps VIN by
+       0.2 V 24 periods after the phases start, subtracts a run without the
+       step and records 1,000 periods after it. Its measurement refuses a
+       railed or moving start and a record that has not decayed
+       (``tests/test_response.py``). It refuses the records of ss_cold and
+       ff_hot today (misses:response:drift), and its model_error_db stands
+       on a numerical floor above about 150 kHz (misses:response:floor).
    * - 4
      - Sampling C21 against VREF centres VOUT on VCMI. A 0.25 V tone then
        swings VOUT from 0.078 to 0.522 V, where the second stage has a gm/gds
@@ -90,8 +97,12 @@ Findings
      - VCMI is driven by a buffer of at most 300 Ohm up to a few MHz with a
        small decoupling capacitor, and the OTA inputs take a separate quiet
        copy. The buffer current is part of the supply budget.
-     - Open. notch_depth and notch_freq at the three corners, and the output
-       impedance of the buffer printed by the response bench.
+     - The VCMI buffer (``cells/vcmi.spice``) and the row vcmi_zout of its
+       own bench (``python -m veelay.vcmi_bench``), which reads 164 to 189 Ohm
+       up to 5.6448 MHz at tt, ss_cold and ff_hot. The notch bench reads
+       82.4 to 92.6 dB at 224 kHz in 30 mismatch samples at tt with that
+       buffer in the circuit (row notch_mc, pending while it is about
+       postfilter).
    * - 6
      - A coupling of 1.1 fF from VIN into the virtual ground of OA2, or of
        0.4 fF into that of the deglitcher, uses all 0.2 dB of model_match at
@@ -204,7 +215,11 @@ Findings
      - CLK high is the phase of OA2.
      - Partly. The charge model of ``veelay.filter`` takes CLK high as OA2's
        phase with VIN changing in it, and equals Eq. 2.14 then
-       (``tests/test_filter.py``). model_match is open.
+       (``tests/test_filter.py``). The schematics are written from the same
+       wiring table (``tests/test_switched.py``), and the sine bench
+       (``signoff sim signoff/postfilter.toml sine --schematic --corner tt``)
+       reads 0.19 dB from that model at 179.2 kHz. model_match is open
+       (misses:response:floor).
    * - 14
      - A kT/C source sized to the PSD, with a 5 ns noise step across an RC of
        0.5 ns, reports about a fifth of the kT/C power.
@@ -334,8 +349,11 @@ z-domain. The nominal cascade gives -63.1 dB at 200 kHz, which
        C11 sample must open outside that window at every corner. With C11 as
        the non-inverting branch of case 3, C11 samples VIN in phase 1 and
        opens near the falling CLK edge, away from the change.
-     - Open. The response bench at both ends of the VIN window, with the
-       clocks and the biquad.
+     - Partly. C11 samples VIN in phase 2, whose early switch opens 1 ns
+       after CLK rises in the benches, and the response bench changes VIN
+       8 ns after the edge at every corner and 30 ns after it at tt
+       (figures early_* and late_*). The delay of the clock generator's
+       phase 2 is open until the clocks are built.
 
 The first OTA in the filter's loops
 -----------------------------------
@@ -422,3 +440,23 @@ After the OTAs were sized, a third review weighed the first current law against 
      - Hides a failing settling row.
      - The least current is raised by three sigma of each OTA's bias current from a mismatch run at ss_cold and ff_hot.
      - ``python -m veelay.bias_mismatch --write`` (section Bias mismatch), and the three_sigma of each design in ``veelay/bias_law.toml``.
+
+Fourth review
+-------------
+
+The fourth round of "Design review of the postfilter plan" found that the plan shorted the integrating capacitors while EN was low. Its case 25 is covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - At rest V1, V2 and VOUT sit at VREF and the virtual grounds at VCMI, so CA, CB and C22 each hold 0.3 V. A capacitor shorted while EN is low starts its OTA output 0.3 V low, and the biquad's mode then needs about 65 us to bring VOUT within 1 mV, while a biased OTA fights the reset.
+     - Blocks vout_after_enable, and threatens model_match and passband.
+     - Every capacitor is held at its zero-signal charge, with each OTA's second stage off, until the release.
+     - The hold of the biquad and the deglitcher (doc/biquad.rst, section Hold), the OTA's HOLD input (doc/ota.rst, section Hold input), and the project row hold_release of the response bench, which holds V1, V2 and VOUT within 5 mV of VREF one period after the phases start at tt, ss_cold and ff_hot. The hold is released a period before the phases start (misses:biquad:release_edge). vout_after_enable waits for the clocks and the top cell.

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias_bench, response, spice
+from . import bias_bench, ota_loops, response, spice
 from .filter.equations import FC
 from .measurements import EvaluationError
 from .ota_bench import BenchError, lines, point, read, variable
@@ -125,6 +125,12 @@ def bias_currents(header, path, folder):
     return Bias(**currents)
 
 
+def at_temperature(variables, netlist):
+    """The netlist with every res_xhigh_po body scaled by the kit's coefficient at the corner, as the ota benches run it."""
+    _, temperature, passives = point(variables)
+    return ota_loops.scale_resistors(netlist, ota_loops.resistor_factor(passives, temperature))
+
+
 # runs
 
 COST = "Total analysis time (seconds)"
@@ -210,11 +216,10 @@ def measure_response(variables, bias_path, late_corners):
     corner = variable(variables, "SIGNOFF_CORNER")
     folder = Path(variable(variables, "SIGNOFF_DIR"))
     header, netlist = read(variables, "SIGNOFF_HEADER"), read(variables, "SIGNOFF_NETLIST")
-    point(variables)
     cap = variable(variables, "SIGNOFF_CAP")
     bias = bias_currents(header, bias_path, folder / "bias")
     late = corner in late_corners
-    done = run_all(folder, response_runs(header, netlist, bias, late))
+    done = run_all(folder, response_runs(header, at_temperature(variables, netlist), bias, late))
     figures = {"release_error_mv": release_error(done["still"][0]),
                "release_held_mv": release_error(done["still"][0], HELD_SAMPLES),
                "ibias_ota_ua": bias.ota * 1e6, "ibias_vcmi_ua": bias.vcmi * 1e6,
@@ -268,9 +273,8 @@ def notch_levels():
 def measure_notch(variables, bias_path):
     folder = Path(variable(variables, "SIGNOFF_DIR"))
     header, netlist = read(variables, "SIGNOFF_HEADER"), read(variables, "SIGNOFF_NETLIST")
-    point(variables)
     bias = bias_currents(header, bias_path, folder / "bias")
-    text = deck("filter notch, 224 kHz held tone on a DC level", header, netlist, bias,
+    text = deck("filter notch, 224 kHz held tone on a DC level", header, at_temperature(variables, netlist), bias,
                 held(notch_levels(), CHANGES["early"]), NOTCH_LENGTH)
     table, seconds = simulate(folder, "notch", text)
     figures, _ = response.notch_bench(table, netlist, variable(variables, "SIGNOFF_CAP"))
@@ -293,9 +297,8 @@ def sine_levels():
 def measure_sine(variables, bias_path):
     folder = Path(variable(variables, "SIGNOFF_DIR"))
     header, netlist = read(variables, "SIGNOFF_HEADER"), read(variables, "SIGNOFF_NETLIST")
-    point(variables)
     bias = bias_currents(header, bias_path, folder / "bias")
-    text = deck(f"filter, held sine of {SINE_FREQUENCY / 1e3:g} kHz", header, netlist, bias,
+    text = deck(f"filter, held sine of {SINE_FREQUENCY / 1e3:g} kHz", header, at_temperature(variables, netlist), bias,
                 held(sine_levels(), CHANGES["early"]), NOTCH_LENGTH)
     table, seconds = simulate(folder, "sine", text)
     models = response.netlist_model(netlist, variable(variables, "SIGNOFF_CAP"))
