@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias_bench, ota_loops, response, spice
+from . import ota_bench, ota_loops, response, spice
 from .filter.equations import FC
 from .measurements import EvaluationError
 from .ota_bench import BenchError, lines, point, read, variable
@@ -109,20 +109,7 @@ def deck(title, header, netlist, bias, vin, periods, release=RELEASE_PERIOD, out
 
 def bias_currents(header, path, folder):
     """Bias of the running outputs of the extracted bias cell in the file path, at the header's point."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} does not exist; make extracts the bias cell there before the sign-off")
-    netlist = path.read_text()
-    if "\n.subckt bias " not in "\n" + netlist.lower():
-        raise BenchError(f"{path} holds no subcircuit bias")
-    try:
-        currents, _ = bias_bench.running_currents(header, netlist, folder)
-    except (RuntimeError, ValueError) as error:
-        raise BenchError(f"the bias cell in {folder}: {error}") from error
-    for name, current in currents.items():
-        if not current > 0:
-            raise BenchError(f"the bias cell sinks {current:.3g} A for {name}")
-    return Bias(**currents)
+    return Bias(**ota_bench.bias_currents(header, path, folder))
 
 
 def at_temperature(variables, netlist):

@@ -131,8 +131,8 @@ def lines(figures):
     return out
 
 
-def bias_current(header, path, folder, name):
-    """The running output current in A of the extracted bias cell for the design name, at the header's point."""
+def bias_currents(header, path, folder):
+    """{design: running output current in A} of the extracted bias cell in the file path, at the header's point."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} does not exist; make extracts the bias cell there before the sign-off")
@@ -146,9 +146,15 @@ def bias_current(header, path, folder, name):
         currents, _ = bias_bench.running_currents(header, netlist, folder)
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"the bias cell in {folder}: {error}") from error
-    if currents[name] <= 0:
-        raise BenchError(f"the bias cell sinks {currents[name]:.3g} A for {name}")
-    return currents[name]
+    for name, current in currents.items():
+        if not current > 0:
+            raise BenchError(f"the bias cell sinks {current:.3g} A for {name}")
+    return currents
+
+
+def bias_current(header, path, folder, name):
+    """The running output current in A of the extracted bias cell for the design name, at the header's point."""
+    return bias_currents(header, path, folder)[name]
 
 
 def measure(variables, name="ota", bias=None):
