@@ -444,7 +444,7 @@ After the OTAs were sized, a third review weighed the first current law against 
 Fourth review
 -------------
 
-The fourth round of "Design review of the postfilter plan" found that the plan shorted the integrating capacitors while EN was low. Its case 25 is covered as follows.
+The fourth round of "Design review of the postfilter plan" found that the plan shorted the integrating capacitors while EN was low. The figures of case 25 are the review's, which were not worked again here.
 
 .. list-table::
    :header-rows: 1

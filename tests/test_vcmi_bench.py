@@ -79,7 +79,7 @@ CORNER = 1e7
 
 
 def noise_density(level):
-    """A flat density up to CORNER, falling as 1/f^2 in V/sqrt(Hz) above it, and its figure worked by hand."""
+    """A flat density up to CORNER, falling as 1/f^2 in V/sqrt(Hz) above it, and its figure in closed form."""
     density = level * np.minimum(1.0, (CORNER / NOISE_FREQUENCY) ** 2)
     inside = level ** 2 * (vcmi_bench.BAND - vcmi_bench.BOTTOM)
     above = level ** 2 * ((CORNER - vcmi_bench.BAND) + CORNER / 3 * (1 - (CORNER / NOISE_FREQUENCY[-1]) ** 3))
