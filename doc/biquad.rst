@@ -87,8 +87,63 @@ Benches
 
 The benches run the schematics of the biquad, the deglitcher and the VCMI buffer together, with the OTAs' IBIAS and the buffer's IBIAS drawn by ideal sinks at the running output of the extracted bias cell at the corner, as the ota benches take it. VREF is 0.6 V through 100 Ohm, and VOUT is loaded with 2 pF to VSS and 100 kOhm to VREF. CLK rises at each whole period, and pulse sources give the phases. The early phase of the phase that ends opens 1 ns after the edge of CLK, its main phase 2 ns after it, and the next phase closes 4 ns after it, which leaves 2 ns of non-overlap. HOLD is released 1 ns after the rising edge of period 23, about when the bias cell raises READY, and the phases start at the falling edge of period 24. VIN is held for a period and changes 8 ns after the rising edge of CLK. Every bench samples VOUT once per period, T/8 before each rising edge, where phase 2 holds it.
 
-The response bench (``python -m veelay.filter_bench response``) runs three transients of 1,052 periods. The first keeps VIN at VREF. The second steps VIN by 0.2 V in period 48, 8 ns after the edge, and the third does the same 30 ns after the edge, at the corners that ``--late`` names (tt in the sign-off). The first run is subtracted from the others, so that what the release leaves of the biquad's slow mode does not enter the impulse response. The impulse response is the difference of successive samples over the step, and H(z) is its transform at any frequency. model_error_db compares it with the z-domain model built from the MIM units of the netlist under test, and drawn_model_error_db with the model of the capacitor plan. The row figures are the worse of the two VIN timings where both run. The run without the step also gives release_error_mv, the largest distance of V1, V2 and VOUT from VREF one period after the phases start, and release_held_mv, the same one period after the release.
+The response bench (``python -m veelay.filter_bench response``) runs three transients of 1,052 periods. The first keeps VIN at VREF. The second steps VIN by 0.2 V in period 48, 8 ns after the edge, and the third does the same 30 ns after the edge, at the corners that ``--late`` names (none in the sign-off, for its time). The first run is subtracted from the others, so that what the release leaves of the biquad's slow mode does not enter the impulse response. The impulse response is the difference of successive samples over the step, and H(z) is its transform at any frequency. model_error_db compares it with the z-domain model built from the MIM units of the netlist under test, and drawn_model_error_db with the model of the capacitor plan. The row figures are the worse of the two VIN timings where both run. The run without the step also gives release_error_mv, the largest distance of V1, V2 and VOUT from VREF one period after the phases start, and release_held_mv, the same one period after the release.
 
 The notch bench (``python -m veelay.filter_bench notch``) holds VIN at VREF + 0.1 V and adds a held 224 kHz tone of 0.1 V from the release on. It fits a DC level, the tone and the natural modes of the model to the last 126 periods, which hold exactly five cycles, and prints the DC gain over the tone's gain as atten_224k_db. The output's offset enters the DC gain, so the figure carries about 0.2 dB for each 2 mV of offset. notch_mc runs this bench in 30 mismatch samples at tt.
 
 The sine bench (``python -m veelay.filter_bench sine``) is the second method of model_error_db. It holds a 0.2 V sine of 179.2 kHz at VIN and fits it in the same window as the notch bench. No row reads it.
+
+Results
+-------
+
+The response figures come from ``signoff sim signoff/postfilter.toml response --schematic -D late=tt``, the notch figures from ``signoff sim signoff/postfilter.toml notch --schematic --samples 0`` and the sine figure from ``signoff sim signoff/postfilter.toml sine --schematic --corner tt``, all at ngspice's reltol of 2e-3. The row figures of the sign-off are those of the 8 ns runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, VIN at 8 ns
+     - tt, VIN at 30 ns
+     - ss_cold
+     - ff_hot
+   * - passband_dev_db (response)
+     - 0.222
+     - 0.223
+     - 0.215
+     - 0.183
+   * - atten_224k_db (response)
+     - 75.2
+     - 72.3
+     - 76.5
+     - 71.6
+   * - notch_khz (response)
+     - 213.2
+     - 226.1
+     - 226.0
+     - 231.9
+   * - model_error_db (response)
+     - 5.11 at 178.2 kHz
+     - 4.61 at 178.2 kHz
+     - 2.02 at 166.7 kHz
+     - 4.74 at 198.5 kHz
+   * - atten_224k_db (notch)
+     - 84.2
+     -
+     - 82.1
+     - 79.2
+   * - release_error_mv (response)
+     - 1.17
+     -
+     - 1.36
+     - 3.09
+   * - release_held_mv (response)
+     - 5.43
+     -
+     - 109.2
+     - 1.37
+
+The passband holds within 0.23 dB at every corner and both VIN timings, and the DC gain is -1.01 dB at tt against -1.02 dB (-C11/C12 = 8/9) in the model. Up to 100 kHz the impulse response follows the model within about 0.1 dB. Above about 150 kHz it stands on a numerical floor, which moves with ngspice's tolerances, so model_error_db and notch_khz there read the floor and not the circuit. The notch bench, which concentrates its signal at 224 kHz, reads 79.2 to 84.2 dB at the three corners. The sine bench reads -55.84 dB at 179.2 kHz against -56.11 dB in the model, 0.27 dB apart, which is the second method's figure of model_error_db at that point and lies over the 0.2 dB of model_match. The cause of those 0.27 dB is not separated from the VCMI buffer's impedance, the OTAs' finite gain and the numerics.
+
+With C1'' doubled in a copy (``tests/faults/c1pp_doubled.patch``, then the notch command above at tt there), the notch bench reads 51.8 dB at 224 kHz, against 52.1 dB from Eqs. 2.14 and 2.17 in the design review, so notch_depth would catch it.
+
+V1, V2 and VOUT stand within 3.1 mV of VREF one period after the phases start at all three corners, which ``tests/test_hold.py`` also holds. One period after the release, with phase 1 still held, they are up to 109 mV away at ss_cold while the OTAs come back.

@@ -36,7 +36,7 @@ START_DELAY = 1
 # wrdata columns after time
 COLUMNS = ("v(vout)", "v(v1)", "v(v2)")
 
-OPTIONS = ".options reltol=1e-3 abstol=1e-12 vntol=1e-7 chgtol=1e-16 method=gear interp"
+OPTIONS = ".options reltol=2e-3 abstol=1e-12 vntol=1e-7 chgtol=1e-16 method=gear interp"
 
 
 @dataclass(frozen=True)
