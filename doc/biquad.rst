@@ -96,7 +96,7 @@ The sine bench (``python -m veelay.filter_bench sine``) is the second method of 
 Results
 -------
 
-The response figures come from ``signoff sim signoff/postfilter.toml response --schematic -D late=tt``, the notch figures from ``signoff sim signoff/postfilter.toml notch --schematic --samples 0`` and the sine figure from ``signoff sim signoff/postfilter.toml sine --schematic --corner tt``, all at ngspice's reltol of 2e-3. The row figures of the sign-off are those of the 8 ns runs.
+The response figures come from ``signoff sim signoff/postfilter.toml response --schematic -D late=tt``, the notch figures from ``signoff sim signoff/postfilter.toml notch --schematic --samples 0`` (and its 30 mismatch samples at tt from the same command without ``--samples``), and the sine figure from ``signoff sim signoff/postfilter.toml sine --schematic --corner tt``, all at ngspice's reltol of 2e-3. The row figures of the sign-off are those of the 8 ns runs.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ The response figures come from ``signoff sim signoff/postfilter.toml response --
      - 109.2
      - 1.37
 
-The passband holds within 0.23 dB at every corner and both VIN timings, and the DC gain is -1.01 dB at tt against -1.02 dB (-C11/C12 = 8/9) in the model. Up to 100 kHz the impulse response follows the model within about 0.1 dB. Above about 150 kHz it stands on a numerical floor, which moves with ngspice's tolerances, so model_error_db and notch_khz there read the floor and not the circuit. The notch bench, which concentrates its signal at 224 kHz, reads 79.2 to 84.2 dB at the three corners. The sine bench reads -55.84 dB at 179.2 kHz against -56.11 dB in the model, 0.27 dB apart, which is the second method's figure of model_error_db at that point and lies over the 0.2 dB of model_match. The cause of those 0.27 dB is not separated from the VCMI buffer's impedance, the OTAs' finite gain and the numerics.
+The passband holds within 0.23 dB at every corner and both VIN timings, and the DC gain is -1.01 dB at tt against -1.02 dB (-C11/C12 = 8/9) in the model. Up to 100 kHz the impulse response follows the model within about 0.1 dB. Above about 150 kHz it stands on a numerical floor, which moves with ngspice's tolerances, so model_error_db and notch_khz there read the floor and not the circuit. The notch bench, which concentrates its signal at 224 kHz, reads 79.2 to 84.2 dB at the three corners and 83.6 to 97.5 dB in the 30 mismatch samples of notch_mc at tt. The sine bench reads -55.84 dB at 179.2 kHz against -56.11 dB in the model, 0.27 dB apart, which is the second method's figure of model_error_db at that point and lies over the 0.2 dB of model_match. The cause of those 0.27 dB is not separated from the VCMI buffer's impedance, the OTAs' finite gain and the numerics.
 
 With C1'' doubled in a copy (``tests/faults/c1pp_doubled.patch``, then the notch command above at tt there), the notch bench reads 51.8 dB at 224 kHz, against 52.1 dB from Eqs. 2.14 and 2.17 in the design review, so notch_depth would catch it.
 

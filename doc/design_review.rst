@@ -100,7 +100,7 @@ Findings
      - The VCMI buffer (``cells/vcmi.spice``) and the row vcmi_zout of its
        own bench (``python -m veelay.vcmi_bench``), which reads 164 to 189 Ohm
        up to 5.6448 MHz at tt, ss_cold and ff_hot. The notch bench reads
-       82.4 to 92.6 dB at 224 kHz in 30 mismatch samples at tt with that
+       83.6 to 97.5 dB at 224 kHz in 30 mismatch samples at tt with that
        buffer in the circuit (row notch_mc, pending while it is about
        postfilter).
    * - 6
@@ -218,7 +218,7 @@ Findings
        (``tests/test_filter.py``). The schematics are written from the same
        wiring table (``tests/test_switched.py``), and the sine bench
        (``signoff sim signoff/postfilter.toml sine --schematic --corner tt``)
-       reads 0.19 dB from that model at 179.2 kHz. model_match is open
+       reads 0.27 dB from that model at 179.2 kHz. model_match is open
        (misses:response:floor).
    * - 14
      - A kT/C source sized to the PSD, with a 5 ns noise step across an RC of
