@@ -40,7 +40,7 @@ Ports
      - sink current for the VCMI buffer
    * - READY
      - output
-     - rises once the outputs have settled, and stays high until EN falls
+     - rises a fixed count of CLK periods after EN rises, and stays high until EN falls. With VDD already up the outputs have settled by then. READY does not watch the currents, and with EN tied to VDD on a slow supply ramp it rises before they settle.
 
 Enable, start-up and ready
 --------------------------
@@ -131,6 +131,8 @@ The wake bench (``python -m veelay.bias_bench``, bench wake of ``signoff/postfil
 - wake: CLK from t = 0 and EN rising at 1 us. bias_settle_us is the time from EN until the average of every OTA output over each whole period stays within 1 percent of its running value. An output whose last period is still outside reads the length of the run, 8 us.
 - stopped: the same with CLK held low. READY must stay low.
 - off: EN low with CLK running, for the supply with EN low.
+
+The OTA loads stay in one state through every run, with HOLD low, both inputs at VCMI and the output held at VREF by a source, so bias_settle_us is the settling of the cell with every OTA held and none released from its hold. In the filter HOLD falls after READY. On that release each OTA's output-device gate charges from its IBIAS line (Biquad and deglitcher, section Hold), which disturbs the OTA tail currents again. The postfilter's wake is therefore READY's time plus the release, which the project has not yet measured.
 
 The ripple is the peak-to-peak of each OTA's tail current over the last 10 periods of the running run, against its average. The current into the cell's output pin also carries short edges of displacement current from the switching nets, about 1 percent peak to peak, which the OTA's own bias diode and gate capacitance filter. That figure is printed as pin_ripple_pct.
 

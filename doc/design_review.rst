@@ -266,11 +266,12 @@ z-domain. The nominal cascade gives -63.1 dB at 200 kHz, which
        stopped until the bias and VCMI have settled, and the capacitors take
        their zero-signal charge from the live VCMI. The postfilter reports
        the error and settling time of VOUT after EN.
-     - Partly. The bias cell's READY rises 0.77 to 1.63 us after its last
-       OTA current has settled at every point of ``veelay/bias_points.toml``
-       (row bias_ready) and stays low with CLK stopped (row
-       bias_ready_stopped). The resets and phases that READY must hold, and
-       the VOUT figure, wait for the clocks and the postfilter.
+     - Partly. After an EN edge with VDD up, the bias cell's READY rises
+       0.77 to 1.63 us after its last OTA current has settled at every point
+       of ``veelay/bias_points.toml`` (row bias_ready), and it stays low with
+       CLK stopped (row bias_ready_stopped). The resets and phases that
+       READY must hold, and the VOUT figure, wait for the clocks and the
+       postfilter.
    * - 2
      - ngspice leaves out the temperature coefficient of res_xhigh_po. One
        resistor (W = 0.35 um, L = 10 um, 1 V, tt) draws 13.60 uA at -40, 27
