@@ -457,7 +457,7 @@ The fourth round of "Design review of the postfilter plan" found that the plan s
      - Fix
      - Covered by
    * - 25
-     - At rest V1, V2 and VOUT sit at VREF and the virtual grounds at VCMI, so CA, CB and C22 each hold 0.3 V. A capacitor shorted while EN is low starts its OTA output 0.3 V low, and the biquad's mode then needs about 65 us to bring VOUT within 1 mV, while a biased OTA fights the reset.
+     - At rest V1, V2 and VOUT sit at VREF and the virtual grounds at VCMI, so CA, CB and C22 each hold VREF minus VCMI, 0.3 V. A capacitor shorted while EN is low starts its OTA output 0.3 V low, and the biquad's mode then needs about 65 us to bring VOUT within 1 mV (the review's figure, not run here), while a biased OTA fights the reset.
      - Blocks vout_after_enable, and threatens model_match and passband.
      - Every capacitor is held at its zero-signal charge, with each OTA's second stage off, until the release.
-     - The hold of the biquad and the deglitcher (doc/biquad.rst, section Hold), the OTA's HOLD input (doc/ota.rst, section Hold input), and the project row hold_release of the response bench, which holds V1, V2 and VOUT within 5 mV of VREF one period after the phases start at tt, ss_cold and ff_hot. The hold is released a period before the phases start (misses:biquad:release_edge). vout_after_enable waits for the clocks and the top cell.
+     - The hold of the biquad and the deglitcher (doc/biquad.rst, section Hold), the OTA's HOLD input (doc/ota.rst, section Hold input), and the project row hold_release of the response bench (``python -m veelay.filter_bench response``), which holds V1, V2 and VOUT within 5 mV of VREF one period after the phases start at tt, ss_cold and ff_hot, as ``tests/test_hold.py`` does on the schematics. The hold is released a period before the phases start (misses:biquad:release_edge). vout_after_enable waits for the clocks and the top cell.
